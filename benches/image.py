@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+# Interleaving image after skew correction
+#
+# Run by signoff once for each corner and mismatch draw. A whole-circuit run at codes 32 and 32
+# gives the skew between the channels from a sine fit. A direct search on the sweep deck's
+# delays picks channel B's code, visiting only the codes it needs, and a whole-circuit run at
+# that code gives the figures.
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from latskew.delayline import CODES, read_code_delays  # noqa: E402
+from latskew.held import COLUMNS, figures  # noqa: E402
+from latskew.waveform import read_wrdata  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+CYCLES = 125
+MIDDLE = 32
+
+
+def deck_text(name, code, codes=None):
+    """One of the bench decks, with the corner's header and cells, at channel B's code."""
+    lines = (BENCHES / name).read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        if line.strip().lower() == ".end":
+            continue
+        if codes is not None and line.startswith("let codes = vector("):
+            line = "compose codes values " + " ".join(map(str, codes))
+        body.append(re.sub(r"^\.include (\S+)", lambda match: f".include {(BENCHES / match[1]).resolve()}", line))
+    header = [f"* {name} at code {code}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    return "\n".join(header + body + [f".param code_b={code}", ".end", ""])
+
+
+def simulate(name, code, folder, codes=None):
+    """Run a deck in a folder of its own and return the folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text(name, code, codes))
+    print(f"image: {name} at code {code} in {folder.name}", flush=True)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode or re.search(r"(?im)^(error|.*\bfailed!|.*timestep too small)", text):
+        raise RuntimeError(f"ngspice failed in {folder}; see run.log")
+    return folder
+
+
+def whole_circuit(code, folder):
+    return figures(read_wrdata(simulate("function.sp", code, folder) / "held.txt", COLUMNS), CYCLES)
+
+
+def delay_at(code, folder, known):
+    """Channel B's delay at one code from the sweep deck, remembered for the search."""
+    if code not in known:
+        found = read_code_delays(simulate("vdl.sp", MIDDLE, folder / f"vdl_{code}", [code]) / "delays.txt")
+        known[code] = found[code]
+    return known[code]
+
+
+def search(skew, folder):
+    """The code whose delay change cancels the skew best: B late by skew wants that much less delay."""
+    known = {}
+    target = delay_at(MIDDLE, folder, known) - skew
+    low, high = (MIDDLE, CODES - 1) if skew > 0 else (0, MIDDLE)
+
+    # Bisect on the monotonic delay, which falls as the code rises
+    while high - low > 1:
+        middle = (low + high) // 2
+        if delay_at(middle, folder, known) > target:
+            low = middle
+        else:
+            high = middle
+    ends = [code for code in (low, high) if code in known] or [low, high]
+    best = min(ends, key=lambda code: abs(delay_at(code, folder, known) - target))
+    print(f"image: visited codes {sorted(known)}, picked {best}", flush=True)
+    return best
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    before = whole_circuit(MIDDLE, folder / "whole_32")
+    skew = before["skew_ps"] * 1e-12
+    print(f"image: skew at codes 32 and 32 is {before['skew_ps']:.4f} ps, image {before['image_dbc']:.2f} dBc", flush=True)
+    code = search(skew, folder)
+    after = whole_circuit(code, folder / f"whole_{code}")
+
+    print(f"skew_before_ps = {before['skew_ps']:.6g}")
+    print(f"image_before_dbc = {before['image_dbc']:.6g}")
+    print(f"code = {code}")
+    print(f"skew_after_ps = {after['skew_ps']:.6g}")
+    for name in ("image_dbc", "sfdr_a_dbc", "sfdr_b_dbc", "sndr_db", "fs2_dbc"):
+        print(f"{name} = {after[name]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as error:
+        print(f"image: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,15 @@
+* Follower bias
+.subckt bias iref vbp vdd vss
+
+* reference diode
+XMD iref iref vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; one unit of the follower current sources
+
+* noise filter
+* The corner sits near 1 MHz, set mostly by the 8 pF of gates of the 40 source units.
+XRF iref vbp vss rppd w=0.5u l=40u                             ; about 21 kohm
+XCF vbp vdd cap_cmim w=20u l=20u                               ; referred to vdd, like the source gates
+
+* wire loads
+XCW1 vbp vss cparasitic c=20f                                  ; route to four follower sources
+
+.ends bias

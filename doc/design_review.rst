@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of latskew was reviewed before design work began, by reviewers who worked concrete cases through it and reported only faults they could show. The table keeps each finding with the fix that the plan took and the test or run that covers it. Findings marked serious each have a bench or test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At each clock edge one channel's switch closed before the other's opened, because the sampling edge is the slow starved one. The other channel's held charge then shared onto the sample and gave an image of -49 to -52 dBc that the skew loop cannot see.
+     - serious
+     - The switch driver delays the closing edge through two inverters and a NAND gate, so a channel opens before the other closes at every corner and code.
+     - ``vdl`` bench prints ``nonoverlap_ps`` at codes 0 and 63 at every corner; ``image`` row
+   * - 2
+     - An NMOS sub-ADC switch at the 0.9 V follower output never turned on, so the follower ran unloaded.
+     - serious
+     - The sub-ADC input model is a transmission gate onto 150 fF clocked by ``hold_x``, and the held sample is read on that capacitor after its switch opens. ``hold_x`` falls one gate after the delay cell output rises, well before tracking restarts.
+     - ``function`` and ``image`` benches read the sub-ADC capacitors (benches/subadc_load.spice)
+   * - 3
+     - The offset difference between the channels had no budget, and its fs/2 tone alone can take SNDR to 44 dB.
+     - serious
+     - Offset sigma 0.7 mV and gain-mismatch sigma 0.06% are budgeted. The follower and its current source are large devices split into separate instances.
+     - ``function`` row with two mismatch draws at every corner; ``image`` prints ``fs2_dbc``
+   * - 4
+     - A jitter rule of 10 V/ns into 20 fF could not meet 60 fs, because .noise at the trip point returns gamma A kT/C.
+     - serious
+     - Jitter is budgeted as sqrt(gamma A kT C)/I with about 1 mA of edge current. The bench holds the delay cell alone at its trip point from a quiet source.
+     - ``jitter`` row at codes 0, 32 and 63
+   * - 5
+     - With 0.1 V across the follower's current source at the slow_cold positive peak, a moderate-inversion source lost 4 to 13% of its current and HD3 failed SFDR.
+     - serious
+     - The follower is wide enough for Vsg of at most 0.56 V at ss, 0 C and 1 mA.
+     - ``sfdr_a`` and ``sfdr_b`` rows at slow_cold; ``headroom`` bench (DC transfer at full scale)
+   * - 6
+     - Seven short stages per clock path gave 1.2 to 1.7 ps of skew sigma, more than a 4 ps line with code 32 off centre can correct.
+     - serious
+     - At most five stages from clock pin to switch gate, all with L of 0.2 um or more, and code 32 within 10% of the middle of the range.
+     - ``image`` row; ``vdl_range`` row
+   * - 7
+     - CI time left out the 64-code sweeps, and the transmission-gate trees were most of the devices in every run.
+     - serious
+     - The sweep runs one sampling edge a code from its operating point with a fixed fine step only around the edge. The image bench visits only the codes its search needs. The trees use single-type pass devices except one branch.
+     - Run times in README.md
+   * - 8
+     - The bench pushed 100 uA into iref, which a PMOS diode cannot sink.
+     - serious
+     - The bench sinks 100 uA from iref through a current sink with 1 Mohm of output resistance.
+     - every transistor row
+   * - 9
+     - The layout fault was to sit in the configuration of kind models, which runs no LVS.
+     - serious
+     - ti_core gets its own configuration of kind analog for DRC, LVS and the layout fault.
+     - not built yet (listed in signoff/pending)
+   * - 10
+     - A boost capacitor of 5 times the gate capacitance gives only 0.83 VDD of gate drive.
+     - minor
+     - The boost capacitor is at least 9 times the gate and top-plate capacitance, and the follower's input counts in Ron times C.
+     - ``function`` and ``image`` rows
+   * - 11
+     - With a coherent tone and no noise, 8-bit quantization biased the detector's sum by 1 to 2.5 ps, so the loop settled on a wrong code.
+     - serious
+     - The model adds 0.5 LSB rms of sub-ADC noise and the front end's own noise from a fixed seed.
+     - not built yet (the model's loop and the detector bench are listed in signoff/pending)

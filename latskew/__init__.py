@@ -1,0 +1,1 @@
+# latskew measurement code

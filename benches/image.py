@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from latskew.delayline import CODES, read_code_delays  # noqa: E402
+from latskew.delayline import pick_code, read_code_delays  # noqa: E402
 from latskew.held import COLUMNS, figures  # noqa: E402
 from latskew.waveform import read_wrdata  # noqa: E402
 
@@ -30,8 +30,8 @@ def deck_text(name, code, codes=None):
     for line in lines:
         if line.strip().lower() == ".end":
             continue
-        if codes is not None and line.startswith("let codes = vector("):
-            line = "compose codes values " + " ".join(map(str, codes))
+        if codes is not None and line.startswith("set codes = ("):
+            line = "set codes = ( " + " ".join(map(str, codes)) + " )"
         body.append(re.sub(r"^\.include (\S+)", lambda match: f".include {(BENCHES / match[1]).resolve()}", line))
     header = [f"* {name} at code {code}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     return "\n".join(header + body + [f".param code_b={code}", ".end", ""])
@@ -54,31 +54,9 @@ def whole_circuit(code, folder):
     return figures(read_wrdata(simulate("function.sp", code, folder) / "held.txt", COLUMNS), CYCLES)
 
 
-def delay_at(code, folder, known):
-    """Channel B's delay at one code from the sweep deck, remembered for the search."""
-    if code not in known:
-        found = read_code_delays(simulate("vdl.sp", MIDDLE, folder / f"vdl_{code}", [code]) / "delays.txt")
-        known[code] = found[code]
-    return known[code]
-
-
-def search(skew, folder):
-    """The code whose delay change cancels the skew best: B late by skew wants that much less delay."""
-    known = {}
-    target = delay_at(MIDDLE, folder, known) - skew
-    low, high = (MIDDLE, CODES - 1) if skew > 0 else (0, MIDDLE)
-
-    # Bisect on the monotonic delay, which falls as the code rises
-    while high - low > 1:
-        middle = (low + high) // 2
-        if delay_at(middle, folder, known) > target:
-            low = middle
-        else:
-            high = middle
-    ends = [code for code in (low, high) if code in known] or [low, high]
-    best = min(ends, key=lambda code: abs(delay_at(code, folder, known) - target))
-    print(f"image: visited codes {sorted(known)}, picked {best}", flush=True)
-    return best
+def delay_at(code, folder):
+    """Channel B's delay at one code, from the sweep deck run at that code alone."""
+    return read_code_delays(simulate("vdl.sp", MIDDLE, folder / f"vdl_{code}", [code]) / "delays.txt")[code]
 
 
 def main():
@@ -86,7 +64,8 @@ def main():
     before = whole_circuit(MIDDLE, folder / "whole_32")
     skew = before["skew_ps"] * 1e-12
     print(f"image: skew at codes 32 and 32 is {before['skew_ps']:.4f} ps, image {before['image_dbc']:.2f} dBc", flush=True)
-    code = search(skew, folder)
+    code, visited = pick_code(lambda code: delay_at(code, folder), skew, MIDDLE)
+    print(f"image: visited codes {visited}, picked {code}", flush=True)
     after = whole_circuit(code, folder / f"whole_{code}")
 
     print(f"skew_before_ps = {before['skew_ps']:.6g}")

@@ -47,8 +47,7 @@ XLBN outbn heldbn hold_b vdd 0 subadc_load
 .tran 10p 1.9n
 
 .control
-let codes = vector(64)
-let k = 0
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
 let code = 0
 let half = 0
 let level = 0
@@ -66,9 +65,9 @@ meas tran edge when v(xdut.xcore.xsbp.gate)=$&level fall=1 td=1n
 let fine_start = edge - 25p
 let stop = edge + 25p
 
-while k < length(codes)
-  let code = codes[k]
-  alterparam code_b = $&code
+foreach each $codes
+  let code = $each
+  alterparam code_b = $each
   alterparam tfine = $&fine_start
   reset
   tran 10p $&stop
@@ -89,7 +88,6 @@ while k < length(codes)
     let nonoverlap_ps = nonoverlap_ab*1e12
     print code nonoverlap_ps
   end
-  let k = k + 1
 end
 .endc
 .end

@@ -5,13 +5,13 @@
 XMS vout gate vin vss sg13_lv_nmos w=20u l=0.13u ng=8         ; 43 to 48 ohm at slow_cold, about 17 ps with Cs and the follower input
 
 * boost capacitor, charged to vdd while holding
-XCB top bottom cap_cmim w=24u l=24u                             ; 0.87 pF, 9.8 times the 79 fF of gate node and top plate at bcs
+XCB top bottom cap_cmim w=24u l=24u                             ; 0.87 pF, still 9.9 times the 79 fF of gate node and top plate at bcs
 XMC top gate vdd top sg13_lv_pmos w=12u l=0.13u ng=4           ; with XMB1 and XMB2, recharges to within 10 mV of vdd at slow_cold
 XMB1 bottom release bmid vss sg13_lv_nmos w=8u l=0.13u ng=2    ; about 70 ohm each, half the recharge resistance
 XMB2 bmid trkb vss vss sg13_lv_nmos w=8u l=0.13u ng=2          ; same as XMB1
 
 * delay the bottom-plate release
-* XMB1 follows pgate through an RC of about 50 ps, so the bottom plate is pulled down only after the
+* XMB1 follows pgate through an RC of about 60 ps, so the bottom plate is pulled down only after the
 * gate has fallen. Released any earlier, it pulls on the input through XMI while the switch still conducts.
 XRD pgate release vss rppd w=0.5u l=8u                         ; about 4 kohm into the XMB1 gate
 

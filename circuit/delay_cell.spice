@@ -9,6 +9,6 @@ XMP out in vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2      ; the track-start edge, no
 * NMOS path is made strong rather than the load small.
 XMN out in tail vss sg13_lv_nmos w=16u l=0.2u ng=4    ; switch only, drops little of the tail voltage
 XMS tail vdd vss vss sg13_lv_nmos w=8u l=0.2u ng=2    ; fixed path, 45 fs at slow_cold from about 1.5 mA of edge current
-XMW tail vctrl vss vss sg13_lv_nmos w=3.5u l=0.2u     ; trimmed path, 4 ps of range or more at fast_hot
+XMW tail vctrl vss vss sg13_lv_nmos w=12u l=0.2u ng=3 ; trimmed path, 8 to 11 ps of range against a skew sigma near 1.5 ps
 
 .ends delay_cell

@@ -10,10 +10,10 @@ XMN2 dd d1 vss vss sg13_lv_nmos w=2u l=0.2u
 
 * sampling-edge gate
 * trkb rises straight from the fall of d, so the sampling edge skips the delay
-XMPA trkb d vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2      ; drives both switches' gate discharge
-XMPB trkb dd vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
-XMNA trkb d nand vss sg13_lv_nmos w=4u l=0.2u ng=2     ; stacked pair, twice the single width
-XMNB nand dd vss vss sg13_lv_nmos w=4u l=0.2u ng=2
+XMPA trkb d vdd vdd sg13_lv_pmos w=10u l=0.2u ng=4     ; fast rise on 70 fF, a slow stage here turns its mismatch into skew
+XMPB trkb dd vdd vdd sg13_lv_pmos w=10u l=0.2u ng=4
+XMNA trkb d nand vss sg13_lv_nmos w=6u l=0.2u ng=2     ; stacked pair, twice the single width
+XMNB nand dd vss vss sg13_lv_nmos w=6u l=0.2u ng=2
 
 * track phase
 XMP3 trk trkb vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2

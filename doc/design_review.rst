@@ -20,7 +20,7 @@ The plan of latskew was reviewed before design work began, by reviewers who work
    * - 2
      - An NMOS sub-ADC switch at the 0.9 V follower output never turned on, so the follower ran unloaded.
      - serious
-     - The sub-ADC input model is a transmission gate onto 150 fF clocked by ``hold_x``, and the held sample is read on that capacitor after its switch opens. ``hold_x`` falls one gate after the delay cell output rises, well before tracking restarts.
+     - The sub-ADC input model is a PMOS switch (an NMOS barely conducts at the 0.6 to 1.0 V follower output) onto 150 fF, clocked by ``hold_x``, with a half-size dummy that cancels its gate feedthrough. The held sample is read on that capacitor after its switch opens. ``hold_x`` falls one gate after the delay cell output rises, well before tracking restarts.
      - ``function`` and ``image`` benches read the sub-ADC capacitors (benches/subadc_load.spice)
    * - 3
      - The offset difference between the channels had no budget, and its fs/2 tone alone can take SNDR to 44 dB.

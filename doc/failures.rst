@@ -17,3 +17,23 @@ Maximum time step of the long runs
 ----------------------------------
 
 With the trapezoidal rule, a 256-sample run at a 20 ps maximum step gave SFDR 3.5 dB lower and SNDR 1.3 dB lower than at 5 ps. Gear integration at 20 ps agrees with the trapezoidal rule at 5 ps within 0.3 dB, so every simulation runs with ``method=gear``.
+
+Held sample following the follower's lag
+----------------------------------------
+
+With a 400 um wide follower at L of 0.3 um and 1.5 mm wide current-source units at L of 1 um, the held differential sample came out 1.25 times the input (``function`` bench, typical, schematic). The follower's gate capacitance was about four times Cs, and its output, loaded by the current sources' drain capacitance, lagged the input at the sampling instant. Once the switch opened, the gate charge redistributed until the follower settled, which moved the held value by about four times that lag. The follower was reshaped to sixteen 22.5 um devices at L of 0.25 um and the current source to ten units of 60 um at L of 0.5 um, which brought the gain to 0.955.
+
+Bias drift through the record
+-----------------------------
+
+The follower bias was filtered by 21 kohm into about 8 pF of current-source gates. When the clocks started, the follower outputs kicked vbp down by 30 mV, and it took several hundred nanoseconds to recover. The follower current drifted through the whole record and put sidebands next to the tone, so SFDR fell to 48.7 dBc at typical. The filter resistor was cut to about 300 ohm, so vbp settles within the 20 ns that every run discards, and SFDR rose to 61.7 dBc (``function`` bench, typical, schematic).
+
+Skew from slow driver stages
+----------------------------
+
+With mismatch, the switch gates of the two channels fell 1.4 to 2 ps apart (sigma over four draws at typical), against a budget of 0.6 ps. Runs with the mismatch of one group of devices turned off showed that the switch driver held most of it: the NAND gate and the track-phase inverter each switch a large load from a slow input edge, so 1 to 2% of current mismatch became picoseconds. Widening the NAND gate cut the clock-to-gate delay from 265 to 207 ps but left the sigma near 1.5 ps. The delay line was widened instead to cover the skew (see below), and the skew itself is still above its budget.
+
+Delay range too small for the skew
+-----------------------------------
+
+With a 3.5 um trimmed NMOS the range was 4.5 to 5.2 ps, which corrects only about 2.5 ps either side of code 32. The trimmed NMOS was widened to 12 um. At 8 um the delay saturated at high codes and code 32 sat at 60 to 65% of the range, so the DAC's taps were moved down to run from 0.375 vdd to 0.71 vdd, where the response is steeper. The range is then 8.2 ps at fast_hot and 10.7 ps at slow_cold, with code 32 at 46 to 63% of it.

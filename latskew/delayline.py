@@ -64,6 +64,33 @@ def read_delays(path):
     return [delays[code] for code in range(CODES)]
 
 
+def pick_code(delay_of, skew, middle=32):
+    """The code whose delay change cancels a skew, by bisection on a delay that falls as the code rises.
+
+    A channel late by skew wants that much less delay. delay_of(code) is called only for the codes
+    the search visits, and the codes visited are returned with the pick.
+    """
+    known = {}
+
+    def delay(code):
+        if code not in known:
+            known[code] = float(delay_of(code))
+            if not math.isfinite(known[code]):
+                raise ValueError(f"delay at code {code} is not finite")
+        return known[code]
+
+    target = delay(middle) - skew
+    low, high = (middle, CODES - 1) if skew > 0 else (0, middle)
+    while high - low > 1:
+        centre = (low + high) // 2
+        if delay(centre) > target:
+            low = centre
+        else:
+            high = centre
+    best = min((low, high), key=lambda code: abs(delay(code) - target))
+    return best, sorted(known)
+
+
 def worst(values, pick):
     if pick not in ("min", "max"):
         raise ValueError(f"pick must be min or max, not {pick!r}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from latskew.delayline import figures, read_delays, worst
+from latskew.delayline import figures, pick_code, read_delays, worst
 
 ROOT = Path(__file__).parents[1]
 
@@ -131,3 +131,26 @@ def test_worst_in_both_orders():
 def test_worst_rejects_bad_input(values, pick):
     with pytest.raises(ValueError):
         worst(values, pick)
+
+
+def line(slope_fs, start=270e-12, bow=0.0):
+    """A delay that falls with the code, slightly bowed so that steps differ."""
+    return lambda code: start - slope_fs * 1e-15 * code - bow * 1e-15 * (code - 32) ** 2
+
+
+@pytest.mark.parametrize("skew, expected", [(1.5e-12, 32 + 10), (-1.5e-12, 32 - 10), (0.0, 32), (20e-12, 63), (-20e-12, 0)])
+def test_pick_code_cancels_skew(skew, expected):
+    code, visited = pick_code(line(150), skew)
+    assert code == expected
+    assert len(visited) <= 8
+
+
+def test_pick_code_takes_nearest():
+    # 1.0 ps at 150 fs a code lies between codes 38 and 39, nearer 39
+    code, _ = pick_code(line(150), 1.0e-12)
+    assert code == 39
+
+
+def test_pick_code_rejects_nan():
+    with pytest.raises(ValueError):
+        pick_code(lambda code: float("nan"), 1e-12)

@@ -40,7 +40,7 @@ The plan of latskew was reviewed before design work began, by reviewers who work
    * - 6
      - Seven short stages per clock path gave 1.2 to 1.7 ps of skew sigma, more than a 4 ps line with code 32 off centre can correct.
      - serious
-     - At most five stages from clock pin to switch gate, all with L of 0.2 um or more, and code 32 within 10% of the middle of the range.
+     - At most five stages from clock pin to switch gate, all with L of 0.2 um or more, and code 32 within 10% of the middle of the range. The first cut keeps L of 0.2 um in the clock receiver, delay cell and driver, but the switch's gate discharge uses 0.13 um and its sampling edge also waits for the track-phase inverter. Its skew sigma is about 1.5 ps, so the delay range was widened to 8 to 11 ps, with code 32 at 46 to 63% of it (doc/failures.rst).
      - ``image`` row; ``vdl_range`` row
    * - 7
      - CI time left out the 64-code sweeps, and the transmission-gate trees were most of the devices in every run.

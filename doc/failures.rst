@@ -37,3 +37,13 @@ Delay range too small for the skew
 -----------------------------------
 
 With a 3.5 um trimmed NMOS the range was 4.5 to 5.2 ps, which corrects only about 2.5 ps either side of code 32. The trimmed NMOS was widened to 12 um. At 8 um the delay saturated at high codes and code 32 sat at 60 to 65% of the range, so the DAC's taps were moved down to run from 0.375 vdd to 0.71 vdd, where the response is steeper. The range is then 8.2 ps at fast_hot and 10.7 ps at slow_cold, with code 32 at 46 to 63% of it.
+
+Offset difference between the channels (open)
+---------------------------------------------
+
+In mismatch draw 2 the fs/2 tone sits at -44 dBc at every corner, an offset difference of about 2 mV between the channels, and SNDR falls to 42.97 to 43.94 dB against 44 dB (``image`` bench, schematic). The followers alone give a DC offset difference of 0.45 mV sigma over 60 draws at typical, so most of it arises while sampling or holding, for example in the switches' charge injection. It is not fixed yet, and the row stands in signoff/pending.
+
+Correction overshoot
+--------------------
+
+The code picked from the sweep deck's delays left a residual skew of up to 0.59 ps, where one code step is about 0.15 ps. The sweep deck times the positive-side switch gate from a quiet input, and the whole-circuit run takes the skew from the held samples, so the two differ slightly in what they call a delay. The image still meets -55 dBc in every draw. The model's loop, which acts on the held samples, will replace this search.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of latskew was reviewed before design work began, by reviewers who worked concrete cases through it and reported only faults they could show. The table keeps each finding with the fix that the plan took and the test or run that covers it. Findings marked serious each have a bench or test.
+The plan of latskew was reviewed before design work began by working concrete cases through it, and only faults that could be shown were reported. The table keeps each finding with the fix that the plan took and the test or run that covers it. Findings marked serious each have a bench or test.
 
 .. list-table::
    :header-rows: 1

@@ -35,7 +35,7 @@ Every figure below comes from the schematic: the whole front end as transistors 
 | Image at typical (stretch) | at most -65 dBc | -59.1 and -55.2 dBc | missed |
 | SFDR at typical (stretch) | at least 56 dBc | 59.1 to 62.9 dBc | met |
 
-Before correction, the skew between the channels was -0.16 to 3.70 ps over the six draws, and the image -44.8 to -60.8 dBc. Channel B's code came to 31 to 60, and the skew after correction was -0.51 to 0.59 ps. The fs/2 tone of the channels' offset difference is -44 dBc in draw 2 at every corner, which is what takes its SNDR under 44 dB. The non-overlap time between the channels is 385 to 590 ps at codes 0 and 63, far above the 15 ps the plan asks for.
+Before correction, the skew between the channels was -0.16 to 3.70 ps over the six draws, and the image -44.8 to -60.8 dBc. Channel B's code came to 31 to 60, and the skew after correction was -0.51 to 0.59 ps. The fs/2 tone of the channels' offset difference is -44 dBc in draw 2 at every corner, which is what takes its SNDR under 44 dB. The non-overlap time between the channels is 385 to 590 ps at codes 0 and 63, far above the 15 ps target.
 
 Open items, each with its reason, are listed in signoff/pending, and CI prints them. The drawn ti_core, the real-number model with its loop, the skew detector RTL and its flow, the datasheet and the planted faults are not built yet. Until the model's loop exists, the image bench picks channel B's code by a direct search on the sweep deck's delays.
 
@@ -69,7 +69,7 @@ A higher code gives a higher vctrl and less delay, so channel B samples earlier.
 
 ## Limits of the first cut
 
-The bootstrap switch lets its bottom plate dip to -0.16 V as tracking starts, so its top-plate devices see up to 1.30 V at slow_cold and 1.37 V at fast_hot for a moment, and the sampling switch sees up to 1.58 V from gate to bulk while it conducts. The skew between the channels before correction has a sigma of about 1.5 ps at typical, above the 0.6 ps that the plan budgets, mostly from the switch driver, so the delay line was given 8 to 11 ps of range to cover it. doc/failures.rst records these and the other failures met so far.
+The bootstrap switch lets its bottom plate dip to -0.16 V as tracking starts, so its top-plate devices see up to 1.30 V at slow_cold and 1.37 V at fast_hot for a moment, and the sampling switch sees up to 1.58 V from gate to bulk while it conducts. The skew between the channels before correction has a sigma of about 1.5 ps at typical, above its 0.6 ps budget, mostly from the switch driver, so the delay line was given 8 to 11 ps of range to cover it. doc/failures.rst records these and the other failures met so far.
 
 ## Files
 

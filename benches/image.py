@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
 # Interleaving image after skew correction
-#
-# Run by signoff once for each corner and mismatch draw. A whole-circuit run at codes 32 and 32
-# gives the skew between the channels from a sine fit. A direct search on the sweep deck's
-# delays picks channel B's code, visiting only the codes it needs, and a whole-circuit run at
-# that code gives the figures.
 
 import os
 import re

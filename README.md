@@ -116,4 +116,4 @@ The front end has about 600 devices, of which the two delay DACs hold 412. A 256
 | power | typical | under 1 |
 | headroom | 3 corners | under 1 |
 
-The whole `signoff run` took 45 minutes on 8 cores (219 core-minutes), and CI adds about a minute of installs and tests to it.
+The whole `signoff run` took 40 to 45 minutes on 8 cores (about 216 core-minutes), and a whole CI run on a clean clone, installs and tests included, took 40 minutes.

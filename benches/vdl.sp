@@ -1,7 +1,6 @@
-latskew delay line: one sampling edge of channel B a code
+latskew delay line: channel B's sampling instant at every code
 .include ../circuit/latskew.spice
 .include subadc_load.spice
-.param code_b=32
 
 * supply and reference
 VDD vdd 0 {vdd}
@@ -10,31 +9,33 @@ RREF iref 0 1meg                           ; its output resistance
 
 * clocks, 50 ohm and 30 ps edges
 * From the operating point channel A tracks and B holds, so B's boost capacitor starts charged.
-* B tracks from 0.2 ns and samples at 1.2 ns, when A starts tracking again.
+* B tracks from 0.2 ns and samples after clkn falls at 1.2 ns, when A starts tracking again.
 VCKP ckp 0 pulse({vdd} 0 0.2n 30p 30p 0.97n 2n)
 VCKN ckn 0 pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
 RCKP ckp clkp 50
 RCKN ckn clkn 50
 
-* quiet input at common mode
-VIN sig 0 0.3
-RINP sig inp 25
-RINN sig inn 25
+* differential ramp through the common mode
+* The held difference on channel B's Cs over the ramp's slope gives the sampling instant, so the
+* delay includes whatever moves the instant the held samples see (gate slew, threshold, injection).
+* 0.75 V/ns a side crosses 0.3 V at 1.41 ns and stays linear from 1.21 to 1.61 ns, which covers
+* B's sampling instant at every corner and code. A second run at code 32 with 10 mV added to the
+* difference calibrates the held difference's own slope, which the sampling gain makes about a
+* tenth less than the ramp's.
+VINP sigp offp pwl(0 0.15 1.21n 0.15 1.61n 0.45)
+VINN sign offn pwl(0 0.45 1.21n 0.45 1.61n 0.15)
+VOFFP offp 0 0
+VOFFN offn 0 0
+RINP sigp inp 25
+RINN sign inn 25
 
-* channel B code
-VC5 code5 0 {vdd*(floor(code_b/32)-2*floor(code_b/64))}
-VC4 code4 0 {vdd*(floor(code_b/16)-2*floor(code_b/32))}
-VC3 code3 0 {vdd*(floor(code_b/8)-2*floor(code_b/16))}
-VC2 code2 0 {vdd*(floor(code_b/4)-2*floor(code_b/8))}
-VC1 code1 0 {vdd*(floor(code_b/2)-2*floor(code_b/4))}
-VC0 code0 0 {vdd*(code_b-2*floor(code_b/2))}
-
-* fine step around the sampling edge
-* Breakpoints every 0.5 ps from tfine hold the time step fixed where B's gate falls,
-* so the delay of every code is taken on the same grid.
-.param tfine=10n
-VFINE fine 0 pulse(0 1 {tfine} 0.5p 0.5p 0.5p 2p)
-RFINE fine 0 1k
+* channel B code pins, each vdd times its bit, set by alter in the sweep
+EC5 code5 0 vdd 0 0
+EC4 code4 0 vdd 0 0
+EC3 code3 0 vdd 0 0
+EC2 code2 0 vdd 0 0
+EC1 code1 0 vdd 0 0
+EC0 code0 0 vdd 0 0
 
 * front end and sub-ADC inputs
 XDUT vdd 0 inp inn clkp clkn iref code5 code4 code3 code2 code1 code0 outap outan outbp outbn hold_a hold_b latskew
@@ -43,50 +44,93 @@ XLAN outan heldan hold_a vdd 0 subadc_load
 XLBP outbp heldbp hold_b vdd 0 subadc_load
 XLBN outbn heldbn hold_b vdd 0 subadc_load
 
-.save v(vdd) v(clkn) v(xdut.xcore.xsbp.gate) v(xdut.xcore.xsap.gate)
-.tran 10p 1.9n
+.option noopiter
+.save v(vdd) v(clkn) v(xdut.sbp) v(xdut.sbn) v(xdut.xcore.xsbp.gate) v(xdut.xcore.xsap.gate)
 
 .control
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
-let code = 0
+let tcross = 1.41e-9
+let ramp = 1.5e9
+let slope = 0
+let held_base = 0
 let half = 0
 let level = 0
-let fine_start = 0
-let stop = 0
+let bit = 0
+let code = 0
+let held = 0
+let delay = 0
 let nonoverlap_ps = 0
+let open_level = 0
+let close_level = 0
+let track_a_ps = 0
+let track_b_ps = 0
 
-* find B's sampling edge on a coarse step
-alterparam code_b = 32
-reset
-tran 10p 1.9n
-let half = v(vdd)[0]/2
-let level = 0.3 + half
-meas tran edge when v(xdut.xcore.xsbp.gate)=$&level fall=1 td=1n
-let fine_start = edge - 25p
-let stop = edge + 25p
+* calibrate the held slope at code 32
+alter @ec5[gain] = 1
+tran 20p 1.65n
+let difference = v(xdut.sbp) - v(xdut.sbn)
+meas tran held_base find difference at=1.64n
+alter voffp dc = 0.005
+alter voffn dc = -0.005
+tran 20p 1.65n
+let difference = v(xdut.sbp) - v(xdut.sbn)
+meas tran held find difference at=1.64n
+let slope = ramp*(held - held_base)/0.01
+print slope
+alter voffp dc = 0
+alter voffn dc = 0
 
 foreach each $codes
+  * set the code pins, MSB first
   let code = $each
-  alterparam code_b = $each
-  alterparam tfine = $&fine_start
-  reset
-  tran 10p $&stop
+  let bit = floor(code/32)
+  alter @ec5[gain] = $&bit
+  let bit = floor(code/16) - 2*floor(code/32)
+  alter @ec4[gain] = $&bit
+  let bit = floor(code/8) - 2*floor(code/16)
+  alter @ec3[gain] = $&bit
+  let bit = floor(code/4) - 2*floor(code/8)
+  alter @ec2[gain] = $&bit
+  let bit = floor(code/2) - 2*floor(code/4)
+  alter @ec1[gain] = $&bit
+  let bit = code - 2*floor(code/2)
+  alter @ec0[gain] = $&bit
 
-  * switch gates are timed where they cross the input common mode plus half the supply
-  meas tran delay trig v(clkn) val=$&half fall=1 td=1n targ v(xdut.xcore.xsbp.gate) val=$&level fall=1 td=1n
+  * sample the ramp once, read the held difference when the gate has long fallen
+  tran 20p 1.65n
+  let half = v(vdd)[0]/2
+  meas tran clock_edge when v(clkn)=$&half fall=1 td=1n
+  let difference = v(xdut.sbp) - v(xdut.sbn)
+  meas tran held find difference at=1.64n
+  let delay = tcross + held/slope - clock_edge
   print code delay >> delays.txt
 
-  * non-overlap at both edges, on the coarse step
+  * non-overlap and track time at both ends of the range
+  * A switch opens when its gate falls to about its input plus vdd/2, taken at the positive
+  * full-scale input, and the other closes when its gate rises past its lower terminal plus
+  * vdd/2, taken at the negative full scale that its held sample nearly is near Nyquist.
   if code = 0 | code = 63
-    alterparam tfine = 10n
-    reset
+    let open_level = 0.425 + half
+    let close_level = 0.175 + half
+    let level = 0.3 + half
     tran 10p 3.1n
-    meas tran nonoverlap_ba trig v(xdut.xcore.xsbp.gate) val=$&level fall=1 td=1n targ v(xdut.xcore.xsap.gate) val=$&level rise=1 td=1n
-    meas tran nonoverlap_ab trig v(xdut.xcore.xsap.gate) val=$&level fall=1 td=2n targ v(xdut.xcore.xsbp.gate) val=$&level rise=1 td=2n
-    let nonoverlap_ps = nonoverlap_ba*1e12
+    meas tran b_open when v(xdut.xcore.xsbp.gate)=$&open_level fall=1 td=1n
+    meas tran a_close when v(xdut.xcore.xsap.gate)=$&close_level rise=1 td=1n
+    meas tran a_open when v(xdut.xcore.xsap.gate)=$&open_level fall=1 td=2n
+    meas tran b_close when v(xdut.xcore.xsbp.gate)=$&close_level rise=1 td=2n
+    let nonoverlap_ps = (a_close - b_open)*1e12
     print code nonoverlap_ps
-    let nonoverlap_ps = nonoverlap_ab*1e12
+    let nonoverlap_ps = (b_close - a_open)*1e12
     print code nonoverlap_ps
+
+    * track time, closing to opening through the common mode plus vdd/2
+    meas tran b_track_start when v(xdut.xcore.xsbp.gate)=$&level rise=1
+    meas tran b_track_end when v(xdut.xcore.xsbp.gate)=$&level fall=1 td=1n
+    meas tran a_track_start when v(xdut.xcore.xsap.gate)=$&level rise=1 td=1n
+    meas tran a_track_end when v(xdut.xcore.xsap.gate)=$&level fall=1 td=2n
+    let track_a_ps = (a_track_end - a_track_start)*1e12
+    let track_b_ps = (b_track_end - b_track_start)*1e12
+    print code track_a_ps track_b_ps
   end
 end
 .endc

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from latskew.delayline import pick_code, read_code_delays  # noqa: E402
-from latskew.held import COLUMNS, figures  # noqa: E402
+from latskew.held import COLUMNS, PRINTED, figures  # noqa: E402
 from latskew.waveform import read_wrdata  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent

@@ -64,43 +64,47 @@ def read_delays(path):
     return [delays[code] for code in range(CODES)]
 
 
-def pick_code(delay_of, skew, middle=32):
-    """The code whose delay change cancels a skew, by bisection on a delay that falls as the code rises.
+def pick_code(delays_of, skew, middle=32, step_guess=150e-15, rounds=4):
+    """The code whose delay change cancels a skew, on a delay that falls as the code rises.
 
-    A channel late by skew wants that much less delay. delay_of(code) is called only for the codes
-    the search visits, and the codes visited are returned with the pick.
+    A channel late by skew wants that much less delay. delays_of(codes) returns {code: delay} for a
+    list of codes, so that a sweep can run them together. The search starts from a guess at
+    step_guess a code, then visits windows of five codes around its estimate until the target lies
+    between the picked code and a visited neighbour, or the picked code is a rail.
     """
     known = {}
 
-    def delay(code):
-        if code not in known:
-            known[code] = float(delay_of(code))
+    def visit(codes):
+        wanted = sorted({code for code in codes if 0 <= code < CODES and code not in known})
+        if not wanted:
+            return
+        found = delays_of(wanted)
+        for code in wanted:
+            if code not in found:
+                raise ValueError(f"no delay at code {code}")
+            known[code] = float(found[code])
             if not math.isfinite(known[code]):
                 raise ValueError(f"delay at code {code} is not finite")
-        return known[code]
 
-    target = delay(middle) - skew
-    low, high = (middle, CODES - 1) if skew > 0 else (0, middle)
-    while high - low > 1:
-        centre = (low + high) // 2
-        if delay(centre) > target:
-            low = centre
-        else:
-            high = centre
-    best = min((low, high), key=lambda code: abs(delay(code) - target))
-    return best, sorted(known)
+    def clamp(code):
+        return min(max(int(code), 0), CODES - 1)
 
+    visit([middle, clamp(middle + round(skew / step_guess))])
+    target = known[middle] - skew
+    for _ in range(rounds):
+        best = min(sorted(known), key=lambda code: abs(known[code] - target))
+        neighbour = best + (1 if known[best] > target else -1)
+        if not 0 <= neighbour < CODES or neighbour in known:
+            return best, sorted(known)
 
-def worst(values, pick):
-    if pick not in ("min", "max"):
-        raise ValueError(f"pick must be min or max, not {pick!r}")
-    values = list(values.values()) if isinstance(values, dict) else list(values)
-    if not values:
-        raise ValueError("no values")
-    values = [float(value) for value in values]
-    if not all(math.isfinite(value) for value in values):
-        raise ValueError("values are not finite")
-    return min(values) if pick == "min" else max(values)
+        # Estimate the target's code from the visited span, and look around it
+        low, high = min(known), max(known)
+        slope = (known[low] - known[high]) / (high - low) if high > low else 0.0
+        slope = slope if slope > 0 else step_guess
+        centre = clamp(round(best + (known[best] - target) / slope))
+        visit(range(centre - 2, centre + 3))
+        visit([neighbour])
+    raise ValueError(f"no code brackets the target after {rounds} rounds")
 
 
 def main(arguments):

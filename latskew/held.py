@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from latskew.sinefit import channel_skew
+from latskew.sinefit import channel_skew, fit_sine
 from latskew.spectrum import interleave_figures, sfdr_dbc
 from latskew.waveform import held_samples, interleave, read_wrdata
 
@@ -29,6 +29,15 @@ def samples(data, count=COUNT, start=START):
     return interleave(*channels, count, start)
 
 
+def quarter_residuals(residual):
+    """Rms of a fit's residual over the first and the last quarter of the record."""
+    quarter = len(residual) // 4
+    if quarter < 2:
+        raise ValueError(f"{len(residual)} samples are too few for quarters")
+    first, last = residual[:quarter], residual[-quarter:]
+    return np.sqrt(np.mean(first**2)), np.sqrt(np.mean(last**2))
+
+
 def figures(data, cycles, count=COUNT, start=START):
     x = samples(data, count, start)
     found = interleave_figures(x, cycles)
@@ -39,7 +48,21 @@ def figures(data, cycles, count=COUNT, start=START):
     found["sfdr_a_dbc"] = sfdr_dbc(x[0::2], cycles)
     found["sfdr_b_dbc"] = sfdr_dbc(x[1::2], cycles)
     found["amplitude_v"] = (x.max() - x.min()) / 2
+
+    # Compare the channels' fits and show any drift through the record
+    fit_a = fit_sine(nominal, x[0::2], FREQUENCY)
+    fit_b = fit_sine(nominal + PERIOD / 2, x[1::2], FREQUENCY)
+    found["gain_mismatch_pct"] = 100 * (fit_b["amplitude"] / fit_a["amplitude"] - 1)
+    found["offset_difference_mv"] = 1000 * (fit_b["offset"] - fit_a["offset"])
+    for name, fit in (("a", fit_a), ("b", fit_b)):
+        first, last = quarter_residuals(fit["residual"])
+        found[f"residual_{name}_first_mv"] = 1000 * first
+        found[f"residual_{name}_last_mv"] = 1000 * last
     return found
+
+
+PRINTED = ("sndr_db", "image_dbc", "fs2_dbc", "sfdr_a_dbc", "sfdr_b_dbc", "skew_ps", "amplitude_v", "gain_mismatch_pct",
+           "offset_difference_mv", "residual_a_first_mv", "residual_a_last_mv", "residual_b_first_mv", "residual_b_last_mv")
 
 
 def main(arguments):
@@ -51,7 +74,7 @@ def main(arguments):
     except ValueError as error:
         print(f"held samples: {error}", file=sys.stderr)
         return 1
-    for name in ("sndr_db", "image_dbc", "fs2_dbc", "sfdr_a_dbc", "sfdr_b_dbc", "skew_ps", "amplitude_v"):
+    for name in PRINTED:
         print(f"{name} = {found[name]:.6g}")
     return 0
 

@@ -23,6 +23,7 @@ def fit_sine(t, x, frequency):
         "phase": np.arctan2(a, b),
         "offset": c,
         "residual_rms": np.sqrt(np.mean(residual**2)),
+        "residual": residual,
     }
 
 

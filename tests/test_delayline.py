@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from latskew.delayline import figures, pick_code, read_delays, worst
+from latskew.delayline import figures, pick_code, read_delays
 
 ROOT = Path(__file__).parents[1]
 
@@ -116,41 +116,48 @@ def test_command_fails_on_bad_file(tmp_path):
     assert run_command().returncode != 0
 
 
-def test_worst_in_both_orders():
-    for values in ([3.0, -1.0, 7.5], [7.5, -1.0, 3.0]):
-        assert worst(values, "min") == -1.0
-        assert worst(values, "max") == 7.5
-    assert worst({"typical": 2.0, "slow_cold": 5.0, "fast_hot": 1.0}, "max") == 5.0
-
-
-@pytest.mark.parametrize(
-    "values, pick",
-    [([1.0, float("nan")], "min"), ([], "max"), ({}, "min"), ([1.0, 2.0], "mean"), ([1.0, float("inf")], "max")],
-    ids=["nan", "empty", "empty dict", "pick word", "inf"],
-)
-def test_worst_rejects_bad_input(values, pick):
-    with pytest.raises(ValueError):
-        worst(values, pick)
-
-
 def line(slope_fs, start=270e-12, bow=0.0):
     """A delay that falls with the code, slightly bowed so that steps differ."""
     return lambda code: start - slope_fs * 1e-15 * code - bow * 1e-15 * (code - 32) ** 2
 
 
+def batched(delay):
+    """delays_of for pick_code, which counts its calls."""
+    calls = []
+
+    def delays_of(codes):
+        calls.append(list(codes))
+        return {code: delay(code) for code in codes}
+
+    return delays_of, calls
+
+
 @pytest.mark.parametrize("skew, expected", [(1.5e-12, 32 + 10), (-1.5e-12, 32 - 10), (0.0, 32), (20e-12, 63), (-20e-12, 0)])
 def test_pick_code_cancels_skew(skew, expected):
-    code, visited = pick_code(line(150), skew)
+    delays_of, calls = batched(line(150))
+    code, visited = pick_code(delays_of, skew)
     assert code == expected
-    assert len(visited) <= 8
+    assert len(visited) <= 12 and len(calls) <= 3
+
+
+@pytest.mark.parametrize("slope_fs, bow", [(100, 0.0), (220, 0.0), (150, 2.0), (150, -2.0)])
+def test_pick_code_when_the_guess_is_off(slope_fs, bow):
+    # The target is found even where the step differs from the guess and the curve bends
+    delay = line(slope_fs, bow=bow)
+    for skew in (1.2e-12, -1.2e-12):
+        code, _ = pick_code(batched(delay)[0], skew)
+        target = delay(32) - skew
+        assert all(abs(delay(code) - target) <= abs(delay(other) - target) for other in range(64))
 
 
 def test_pick_code_takes_nearest():
     # 1.0 ps at 150 fs a code lies between codes 38 and 39, nearer 39
-    code, _ = pick_code(line(150), 1.0e-12)
+    code, _ = pick_code(batched(line(150))[0], 1.0e-12)
     assert code == 39
 
 
-def test_pick_code_rejects_nan():
+def test_pick_code_rejects_bad_delays():
     with pytest.raises(ValueError):
-        pick_code(lambda code: float("nan"), 1e-12)
+        pick_code(lambda codes: {code: float("nan") for code in codes}, 1e-12)
+    with pytest.raises(ValueError):
+        pick_code(lambda codes: {}, 1e-12)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from latskew.held import COLUMNS, FREQUENCY, figures, main, samples
+from latskew.held import COLUMNS, FREQUENCY, figures, main, quarter_residuals, samples
 from latskew.waveform import read_wrdata
 
 ROOT = Path(__file__).parents[1]
@@ -30,13 +30,14 @@ def held_wave(t, hold_falls, values):
     return np.where(index >= 0, values[np.clip(index, 0, None)], 0.0)
 
 
-def write_run(path, skew=0.0, gain_b=1.0, offset_b=0.0):
+def write_run(path, skew=0.0, gain_b=1.0, offset_b=0.0, extra_a=0.0, extra_b=0.0):
     t = np.arange(0, 279e-9, STEP)
     dither = np.random.default_rng(3).normal(0, 1e-7, (2, 140))
     columns = {"time": t}
-    for channel, (name, start, gain, offset, late) in enumerate((("a", 1.7e-9, 1.0, 0.0, 0.0), ("b", 2.7e-9, gain_b, offset_b, skew))):
+    channels = (("a", 1.7e-9, 1.0, 0.0, 0.0, extra_a), ("b", 2.7e-9, gain_b, offset_b, skew, extra_b))
+    for channel, (name, start, gain, offset, late, extra) in enumerate(channels):
         falls = start + 2e-9 * np.arange(140)
-        signal = gain * AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * (falls + late) + 0.4) + offset + dither[channel]
+        signal = gain * AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * (falls + late) + 0.4) + offset + dither[channel] + extra
         columns[f"{name}_p"] = held_wave(t, falls, 0.85 + signal / 2)
         columns[f"{name}_n"] = held_wave(t, falls, 0.85 - signal / 2)
         columns[f"hold_{name}"] = hold_wave(t, start)
@@ -68,6 +69,31 @@ def test_gain_and_offset_mismatch(tmp_path):
     assert found["fs2_dbc"] == pytest.approx(10 * np.log10(1e-3**2 / ((AMPLITUDE * 1.005) ** 2 / 2)), abs=0.1)
 
 
+@pytest.mark.parametrize("gain_b, offset_b", [(1.004, 1.5e-3), (0.996, -1.5e-3)])
+def test_gain_and_offset_difference(tmp_path, gain_b, offset_b):
+    found = figures(read_wrdata(write_run(tmp_path / "held.txt", gain_b=gain_b, offset_b=offset_b), COLUMNS), 125)
+    assert found["gain_mismatch_pct"] == pytest.approx(100 * (gain_b - 1), abs=0.002)
+    assert found["offset_difference_mv"] == pytest.approx(1000 * offset_b, abs=0.01)
+
+
+def test_drift_shows_in_its_quarter(tmp_path):
+    # A settles from 2 mV over its first samples while B drifts away over its last ones
+    index = np.arange(140)
+    settling = 2e-3 * np.exp(-index / 3.0)
+    drifting = np.where(index > 110, 1e-4 * (index - 110), 0.0)
+    found = figures(read_wrdata(write_run(tmp_path / "held.txt", extra_a=settling, extra_b=drifting), COLUMNS), 125)
+    assert found["residual_a_first_mv"] > 3 * found["residual_a_last_mv"]
+    assert found["residual_b_last_mv"] > 3 * found["residual_b_first_mv"]
+
+
+def test_quarter_residuals_in_both_orders():
+    residual = np.array([1.0] * 4 + [0.0] * 8 + [2.0] * 4)
+    assert quarter_residuals(residual) == pytest.approx((1.0, 2.0))
+    assert quarter_residuals(residual[::-1]) == pytest.approx((2.0, 1.0))
+    with pytest.raises(ValueError):
+        quarter_residuals(np.ones(7))
+
+
 def test_channel_order(tmp_path):
     data = read_wrdata(write_run(tmp_path / "held.txt", offset_b=0.1), COLUMNS)
     x = samples(data)
@@ -94,7 +120,7 @@ def test_command(tmp_path):
     assert done.returncode == 0
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["skew_ps"]) == pytest.approx(1.0, abs=0.01)
-    assert set(printed) >= {"sndr_db", "image_dbc", "fs2_dbc", "sfdr_a_dbc", "sfdr_b_dbc"}
+    assert set(printed) >= {"sndr_db", "image_dbc", "fs2_dbc", "sfdr_a_dbc", "sfdr_b_dbc", "gain_mismatch_pct", "residual_b_last_mv"}
 
 
 @pytest.mark.parametrize("text", ["", "time a_p\n0 1\n1e-9 2\n", "time a_p a_n b_p b_n hold_a hold_b\n0 1 2 3 x 5 6\n"])

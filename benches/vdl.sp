@@ -16,8 +16,11 @@ RCKP ckp clkp 50
 RCKN ckn clkn 50
 
 * differential ramp through the common mode
-* The held difference on channel B's Cs over the ramp's slope gives the sampling instant, so the
-* delay includes whatever moves the instant the held samples see (gate slew, threshold, injection).
+* The difference on channel B's Cs over the ramp's slope gives the sampling instant, so the delay
+* includes whatever moves the instant the held samples see (gate slew, threshold, injection). It is
+* read as the gate falls through the input's common mode, where the switch is off and the follower
+* has not yet pulled the held node after it. Read later, the follower's settling makes it depend on
+* the time step by about a millivolt.
 * 0.75 V/ns a side crosses 0.3 V at 1.41 ns and stays linear from 1.21 to 1.61 ns, which covers
 * B's sampling instant at every corner and code. A second run at code 32 with 10 mV added to the
 * difference calibrates the held difference's own slope, which the sampling gain makes about a
@@ -67,14 +70,14 @@ let track_b_ps = 0
 
 * calibrate the held slope at code 32
 alter @ec5[gain] = 1
-tran 20p 1.65n
+tran 10p 1.65n
 let difference = v(xdut.sbp) - v(xdut.sbn)
-meas tran held_base find difference at=1.64n
+meas tran held_base find difference when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=1n
 alter voffp dc = 0.005
 alter voffn dc = -0.005
-tran 20p 1.65n
+tran 10p 1.65n
 let difference = v(xdut.sbp) - v(xdut.sbn)
-meas tran held find difference at=1.64n
+meas tran held find difference when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=1n
 let slope = ramp*(held - held_base)/0.01
 print slope
 alter voffp dc = 0
@@ -96,12 +99,12 @@ foreach each $codes
   let bit = code - 2*floor(code/2)
   alter @ec0[gain] = $&bit
 
-  * sample the ramp once, read the held difference when the gate has long fallen
-  tran 20p 1.65n
+  * sample the ramp once
+  tran 10p 1.65n
   let half = v(vdd)[0]/2
   meas tran clock_edge when v(clkn)=$&half fall=1 td=1n
   let difference = v(xdut.sbp) - v(xdut.sbn)
-  meas tran held find difference at=1.64n
+  meas tran held find difference when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=1n
   let delay = tcross + held/slope - clock_edge
   print code delay >> delays.txt
 

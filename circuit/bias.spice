@@ -1,15 +1,40 @@
 * Follower bias
 .subckt bias iref vbp vdd vss
 
-* reference diode
-XMD iref iref vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; one unit of the follower current sources
+* reference diode and its copy
+XMR iref iref vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12          ; one unit of the follower current sources
+XMC nd iref vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12            ; 100 uA into the NMOS diode
 
-* noise filter
-* The corner sits near 60 MHz, set by the 8 pF of gates of the 40 source units. A slower
-* filter let vbp drift through the whole record after the clocks started, which put sidebands
-* next to the tone.
-XRF iref vbp vss rppd w=2u l=2u                                ; about 300 ohm, vbp settles within the first 20 ns
-XCF vbp vdd cap_cmim w=20u l=20u                               ; referred to vdd, like the source gates
+* NMOS mirror, one to ten
+* L is 2 um and Vgs about 0.62 V at typical, so the diode sits near vbp and the output drains
+* see almost the same Vds. A wider, weaker device drops nd to 0.4 V and the ten-fold copy then runs
+* up to 14% high at fast_hot.
+XMND nd nd vss vss sg13_lv_nmos w=8u l=2u ng=2                 ; 0.8% sigma of the ratio, Vds 0.59 V at slow_cold
+XMN1 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
+XMN2 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
+XMN3 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
+XMN4 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
+XMN5 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
+XMN6 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
+XMN7 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
+XMN8 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
+XMN9 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
+XMN10 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2               ; 100 uA
+
+* follower gate diode, ten units
+* The clock start kicks vbp through the gate-drain capacitance of the 40 source units. Ten units
+* at 1 mA hold it with about 110 ohm on 11 pF, so vbp settles within 2 ns. Same unit and
+* current density as the sources, so the followers keep 1 mA a side.
+XMD1 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
+XMD2 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
+XMD3 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
+XMD4 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
+XMD5 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
+XMD6 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
+XMD7 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
+XMD8 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
+XMD9 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
+XMD10 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12          ; 100 uA
 
 * wire loads
 XCW1 vbp vss cparasitic c=20f                                  ; route to four follower sources

@@ -6,9 +6,9 @@ XMR iref iref vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12          ; one unit of the
 XMC nd iref vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12            ; 100 uA into the NMOS diode
 
 * NMOS mirror, one to ten
-* L is 2 um and Vgs about 0.62 V at typical, so the diode sits near vbp and the output drains
-* see almost the same Vds. A wider, weaker device drops nd to 0.4 V and the ten-fold copy then runs
-* up to 14% high at fast_hot.
+* L is 2 um and Vgs is about 0.62 V at typical, which puts nd close to vbp and gives the diode
+* and the ten outputs nearly the same Vds. At 10 um / 1 um nd fell to 0.45 V and the copy ran
+* 13% high at fast_hot.
 XMND nd nd vss vss sg13_lv_nmos w=8u l=2u ng=2                 ; 0.8% sigma of the ratio, Vds 0.59 V at slow_cold
 XMN1 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
 XMN2 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
@@ -22,9 +22,9 @@ XMN9 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
 XMN10 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2               ; 100 uA
 
 * follower gate diode, ten units
-* The clock start kicks vbp through the gate-drain capacitance of the 40 source units. Ten units
-* at 1 mA hold it with about 110 ohm on 11 pF, so vbp settles within 2 ns. Same unit and
-* current density as the sources, so the followers keep 1 mA a side.
+* The clock start kicks vbp down by about 25 mV through the gate-drain capacitance of the 40
+* source units. Ten units at 1 mA give about 100 ohm on 11 pF, and vbp is back within 0.1 mV by
+* 8 ns. The units match the sources in size and current density to keep 1 mA in each follower.
 XMD1 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
 XMD2 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
 XMD3 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA

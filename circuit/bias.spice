@@ -10,31 +10,13 @@ XMC nd iref vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12            ; 100 uA into the
 * and the ten outputs nearly the same Vds. At 10 um / 1 um nd fell to 0.45 V and the copy ran
 * 13% high at fast_hot.
 XMND nd nd vss vss sg13_lv_nmos w=8u l=2u ng=2                 ; 0.8% sigma of the ratio, Vds 0.59 V at slow_cold
-XMN1 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
-XMN2 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
-XMN3 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
-XMN4 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
-XMN5 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
-XMN6 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
-XMN7 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
-XMN8 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
-XMN9 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2                ; 100 uA
-XMN10 vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2               ; 100 uA
+XMN vbp nd vss vss sg13_lv_nmos w=8u l=2u ng=2 m=10          ; 1 mA, one shared draw moves only the absolute current
 
 * follower gate diode, ten units
 * The clock start kicks vbp down by about 25 mV through the gate-drain capacitance of the 40
 * source units. Ten units at 1 mA give about 100 ohm on 11 pF, and vbp is back within 0.1 mV by
 * 8 ns. The units match the sources in size and current density to keep 1 mA in each follower.
-XMD1 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
-XMD2 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
-XMD3 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
-XMD4 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
-XMD5 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
-XMD6 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
-XMD7 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
-XMD8 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
-XMD9 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12           ; 100 uA
-XMD10 vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12          ; 100 uA
+XMD vbp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 m=10       ; ten units at 100 uA each
 
 * wire loads
 XCW1 vbp vss cparasitic c=20f                                  ; route to four follower sources

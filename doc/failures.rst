@@ -26,7 +26,12 @@ With a 400 um wide follower at L of 0.3 um and 1.5 mm wide current-source units 
 Bias drift through the record
 -----------------------------
 
-The follower bias was filtered by 21 kohm into about 8 pF of current-source gates. When the clocks started, the follower outputs kicked vbp down by 30 mV, and it took several hundred nanoseconds to recover. The follower current drifted through the whole record and put sidebands next to the tone, so SFDR fell to 48.7 dBc at typical. The filter resistor was cut to about 300 ohm, so vbp settles within the 20 ns that every run discards, and SFDR rose to 61.7 dBc (``function`` bench, typical, schematic).
+The follower bias was filtered by 21 kohm into about 8 pF of current-source gates. When the clocks started, the follower outputs kicked vbp down by 30 mV, and it took several hundred nanoseconds to recover. The follower current drifted through the whole record and put sidebands next to the tone, so SFDR fell to 48.7 dBc at typical. The filter resistor was cut to about 300 ohm, which brought SFDR to 61.7 dBc (``function`` bench, typical, schematic).
+
+Bias still settling inside the record
+-------------------------------------
+
+With the 300 ohm filter, vbp still recovered from the clock-start kick with a time constant near 10 ns: 0.684 V at the kick, 0.700 V at 20 ns and 0.7054 V at 48 ns. The kick comes from the holding channel's Cs, which starts from its operating-point value near 0.73 V, so its followers' outputs fall by about 0.45 V when it first tracks and pull vbp down through the gate-drain capacitance of the 40 source units. The first 16 samples of each channel missed a sine fit by 1.1 mV rms, and SNDR read 52.0 dB (``function`` bench, typical, schematic). A 100 uA diode cannot reach the 3.7 ns needed on 8.5 pF, so vbp is now driven by a diode of ten units at 1 mA, fed by a one-to-ten NMOS mirror from a copy of the reference diode. vbp then reads 0.702597 V at 20 ns and 0.702598 V at 59 ns at typical, and 0.590400 V and 0.590393 V at slow_cold, and SNDR reads 57.7 dB (``function`` bench, typical, schematic). Power rose from 7.49 to 7.90 mW. A first NMOS mirror of 10 um / 1 um units ran its diode node at 0.45 V, well below vbp, and copied 13% too much current at fast_hot, so the units were made 8 um / 2 um.
 
 Skew from slow driver stages
 ----------------------------
@@ -47,3 +52,13 @@ Correction overshoot
 --------------------
 
 The code picked from the sweep deck's delays left a residual skew of up to 0.59 ps, where one code step is about 0.15 ps. The sweep deck times the positive-side switch gate from a quiet input, and the whole-circuit run takes the skew from the held samples, so the two differ slightly in what they call a delay. The image still meets -55 dBc in every draw. The model's loop, which acts on the held samples, will replace this search.
+
+Sweep deck read after the follower had moved the sample
+-------------------------------------------------------
+
+The first sweep deck that timed channel B from a held ramp read the difference on Cs 200 ps after the sampling edge. By then the follower, still settling from its lag behind the ramp, had pulled the held node by tens of millivolts through its gate-source capacitance, and the value moved by about a millivolt between maximum time steps of 20, 10 and 5 ps. The steps between codes came out from -1.1 to +1.4 ps (``vdl`` bench, typical, schematic, 20 ps step). The difference is now read as B's gate falls through the input's common mode, where the switch is off and the follower has not yet acted, and every sweep run uses a 10 ps maximum step. Codes 12 to 17 and 36 to 44 then step by 155 to 190 fs, and a run at 10 ps agrees with one at 5 ps. A calibration that moved the ramp by 2 ps with ``alter`` drowned in the same millivolt noise, so the held slope is now calibrated by adding 10 mV to the input difference.
+
+Operating point by source stepping
+----------------------------------
+
+Skipping gmin stepping (``gminsteps=0``) cut the sweep's operating point from about 550 to 100 iterations, but its result then depended on the code simulated before, and code 31 read 220.84 ps or 220.97 ps by its history (``vdl`` bench, typical, schematic). The floating nodes of the holding channel take whatever value the stepping leaves. The sweep keeps gmin stepping and skips only the direct iteration that never converges here (``noopiter``).

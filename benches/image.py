@@ -49,26 +49,37 @@ def whole_circuit(code, folder):
     return figures(read_wrdata(simulate("function.sp", code, folder) / "held.txt", COLUMNS), CYCLES)
 
 
-def delay_at(code, folder):
-    """Channel B's delay at one code, from the sweep deck run at that code alone."""
-    return read_code_delays(simulate("vdl.sp", MIDDLE, folder / f"vdl_{code}", [code]) / "delays.txt")[code]
+def sweep(folder):
+    """delays_of for pick_code: one run of the sweep deck a batch of codes, each in its own folder."""
+    batches = []
+
+    def delays_of(codes):
+        batches.append(codes)
+        run = simulate("vdl.sp", MIDDLE, folder / f"vdl_{len(batches)}", codes)
+        return read_code_delays(run / "delays.txt")
+
+    return delays_of
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     before = whole_circuit(MIDDLE, folder / "whole_32")
     skew = before["skew_ps"] * 1e-12
-    print(f"image: skew at codes 32 and 32 is {before['skew_ps']:.4f} ps, image {before['image_dbc']:.2f} dBc", flush=True)
-    code, visited = pick_code(lambda code: delay_at(code, folder), skew, MIDDLE)
+    print(f"image: skew at codes 32 and 32 is {before['skew_ps']:.4f} ps, image {before['image_dbc']:.2f} dBc, "
+          f"gain mismatch {before['gain_mismatch_pct']:.4f}%", flush=True)
+    code, visited = pick_code(sweep(folder), skew, MIDDLE)
     print(f"image: visited codes {visited}, picked {code}", flush=True)
     after = whole_circuit(code, folder / f"whole_{code}")
 
+    # Before correction, then the corrected run's figures with its residual skew
     print(f"skew_before_ps = {before['skew_ps']:.6g}")
     print(f"image_before_dbc = {before['image_dbc']:.6g}")
+    print(f"gain_mismatch_before_pct = {before['gain_mismatch_pct']:.6g}")
     print(f"code = {code}")
     print(f"skew_after_ps = {after['skew_ps']:.6g}")
-    for name in ("image_dbc", "sfdr_a_dbc", "sfdr_b_dbc", "sndr_db", "fs2_dbc"):
-        print(f"{name} = {after[name]:.6g}")
+    for name in PRINTED:
+        if name != "skew_ps":
+            print(f"{name} = {after[name]:.6g}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,17 @@
 .subckt bootstrap_switch vin vout trk trkb vdd vss
 
 * sampling switch
-XMS vout gate vin vss sg13_lv_nmos w=20u l=0.13u ng=8         ; 43 to 48 ohm at slow_cold, about 17 ps with Cs and the follower input
+* Eight instances, each with its own length draw, average the 2 nm sigma of L that sets the
+* mismatch of the injected charge. Each keeps two fingers around a shared drain, so vout sees the
+* same drain area as one 20 um device of eight fingers.
+XMS1 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; 20 um in all, 43 to 48 ohm at slow_cold, about 17 ps with Cs and the follower input
+XMS2 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
+XMS3 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
+XMS4 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
+XMS5 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
+XMS6 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
+XMS7 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
+XMS8 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
 
 * boost capacitor, charged to vdd while holding
 XCB top bottom cap_cmim w=24u l=24u                             ; 0.87 pF, still 9.9 times the 79 fF of gate node and top plate at bcs

@@ -34,7 +34,7 @@ XMS4 held clamp vss vss sg13_lv_nmos w=1u l=0.13u               ; one quarter of
 * input plate switch
 * The follower output sits between 0.58 and 0.98 V over the corners, where an NMOS barely
 * conducts, so the switch is a PMOS alone. It opens after held floats, so its own injection
-* does not reach the clamp.
+* does not reach the sample.
 XMI1 plate track in vdd sg13_lv_pmos w=6u l=0.13u ng=2          ; six together about 60 ohm, well below the follower's own settling
 XMI2 plate track in vdd sg13_lv_pmos w=6u l=0.13u ng=2          ; one sixth of the input switch
 XMI3 plate track in vdd sg13_lv_pmos w=6u l=0.13u ng=2          ; one sixth of the input switch

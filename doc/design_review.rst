@@ -67,3 +67,43 @@ The plan of latskew was reviewed before design work began by working concrete ca
      - serious
      - The model adds 0.5 LSB rms of sub-ADC noise and the front end's own noise from a fixed seed.
      - not built yet (the model's loop and the detector bench are listed in signoff/pending)
+
+Review of the changes after the first cut
+-----------------------------------------
+
+The changes that the first cut's sign-off run called for (the sub-ADC input, the clock path, the bias and the delay sweep) were reviewed in the same way before they were designed, from the requirements and the changed plan alone. Each finding below was worked as a concrete case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A non-overlap of 15 ps measured at the common mode is not enough. Near Nyquist the closing channel's held sample is nearly the opposite full scale, so its switch conducts once its gate passes 0.175 V plus Vt, 13 to 19 ps earlier than at the common mode, and the margin falls to about -4 ps at slow_cold.
+     - serious
+     - The vdl bench measures the non-overlap from the opening gate falling through 0.425 V plus vdd/2 to the closing gate rising through 0.175 V plus vdd/2, and it must be at least 15 ps at codes 0 and 63 at every corner.
+     - ``vdl`` bench, ``nonoverlap_ps`` at codes 0 and 63, every corner
+   * - 13
+     - No 100 uA diode can settle vbp within 0.1 mV in 20 ns. On 8.5 pF of gates that needs a time constant under 3.7 ns and a gm/Id above 23 per volt, which weak inversion reaches only with a diode far larger than the mirror allows.
+     - serious
+     - vbp is driven by a diode of ten units at 1 mA, fed by a one-to-ten NMOS mirror from a copy of the reference diode, for about 100 ohm on 11 pF.
+     - ``function`` bench, ``residual_a_first_mv`` against ``residual_a_last_mv`` (and B); doc/failures.rst, bias still settling inside the record
+   * - 14
+     - The sub-ADC load's reconnect kick settles on the follower with a time constant of 150 to 250 ps, not 110 ps, because the follower's gate floats on Cs during hold and follows its output. The residue after the hold phase is a gain error in each channel.
+     - minor
+     - The sub-ADC load's reset lets go of its input plate before the sampling plate is grounded again, so the plate floats back near its last sample and the follower is kicked only by the difference of two samples, not by the reference less the signal.
+     - ``image`` bench, ``gain_mismatch_pct`` at every corner with both draws
+   * - 15
+     - Wider devices do not shrink the kit's per-instance L draw, so one device setting a 50 ps stage at L 0.2 um gives 0.37 to 0.73 ps of skew whatever its width.
+     - minor
+     - The devices that set the sampling edge's slow stages are split into separate instances or drawn longer.
+     - ``make skew-seeds`` (20 draws at typical), recorded in README.md
+   * - 16
+     - A delay read from a held ramp comes out short by the sampling gain (a few percent), and at the default tolerance the held difference converges only to a few tenths of a millivolt, several steps of delay.
+     - minor
+     - The sweep calibrates the held slope at each corner by adding 10 mV to the input difference at code 32, reads the held difference as the gate falls through the common mode, and runs every transient on a 10 ps maximum step.
+     - ``vdl`` bench (``slope`` printed); doc/failures.rst, sweep deck read after the follower had moved the sample

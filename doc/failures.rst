@@ -43,10 +43,15 @@ Delay range too small for the skew
 
 With a 3.5 um trimmed NMOS the range was 4.5 to 5.2 ps, which corrects only about 2.5 ps either side of code 32. The trimmed NMOS was widened to 12 um. At 8 um the delay saturated at high codes and code 32 sat at 60 to 65% of the range, so the DAC's taps were moved down to run from 0.375 vdd to 0.71 vdd, where the response is steeper. The range is then 8.2 ps at fast_hot and 10.7 ps at slow_cold, with code 32 at 46 to 63% of it.
 
-Offset difference between the channels (open)
----------------------------------------------
+Offset and gain mismatch from the sub-ADC input
+-----------------------------------------------
 
-In mismatch draw 2 the fs/2 tone sits at -44 dBc at every corner, an offset difference of about 2 mV between the channels, and SNDR falls to 42.97 to 43.94 dB against 44 dB (``image`` bench, schematic). The followers alone give a DC offset difference of 0.45 mV sigma over 60 draws at typical, so most of it arises while sampling or holding, for example in the switches' charge injection. It is not fixed yet, and the row stands in signoff/pending.
+In mismatch draw 2 the fs/2 tone sat at -44 dBc at every corner, an offset difference of about 2 mV between the channels, and SNDR fell to 42.97 to 43.94 dB against 44 dB (``image`` bench, schematic). Runs with the mismatch of one group of devices at a time put 2.47 mV of offset difference and 0.33% of gain mismatch in the bench's sub-ADC input, a single 54 um PMOS switch at L 0.13 um whose charge injection follows the signal and whose whole L draw falls on one instance. The load now samples on its bottom plate: the node read as the held sample is clamped to vss by four small NMOS instances that open first, the input plate follows the follower through six PMOS instances that open one stage later, and the input plate is reset to a 1.05 V bench reference while hold is low. The load alone then gives 0.20 mV of offset difference and 0.01% of gain mismatch (sigma over 12 seeds, typical, scratch deck of the load with ideal sources). A first version reset the input plate to the reference until the next sample, so the follower was kicked by the reference less the signal. The reset now lets go before the sampling plate is grounded again, so the plate floats back near its last sample. Nominal SNDR at typical rose from 52.0 to 54.2 dB (``function`` bench, schematic, with the bias of the previous entry).
+
+Offset difference from the IP's own devices (open)
+--------------------------------------------------
+
+With the new load, draw 2 still puts the fs/2 tone at -50.5 dBc at typical and -50.1 dBc at fast_hot, about 1.05 mV between the channels (whole-circuit deck of the ``image`` bench at codes 32 and 32, seed 2, schematic). Turning off the load's mismatch barely changes it, so it is the IP's. Splitting the sampling switch XMS into eight instances cut its own share only from 0.86 to 0.79 mV a side, because the rest follows its Vth, which only area reduces. The larger share sits in the bootstrap switch's other devices (1.14 mV a side against 0.57 mV for the followers, with ideal clocks, six seeds, as relative shares only). The function row still holds, because the offset difference is below the 2 mV that takes SNDR to 44 dB.
 
 Correction overshoot
 --------------------

@@ -107,3 +107,8 @@ The changes that the first cut's sign-off run called for (the sub-ADC input, the
      - minor
      - The sweep calibrates the held slope at each corner by adding 10 mV to the input difference at code 32, reads the held difference as the gate falls through the common mode, and runs every transient on a 10 ps maximum step.
      - ``vdl`` bench (``slope`` printed); doc/failures.rst, sweep deck read after the follower had moved the sample
+   * - 17
+     - A proposal to drop channel A's DAC and take its vctrl from tap 32 of channel B's string through a replica of the code-32 path would leave channel A without a variable delay line of its own, which the specification gives every channel. The matching and noise it was to bring are at the femtosecond level either way (kT/C of each 1.54 pF node, independent per channel, dominates), so only run time, power and area would gain.
+     - minor
+     - Not taken. Each channel keeps its own delay_dac, with channel A's code pins tied to 32.
+     - ``vdl`` and ``jitter`` benches; README.md, simulation time

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from latskew.delayline import pick_code, read_code_delays  # noqa: E402
 from latskew.held import COLUMNS, PRINTED, figures  # noqa: E402
-from latskew.waveform import read_wrdata  # noqa: E402
+from latskew.waveform import printed_value, read_wrdata  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 CYCLES = 125
@@ -61,20 +61,21 @@ def sweep(folder):
     return delays_of
 
 
+def skew_at_middle(folder):
+    """Channel B's skew at codes 32 and 32, from the skew deck's held ramps."""
+    return printed_value((simulate("skew.sp", MIDDLE, folder) / "run.log").read_text(errors="replace"), "skew_ps")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    before = whole_circuit(MIDDLE, folder / "whole_32")
-    skew = before["skew_ps"] * 1e-12
-    print(f"image: skew at codes 32 and 32 is {before['skew_ps']:.4f} ps, image {before['image_dbc']:.2f} dBc, "
-          f"gain mismatch {before['gain_mismatch_pct']:.4f}%", flush=True)
-    code, visited = pick_code(sweep(folder), skew, MIDDLE)
+    before_ps = skew_at_middle(folder / "skew_32")
+    print(f"image: skew at codes 32 and 32 is {before_ps:.4f} ps", flush=True)
+    code, visited = pick_code(sweep(folder), before_ps * 1e-12, MIDDLE)
     print(f"image: visited codes {visited}, picked {code}", flush=True)
     after = whole_circuit(code, folder / f"whole_{code}")
 
-    # Before correction, then the corrected run's figures with its residual skew
-    print(f"skew_before_ps = {before['skew_ps']:.6g}")
-    print(f"image_before_dbc = {before['image_dbc']:.6g}")
-    print(f"gain_mismatch_before_pct = {before['gain_mismatch_pct']:.6g}")
+    # Skew before correction, then the corrected run's figures with its residual skew
+    print(f"skew_before_ps = {before_ps:.6g}")
     print(f"code = {code}")
     print(f"skew_after_ps = {after['skew_ps']:.6g}")
     for name in PRINTED:

@@ -1,5 +1,7 @@
 # Waveform reading and edge timing
 
+import re
+
 import numpy as np
 
 
@@ -108,3 +110,17 @@ def slew_at(t, v, level, edge, index=0):
         raise ValueError(f"no {edge} crossing {index} through {level}")
     i = found[index]
     return (v[i + 1] - v[i]) / (t[i + 1] - t[i])
+
+
+def printed_value(text, name):
+    """The one value that an ngspice log prints as 'name = number'."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise ValueError(f"expected one {name} in the log, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{name} = {found[0]} is not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value

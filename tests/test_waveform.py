@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from latskew.waveform import crossings, held_samples, interleave, read_wrdata, slew_at
+from latskew.waveform import crossings, held_samples, interleave, printed_value, read_wrdata, slew_at
 
 CASES = Path(__file__).parent / "cases"
 
@@ -97,3 +97,15 @@ def test_interleave_rejects_gap_and_short_record():
         interleave(times_a, times_a, times_b, times_b, 4, -1)
     with pytest.raises(ValueError):
         interleave(times_b - 1, times_b, times_b, times_b, 9, -1)
+
+
+def test_printed_value():
+    log = "slope = 1.5e+09\nskew_ps = -4.2500000000e-01\nnote: done\n"
+    assert printed_value(log, "skew_ps") == -0.425
+    assert printed_value(log, "slope") == 1.5e9
+
+
+@pytest.mark.parametrize("log", ["", "skew_ps = 1\nskew_ps = 2\n", "skew_ps = nan\n", "skew_ps = fast\n", "a_skew_ps = 1\n"])
+def test_printed_value_rejects_missing_repeated_and_garbled(log):
+    with pytest.raises(ValueError):
+        printed_value(log, "skew_ps")

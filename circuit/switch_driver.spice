@@ -3,25 +3,48 @@
 
 * closing-edge delay
 * The track-start edge waits for dd, so this channel closes only after the other has opened.
-XMP1 d1 d vdd vdd sg13_lv_pmos w=2u l=0.2u            ; light load on the delay cell
-XMN1 d1 d vss vss sg13_lv_nmos w=1u l=0.2u
-XMP2 dd d1 vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2       ; with d1, sets the non-overlap time
+XMP1 d1 d vdd vdd sg13_lv_pmos w=2u l=0.2u                   ; light load on the delay cell
+XMN1 d1 d vss vss sg13_lv_nmos w=6u l=0.2u ng=2              ; fast fall of d1 at the track start
+XMP2 dd d1 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4            ; with d1, adds about 40 ps to the non-overlap
 XMN2 dd d1 vss vss sg13_lv_nmos w=2u l=0.2u
 
 * sampling-edge gate
-* trkb rises straight from the fall of d, so the sampling edge skips the delay
-XMPA trkb d vdd vdd sg13_lv_pmos w=10u l=0.2u ng=4     ; fast rise on 70 fF, a slow stage here turns its mismatch into skew
-XMPB trkb dd vdd vdd sg13_lv_pmos w=10u l=0.2u ng=4
-XMNA trkb d nand vss sg13_lv_nmos w=6u l=0.2u ng=2     ; stacked pair, twice the single width
-XMNB nand dd vss vss sg13_lv_nmos w=6u l=0.2u ng=2
+* trkb rises straight from the fall of d, so the sampling edge skips the delay. The pull-up on
+* d is split into 16 instances because a slow input edge turns its L draw into skew.
+XMPA1 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u                 ; fast rise on about 150 fF of discharge gates
+XMPA2 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA3 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA4 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA5 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA6 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA7 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA8 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA9 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA10 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA11 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA12 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA13 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA14 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA15 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPA16 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMPB trkb dd vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2           ; holds trkb once dd falls
+XMNA trkb d nand vss sg13_lv_nmos w=12u l=0.2u ng=4          ; stacked pair, pulls about 150 fF down at the track start
+XMNB nand dd vss vss sg13_lv_nmos w=12u l=0.2u ng=4
 
 * track phase
-XMP3 trk trkb vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
-XMN3 trk trkb vss vss sg13_lv_nmos w=2u l=0.2u
+XMP3 trk trkb vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4         ; starts the bootstrap gate rise
+XMN3_1 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u               ; lifts pgate soon after the discharge starts
+XMN3_2 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
+XMN3_3 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
+XMN3_4 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
+XMN3_5 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
+XMN3_6 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
+XMN3_7 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
+XMN3_8 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
 
 * sub-ADC hold clock
 * hold falls one stage after d rises, ahead of the delayed track start
-XMP4 hold d vdd vdd sg13_lv_pmos w=3u l=0.2u ng=2      ; drives two sub-ADC switches and the output route
+XMP4 hold d vdd vdd sg13_lv_pmos w=3u l=0.2u ng=2            ; drives two sub-ADC switches and the output route
 XMN4 hold d vss vss sg13_lv_nmos w=1.5u l=0.2u
 
 .ends switch_driver

@@ -1,0 +1,100 @@
+latskew skew: sampling instants of both channels from held ramps, both codes 32
+.include ../circuit/latskew.spice
+.include subadc_load.spice
+
+* supply and reference
+VDD vdd 0 {vdd}
+IREF iref 0 100u                           ; bench sink
+RREF iref 0 1meg                           ; its output resistance
+
+* clocks, 50 ohm and 30 ps edges
+* Both channels hold from the operating point, so both boost capacitors start charged. B tracks
+* from 0.2 ns and is timed after clkn falls at 1.2 ns, and A tracks from 1.2 ns and is timed
+* after clkp falls at 2.2 ns.
+VCKP ckp 0 pulse(0 {vdd} 1.2n 30p 30p 0.97n 2n)
+VCKN ckn 0 pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
+RCKP ckp clkp 50
+RCKN ckn clkn 50
+
+* differential ramps through the common mode
+* The ramp crosses zero 0.21 ns after each channel's clock edge and stays linear 0.2 ns either
+* side. One run with the ramps rising and one with them falling cancel the channels' offsets and
+* pedestals, and a third with 10 mV added calibrates each channel's held slope. Each channel
+* sees the same input from its clock edge to its read, so the feedthrough of its open switch
+* is the same in both.
+VRAMP ramp 0 pwl(0 -0.15 1.21n -0.15 1.61n 0.15 1.7n 0.15 1.8n 0 2.06n 0 2.15n -0.15 2.21n -0.15
++ 2.61n 0.15 2.7n 0.15 2.8n 0)
+VCM cm 0 0.3
+VOFFP offp cm 0
+VOFFN offn cm 0
+EINP sigp offp ramp 0 1
+EINN sign offn ramp 0 -1
+RINP sigp inp 25
+RINN sign inn 25
+
+* front end at code 32 and sub-ADC inputs
+XDUT vdd 0 inp inn clkp clkn iref vdd 0 0 0 0 0 outap outan outbp outbn hold_a hold_b latskew
+XLAP outap heldap hold_a vdd 0 subadc_load
+XLAN outan heldan hold_a vdd 0 subadc_load
+XLBP outbp heldbp hold_b vdd 0 subadc_load
+XLBN outbn heldbn hold_b vdd 0 subadc_load
+
+.option noopiter
+.save v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn)
+
+.control
+let ramp = 1.5e9
+let a_rise = 0
+let b_rise = 0
+let a_fall = 0
+let b_fall = 0
+let a_slope = 0
+let b_slope = 0
+let a_instant_ps = 0
+let b_instant_ps = 0
+let skew_ps = 0
+
+* sample rising ramps
+* Keep the maximum step at 5 ps. At 20 ps the held values moved by about a millivolt between
+* runs, which is most of a picosecond of skew.
+tran 5p 3.1n
+let a_held = v(xdut.sap) - v(xdut.san)
+let b_held = v(xdut.sbp) - v(xdut.sbn)
+meas tran a_up find a_held at=3.05n
+meas tran b_up find b_held at=2.05n
+let a_rise = a_up
+let b_rise = b_up
+
+* sample falling ramps
+alter @einp[gain] = -1
+alter @einn[gain] = 1
+tran 5p 3.1n
+let a_held = v(xdut.sap) - v(xdut.san)
+let b_held = v(xdut.sbp) - v(xdut.sbn)
+meas tran a_down find a_held at=3.05n
+meas tran b_down find b_held at=2.05n
+let a_fall = a_down
+let b_fall = b_down
+
+* calibrate the held slopes with 10 mV added to rising ramps
+alter @einp[gain] = 1
+alter @einn[gain] = -1
+alter voffp dc = 0.005
+alter voffn dc = -0.005
+tran 5p 3.1n
+let a_held = v(xdut.sap) - v(xdut.san)
+let b_held = v(xdut.sbp) - v(xdut.sbn)
+meas tran a_cal find a_held at=3.05n
+meas tran b_cal find b_held at=2.05n
+let a_slope = ramp*(a_cal - a_rise)/0.01
+let b_slope = ramp*(b_cal - b_rise)/0.01
+
+* instants after the ramps' crossings, B late when positive
+let a_instant_ps = (a_rise - a_fall)/(2*a_slope)*1e12
+let b_instant_ps = (b_rise - b_fall)/(2*b_slope)*1e12
+let skew_ps = b_instant_ps - a_instant_ps
+print a_slope b_slope
+print a_instant_ps b_instant_ps
+print skew_ps
+.endc
+.end

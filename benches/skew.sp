@@ -8,10 +8,10 @@ IREF iref 0 100u                           ; bench sink
 RREF iref 0 1meg                           ; its output resistance
 
 * clocks, 50 ohm and 30 ps edges
-* Both channels hold from the operating point, so both boost capacitors start charged. B tracks
-* from 0.2 ns and is timed after clkn falls at 1.2 ns, and A tracks from 1.2 ns and is timed
-* after clkp falls at 2.2 ns.
-VCKP ckp 0 pulse(0 {vdd} 1.2n 30p 30p 0.97n 2n)
+* From the operating point channel A tracks and B holds. A is timed after clkp falls at 2.2 ns
+* and B after clkn falls at 3.2 ns, each its second sample, because B's boost capacitor starts
+* charged from the operating point.
+VCKP ckp 0 pulse({vdd} 0 0.2n 30p 30p 0.97n 2n)
 VCKN ckn 0 pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
 RCKP ckp clkp 50
 RCKN ckn clkn 50
@@ -22,8 +22,8 @@ RCKN ckn clkn 50
 * pedestals, and a third with 10 mV added calibrates each channel's held slope. Each channel
 * sees the same input from its clock edge to its read, so the feedthrough of its open switch
 * is the same in both.
-VRAMP ramp 0 pwl(0 -0.15 1.21n -0.15 1.61n 0.15 1.7n 0.15 1.8n 0 2.06n 0 2.15n -0.15 2.21n -0.15
-+ 2.61n 0.15 2.7n 0.15 2.8n 0)
+VRAMP ramp 0 pwl(0 -0.15 2.21n -0.15 2.61n 0.15 2.7n 0.15 2.8n 0 3.06n 0 3.15n -0.15 3.21n -0.15
++ 3.61n 0.15 3.7n 0.15 3.8n 0)
 VCM cm 0 0.3
 VOFFP offp cm 0
 VOFFN offn cm 0
@@ -57,22 +57,22 @@ let skew_ps = 0
 * sample rising ramps
 * Keep the maximum step at 5 ps. At 20 ps the held values moved by about a millivolt between
 * runs, which is most of a picosecond of skew.
-tran 5p 3.1n
+tran 5p 4.1n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
 meas tran a_up find a_held at=3.05n
-meas tran b_up find b_held at=2.05n
+meas tran b_up find b_held at=4.05n
 let a_rise = a_up
 let b_rise = b_up
 
 * sample falling ramps
 alter @einp[gain] = -1
 alter @einn[gain] = 1
-tran 5p 3.1n
+tran 5p 4.1n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
 meas tran a_down find a_held at=3.05n
-meas tran b_down find b_held at=2.05n
+meas tran b_down find b_held at=4.05n
 let a_fall = a_down
 let b_fall = b_down
 
@@ -81,11 +81,11 @@ alter @einp[gain] = 1
 alter @einn[gain] = -1
 alter voffp dc = 0.005
 alter voffn dc = -0.005
-tran 5p 3.1n
+tran 5p 4.1n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
 meas tran a_cal find a_held at=3.05n
-meas tran b_cal find b_held at=2.05n
+meas tran b_cal find b_held at=4.05n
 let a_slope = ramp*(a_cal - a_rise)/0.01
 let b_slope = ramp*(b_cal - b_rise)/0.01
 

@@ -23,47 +23,17 @@ XMN pgate trk bottom vss sg13_lv_nmos w=3u l=0.2u              ; pgate drives on
 * lift pgate at the sampling edge
 * pgate goes to vdd rather than to the top plate, so it never rises above vdd. XMT is then only
 * nearly off until the bottom plate is released, which is enough for the discharge to win.
-XMH1 pgate trk vdd vdd sg13_lv_pmos w=1.5u l=0.2u              ; lifts pgate within a few ps of the fall of trk
-XMH2 pgate trk vdd vdd sg13_lv_pmos w=1.5u l=0.2u
-XMH3 pgate trk vdd vdd sg13_lv_pmos w=1.5u l=0.2u
-XMH4 pgate trk vdd vdd sg13_lv_pmos w=1.5u l=0.2u
+XMH pgate trk vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2          ; lifts pgate within a few ps of the fall of trk
 
 * discharge the gate
-* The upper device keeps its gate at vdd, so neither device sees the boosted gate across it.
-* Both are split into 16 instances at L 0.2 um, because this edge sets the sampling instant and
-* a single device would carry its whole L draw into the skew.
-XMD1_1 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u                ; the sampling edge, at least the strength of 10 um at 0.13 um
-XMD1_2 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_3 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_4 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_5 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_6 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_7 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_8 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_9 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_10 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_11 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_12 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_13 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_14 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_15 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD1_16 gate vdd mid vss sg13_lv_nmos w=1u l=0.2u
-XMD2_1 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u                ; same as XMD1
-XMD2_2 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_3 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_4 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_5 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_6 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_7 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_8 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_9 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_10 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_11 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_12 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_13 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_14 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_15 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
-XMD2_16 mid trkb vss vss sg13_lv_nmos w=1u l=0.2u
+* The upper device keeps its gate at vdd, so neither device sees the boosted gate across it. The
+* lower device turns on with trkb and sets the sampling instant, so it is split into 4 instances
+* whose L draws average. The upper one, with a full gate drive, moves the instant far less.
+XMD1 gate vdd mid vss sg13_lv_nmos w=16u l=0.2u ng=4          ; the sampling edge, at least the strength of 10 um at 0.13 um
+XMD2A mid trkb vss vss sg13_lv_nmos w=4u l=0.2u               ; 16 um in all, same as XMD1
+XMD2B mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
+XMD2C mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
+XMD2D mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
 
 * wire loads
 XCW1 gate vss cparasitic c=5f

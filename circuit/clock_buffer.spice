@@ -2,29 +2,18 @@
 .subckt clock_buffer clk out vdd vss
 
 * receiver inverter, rising edge
-* The rising output is the sampling edge. It is split into 16 instances because the kit draws
-* the L of each instance whatever its width, so one wide device would carry its whole L draw.
-XMP1 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u                 ; drives about 50 fF of delay cell gate and route in under 15 ps
-XMP2 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP3 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP4 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP5 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP6 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP7 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP8 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP9 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP10 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP11 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP12 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP13 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP14 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP15 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMP16 out clk vdd vdd sg13_lv_pmos w=1u l=0.2u
+* The rising output is the sampling edge. Its PMOS is drawn at L 0.4 um, where a 2 nm L draw moves
+* the current by 0.4% against 0.8% at 0.2 um, and split into 8 instances that draw separately.
+XMP1 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u               ; 28 um in all, the strength of 16 um at 0.2 um
+XMP2 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP3 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP4 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP5 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP6 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP7 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP8 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
 
 * receiver inverter, falling edge
-XMN1 out clk vss vss sg13_lv_nmos w=2u l=0.2u                 ; half the PMOS width for a centred trip point
-XMN2 out clk vss vss sg13_lv_nmos w=2u l=0.2u
-XMN3 out clk vss vss sg13_lv_nmos w=2u l=0.2u
-XMN4 out clk vss vss sg13_lv_nmos w=2u l=0.2u
+XMN out clk vss vss sg13_lv_nmos w=8u l=0.2u ng=2             ; half the PMOS strength for a centred trip point
 
 .ends clock_buffer

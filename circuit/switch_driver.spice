@@ -10,7 +10,8 @@ XMN2 dd d1 vss vss sg13_lv_nmos w=2u l=0.2u
 
 * sampling-edge gate
 * trkb rises straight from the fall of d, so the sampling edge skips the delay. The pull-up on
-* d is split into 16 instances because a slow input edge turns its L draw into skew.
+* d is split into 16 instances because a slow input edge turns its L draw into skew. At 0.2 um
+* a 2 nm draw moves the PMOS current by 0.8%, and this edge moves by about 1 ps for each percent.
 XMPA1 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u                 ; fast rise on about 150 fF of discharge gates
 XMPA2 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
 XMPA3 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
@@ -33,14 +34,8 @@ XMNB nand dd vss vss sg13_lv_nmos w=12u l=0.2u ng=4
 
 * track phase
 XMP3 trk trkb vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4         ; starts the bootstrap gate rise
-XMN3_1 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u               ; lifts pgate soon after the discharge starts
-XMN3_2 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
-XMN3_3 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
-XMN3_4 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
-XMN3_5 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
-XMN3_6 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
-XMN3_7 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
-XMN3_8 trk trkb vss vss sg13_lv_nmos w=1.5u l=0.2u
+XMN3A trk trkb vss vss sg13_lv_nmos w=6u l=0.2u ng=2         ; lifts pgate soon after the discharge starts
+XMN3B trk trkb vss vss sg13_lv_nmos w=6u l=0.2u ng=2
 
 * sub-ADC hold clock
 * hold falls one stage after d rises, ahead of the delayed track start

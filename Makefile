@@ -35,7 +35,7 @@ skew-seeds: $(VENV)/ready
 	@rm -f build/skew_seeds.txt; mkdir -p build
 	@for seed in $(SEEDS); do \
 	  echo "seed $$seed"; \
-	  signoff sim $(CONFIG) skew --corner typical --samples 2 --seed $$seed -j 1 --out build/skew_seeds/$$seed > /dev/null || exit 1; \
+	  signoff sim $(CONFIG) skew --corner typical --samples 2 --seed $$seed -j 2 --out build/skew_seeds/$$seed > /dev/null || exit 1; \
 	  for log in build/skew_seeds/$$seed/spec/skew/*/run.log; do \
 	    skew=$$(sed -n 's/^skew_ps = //p' $$log); \
 	    echo "  $$(basename $$(dirname $$log)) skew_ps = $$skew"; \

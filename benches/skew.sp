@@ -8,23 +8,22 @@ IREF iref 0 100u                           ; bench sink
 RREF iref 0 1meg                           ; its output resistance
 
 * clocks, 50 ohm and 30 ps edges
-* From the operating point channel A tracks and B holds. A is timed after clkp falls at 4.2 ns
-* and B after clkn falls at 5.2 ns, each its third sample. A's second sampling edge still comes
-* 0.7 ps early at typical, while from the third on both edges sit within 0.02 ps of their settled
-* times.
+* From the operating point channel A tracks and B holds. A is timed after clkp falls at 8.2 ns
+* and B after clkn falls at 9.2 ns, each its fifth sample. On the third samples the held values
+* still differ by about 0.5 mV at typical, which reads as 0.4 ps of skew.
 VCKP ckp 0 pulse({vdd} 0 0.2n 30p 30p 0.97n 2n)
 VCKN ckn 0 pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
 RCKP ckp clkp 50
 RCKN ckn clkn 50
 
 * differential ramps through the common mode
-* The ramp crosses zero 0.21 ns after each channel's clock edge and stays linear 0.2 ns either
+* The ramp repeats every nanosecond, so both channels see the same input before their sampling
+* edges as well as after them. Each channel's held value depends on the input through the whole
+* track phase: a flat input before the edge in place of the previous ramp moves the instant by
+* about 7 ps. The ramp crosses zero 0.21 ns after each clock edge and stays linear 0.2 ns either
 * side. One run with the ramps rising and one with them falling cancel the channels' offsets and
-* pedestals, and a third with 10 mV added calibrates each channel's held slope. Each channel
-* sees the same input from its clock edge to its read, so the feedthrough of its open switch
-* is the same in both.
-VRAMP ramp 0 pwl(0 -0.15 4.21n -0.15 4.61n 0.15 4.7n 0.15 4.8n 0 5.06n 0 5.15n -0.15 5.21n -0.15
-+ 5.61n 0.15 5.7n 0.15 5.8n 0)
+* pedestals, and a third with 10 mV added calibrates each channel's held slope.
+VRAMP ramp 0 pulse(-0.15 0.15 0.21n 0.4n 0.1n 0.09n 1n)
 VCM cm 0 0.3
 VOFFP offp cm 0
 VOFFN offn cm 0
@@ -58,22 +57,22 @@ let skew_ps = 0
 * sample rising ramps
 * Keep the maximum step at 5 ps. At 20 ps the held values moved by about a millivolt between
 * runs, which is most of a picosecond of skew.
-tran 5p 6.1n
+tran 5p 10.1n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_up find a_held at=5.05n
-meas tran b_up find b_held at=6.05n
+meas tran a_up find a_held at=9.05n
+meas tran b_up find b_held at=10.05n
 let a_rise = a_up
 let b_rise = b_up
 
 * sample falling ramps
 alter @einp[gain] = -1
 alter @einn[gain] = 1
-tran 5p 6.1n
+tran 5p 10.1n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_down find a_held at=5.05n
-meas tran b_down find b_held at=6.05n
+meas tran a_down find a_held at=9.05n
+meas tran b_down find b_held at=10.05n
 let a_fall = a_down
 let b_fall = b_down
 
@@ -82,11 +81,11 @@ alter @einp[gain] = 1
 alter @einn[gain] = -1
 alter voffp dc = 0.005
 alter voffn dc = -0.005
-tran 5p 6.1n
+tran 5p 10.1n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_cal find a_held at=5.05n
-meas tran b_cal find b_held at=6.05n
+meas tran a_cal find a_held at=9.05n
+meas tran b_cal find b_held at=10.05n
 let a_slope = ramp*(a_cal - a_rise)/0.01
 let b_slope = ramp*(b_cal - b_rise)/0.01
 

@@ -7,9 +7,9 @@ VENV := build/venv
 # The measurement code and the benches' post scripts run in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := function image vdl dac jitter power headroom
+BENCHES := function image vdl dac skew jitter power headroom
 
-.PHONY: test signoff lock $(BENCHES)
+.PHONY: test signoff lock skew-seeds $(BENCHES)
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -29,3 +29,18 @@ signoff: $(VENV)/ready
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock
+
+# Skew before correction at typical, two mismatch draws for each seed
+skew-seeds: $(VENV)/ready
+	@rm -f build/skew_seeds.txt; mkdir -p build
+	@for seed in $(SEEDS); do \
+	  echo "seed $$seed"; \
+	  signoff sim $(CONFIG) skew --corner typical --samples 2 --seed $$seed -j 2 --out build/skew_seeds/$$seed > /dev/null || exit 1; \
+	  for log in build/skew_seeds/$$seed/spec/skew/*/run.log; do \
+	    skew=$$(sed -n 's/^skew_ps = //p' $$log); \
+	    echo "  $$(basename $$(dirname $$log)) skew_ps = $$skew"; \
+	    echo "$$skew" >> build/skew_seeds.txt; \
+	  done; \
+	done
+	@awk '{ sum += $$1; square += $$1 * $$1 } END { mean = sum / NR; \
+	  printf "draws = %d\nmean_ps = %.4g\nsigma_ps = %.4g\n", NR, mean, sqrt((square - NR * mean * mean) / (NR - 1)) }' build/skew_seeds.txt

@@ -27,18 +27,23 @@ XRD pgate release vss rppd w=0.5u l=8u                         ; about 4 kohm in
 
 * connect the capacitor across source and gate while tracking
 XMI bottom gate vin vss sg13_lv_nmos w=8u l=0.13u ng=2         ; lifts the bottom plate onto vin early in tracking and keeps it there
-XMT gate pgate top top sg13_lv_pmos w=4u l=0.13u ng=2          ; charges the 66 fF gate node in a few tens of ps
-XMN pgate trk bottom vss sg13_lv_nmos w=1u l=0.13u             ; pgate drives only XMT and the release RC
+XMT gate pgate top top sg13_lv_pmos w=8u l=0.13u ng=4          ; charges the 110 fF gate node in about 60 ps
+XMN pgate trk bottom vss sg13_lv_nmos w=3u l=0.2u              ; pgate drives only XMT and the release RC, pulled down fast at the track start
 
 * lift pgate at the sampling edge
 * pgate goes to vdd rather than to the top plate, so it never rises above vdd. XMT is then only
 * nearly off until the bottom plate is released, which is enough for the discharge to win.
-XMH pgate trk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2           ; lifts pgate within a few ps of the fall of trk
+XMH pgate trk vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2          ; lifts pgate within a few ps of the fall of trk
 
 * discharge the gate
-* The upper device keeps its gate at vdd, so neither device sees the boosted gate across it.
-XMD1 gate vdd mid vss sg13_lv_nmos w=10u l=0.13u ng=4          ; gate falls at about 23 V/ns at slow_cold, the sampling edge
-XMD2 mid trkb vss vss sg13_lv_nmos w=10u l=0.13u ng=4          ; same width as XMD1
+* The upper device keeps its gate at vdd, so neither device sees the boosted gate across it. The
+* lower device turns on with trkb and sets the sampling instant, so it is split into 4 instances
+* whose L draws average. The upper one, with a full gate drive, moves the instant far less.
+XMD1 gate vdd mid vss sg13_lv_nmos w=16u l=0.2u ng=4          ; the sampling edge, at least the strength of 10 um at 0.13 um
+XMD2A mid trkb vss vss sg13_lv_nmos w=4u l=0.2u               ; 16 um in all, same as XMD1
+XMD2B mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
+XMD2C mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
+XMD2D mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
 
 * wire loads
 XCW1 gate vss cparasitic c=5f

@@ -1,9 +1,19 @@
 * Clock receiver
 .subckt clock_buffer clk out vdd vss
 
-* receiver inverter
-* L of 0.2 um halves the Vt spread of minimum length, so the two phases skew less
-XMP out clk vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4   ; drives about 25 fF of delay cell gate and route in under 15 ps
-XMN out clk vss vss sg13_lv_nmos w=4u l=0.2u ng=2   ; half the PMOS width for a centred trip point
+* receiver inverter, rising edge
+* The rising output is the sampling edge. Its PMOS is drawn at L 0.4 um, where a 2 nm L draw moves
+* the current by 0.4% against 0.8% at 0.2 um, and split into 8 instances that draw separately.
+XMP1 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u               ; 28 um in all, the strength of 16 um at 0.2 um
+XMP2 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP3 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP4 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP5 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP6 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP7 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+XMP8 out clk vdd vdd sg13_lv_pmos w=3.5u l=0.4u
+
+* receiver inverter, falling edge
+XMN out clk vss vss sg13_lv_nmos w=8u l=0.2u ng=2             ; half the PMOS strength for a centred trip point
 
 .ends clock_buffer

@@ -2,13 +2,24 @@
 .subckt delay_cell in out vctrl vdd vss
 
 * fast edge
-XMP out in vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2      ; the track-start edge, not trimmed
+XMP out in vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4            ; the track-start edge, not trimmed, lifts about 100 fF in 40 ps
 
 * starved edge
 * Jitter goes as the square root of the output capacitance over the edge current, so the
 * NMOS path is made strong rather than the load small.
-XMN out in tail vss sg13_lv_nmos w=16u l=0.2u ng=4    ; switch only, drops little of the tail voltage
-XMS tail vdd vss vss sg13_lv_nmos w=8u l=0.2u ng=2    ; fixed path, 45 fs at slow_cold from about 1.5 mA of edge current
-XMW tail vctrl vss vss sg13_lv_nmos w=12u l=0.2u ng=3 ; trimmed path, 8 to 11 ps of range against a skew sigma near 1.5 ps
+XMN1 out in tail vss sg13_lv_nmos w=2u l=0.2u                 ; switch only, split 8 ways because its L draw sits on a slow input edge
+XMN2 out in tail vss sg13_lv_nmos w=2u l=0.2u
+XMN3 out in tail vss sg13_lv_nmos w=2u l=0.2u
+XMN4 out in tail vss sg13_lv_nmos w=2u l=0.2u
+XMN5 out in tail vss sg13_lv_nmos w=2u l=0.2u
+XMN6 out in tail vss sg13_lv_nmos w=2u l=0.2u
+XMN7 out in tail vss sg13_lv_nmos w=2u l=0.2u
+XMN8 out in tail vss sg13_lv_nmos w=2u l=0.2u
+
+* tail paths
+* Both tail devices are drawn at L 1 um. Their L draw is then a fifth of that at 0.2 um and their
+* larger area cuts the Vth draw, which at the low gate drive of XMW dominates the skew.
+XMS tail vdd vss vss sg13_lv_nmos w=36u l=1u ng=4             ; fixed path, keeps the jitter under 60 fs at slow_cold and code 0
+XMW tail vctrl vss vss sg13_lv_nmos w=26u l=1u ng=4           ; trimmed path, the current of 12 um at 0.2 um
 
 .ends delay_cell

@@ -40,7 +40,7 @@ XLBP outbp heldbp hold_b vdd 0 subadc_load
 XLBN outbn heldbn hold_b vdd 0 subadc_load
 
 .option noopiter
-.save v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn)
+.save v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn) v(xdut.xcore.xsap.gate) v(xdut.xcore.xsbp.gate)
 
 .control
 let ramp = 1.5e9
@@ -55,24 +55,25 @@ let b_instant_ps = 0
 let skew_ps = 0
 
 * sample rising ramps
-* Keep the maximum step at 5 ps. At 20 ps the held values moved by about a millivolt between
-* runs, which is most of a picosecond of skew.
-tran 5p 10.1n
+* Each held difference is read as its gate falls through the common mode, where the switch is
+* off and the follower has not yet pulled the held node after it. Read 0.85 ns later, it moved by
+* about a millivolt between maximum steps of 20 and 5 ps, most of a picosecond of skew.
+tran 10p 9.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_up find a_held at=9.05n
-meas tran b_up find b_held at=10.05n
+meas tran a_up find a_held when v(xdut.xcore.xsap.gate)=0.3 fall=1 td=8.2n
+meas tran b_up find b_held when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=9.2n
 let a_rise = a_up
 let b_rise = b_up
 
 * sample falling ramps
 alter @einp[gain] = -1
 alter @einn[gain] = 1
-tran 5p 10.1n
+tran 10p 9.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_down find a_held at=9.05n
-meas tran b_down find b_held at=10.05n
+meas tran a_down find a_held when v(xdut.xcore.xsap.gate)=0.3 fall=1 td=8.2n
+meas tran b_down find b_held when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=9.2n
 let a_fall = a_down
 let b_fall = b_down
 
@@ -81,11 +82,11 @@ alter @einp[gain] = 1
 alter @einn[gain] = -1
 alter voffp dc = 0.005
 alter voffn dc = -0.005
-tran 5p 10.1n
+tran 10p 9.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_cal find a_held at=9.05n
-meas tran b_cal find b_held at=10.05n
+meas tran a_cal find a_held when v(xdut.xcore.xsap.gate)=0.3 fall=1 td=8.2n
+meas tran b_cal find b_held when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=9.2n
 let a_slope = ramp*(a_cal - a_rise)/0.01
 let b_slope = ramp*(b_cal - b_rise)/0.01
 

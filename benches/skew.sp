@@ -55,10 +55,12 @@ let b_instant_ps = 0
 let skew_ps = 0
 
 * sample rising ramps
+* The run goes on to 10.7 ns so that a channel whose switch opens on the wrong clock edge is still
+* timed, and reads as a skew of a large part of a nanosecond.
 * Each held difference is read as its gate falls through the common mode, where the switch is
 * off and the follower has not yet pulled the held node after it. Read 0.85 ns later, it moved by
 * about a millivolt between maximum steps of 20 and 5 ps, most of a picosecond of skew.
-tran 10p 9.7n
+tran 10p 10.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
 meas tran a_up find a_held when v(xdut.xcore.xsap.gate)=0.3 fall=1 td=8.2n
@@ -69,7 +71,7 @@ let b_rise = b_up
 * sample falling ramps
 alter @einp[gain] = -1
 alter @einn[gain] = 1
-tran 10p 9.7n
+tran 10p 10.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
 meas tran a_down find a_held when v(xdut.xcore.xsap.gate)=0.3 fall=1 td=8.2n
@@ -82,7 +84,7 @@ alter @einp[gain] = 1
 alter @einn[gain] = -1
 alter voffp dc = 0.005
 alter voffn dc = -0.005
-tran 10p 9.7n
+tran 10p 10.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
 meas tran a_cal find a_held when v(xdut.xcore.xsap.gate)=0.3 fall=1 td=8.2n

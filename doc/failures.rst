@@ -33,15 +33,31 @@ Bias still settling inside the record
 
 With the 300 ohm filter, vbp still recovered from the clock-start kick with a time constant near 10 ns: 0.684 V at the kick, 0.700 V at 20 ns and 0.7054 V at 48 ns. The kick comes from the holding channel's Cs, which starts from its operating-point value near 0.73 V, so its followers' outputs fall by about 0.45 V when it first tracks and pull vbp down through the gate-drain capacitance of the 40 source units. The first 16 samples of each channel missed a sine fit by 1.1 mV rms, and SNDR read 52.0 dB (``function`` bench, typical, schematic). A 100 uA diode cannot reach the 3.7 ns needed on 8.5 pF, so vbp is now driven by a diode of ten units at 1 mA, fed by a one-to-ten NMOS mirror from a copy of the reference diode. vbp then reads 0.702597 V at 20 ns and 0.702598 V at 59 ns at typical, and 0.590400 V and 0.590393 V at slow_cold, and SNDR reads 57.7 dB (``function`` bench, typical, schematic). Power rose from 7.49 to 7.90 mW. A first NMOS mirror of 10 um / 1 um units ran its diode node at 0.45 V, well below vbp, and copied 13% too much current at fast_hot, so the units were made 8 um / 2 um.
 
-Skew from slow driver stages
-----------------------------
+Skew from slow driver stages (open)
+-----------------------------------
 
-With mismatch, the switch gates of the two channels fell 1.4 to 2 ps apart (sigma over four draws at typical), against a budget of 0.6 ps. Runs with the mismatch of one group of devices turned off showed that the switch driver held most of it: the NAND gate and the track-phase inverter each switch a large load from a slow input edge, so 1 to 2% of current mismatch became picoseconds. Widening the NAND gate cut the clock-to-gate delay from 265 to 207 ps but left the sigma near 1.5 ps. The delay line was widened instead to cover the skew (see below), and the skew itself is still above its budget.
+With mismatch, the switch gates of the two channels fell 1.4 to 2 ps apart (sigma over four draws at typical), against a budget of 0.6 ps. Runs with the mismatch of one group of devices turned off showed that the switch driver held most of it: the NAND gate and the track-phase inverter each switch a large load from a slow input edge, so 1 to 2% of current mismatch became picoseconds. Three attempts have been recorded:
+
+1. Widening the NAND gate cut the clock-to-gate delay from 265 to 207 ps but left the sigma near 1.5 ps (schematic, four draws at typical).
+2. Splitting every device of the sampling edge into 16 separate instances, so that the kit's per-instance L draws average, gave a sigma of 0.54 ps from only four draws (``skew`` bench, typical, schematic). It raised the front end from about 500 to about 800 transistors and every whole-circuit run by 57%, which CI cannot carry, and the added width on the delay cell's output slowed the sampling path from 199 to 228 ps.
+3. Drawing the delay cell's tail devices at L 1 um (their L draw a fifth of that at 0.2 um), keeping 8 to 16 instances only on the delay cell's switch, the trkb pull-up and the lower discharge device, and one long-L receiver PMOS brought the clock path to 148 transistors. The sigma is 1.00 ps over ten draws (``make skew-seeds SEEDS="1 2 3 4 5"``, typical, schematic: -0.507, 2.155, -0.001, 1.023, -0.687, 0.491, 0.776, -0.887, 0.886 and 1.596 ps). Runs of one device at a time put about 0.35 ps a channel in the trkb pull-up, driven by the slow starved edge, and 0.24 ps in the lower discharge device's Vth, driven by the slow trkb edge.
+
+Splitting does not reduce the Vth draw, which the area sets. What is left is a sharp, lightly loaded stage between the starved edge and the trkb pull-up and a faster trkb edge, so that each device's Vth moves only a threshold crossing. Until then the delay range covers the skew as far as it can (next entry).
 
 Delay range too small for the skew
 -----------------------------------
 
-With a 3.5 um trimmed NMOS the range was 4.5 to 5.2 ps, which corrects only about 2.5 ps either side of code 32. The trimmed NMOS was widened to 12 um. At 8 um the delay saturated at high codes and code 32 sat at 60 to 65% of the range, so the DAC's taps were moved down to run from 0.375 vdd to 0.71 vdd, where the response is steeper. The range is then 8.2 ps at fast_hot and 10.7 ps at slow_cold, with code 32 at 46 to 63% of it.
+With a 3.5 um trimmed NMOS the range was 4.5 to 5.2 ps, which corrects only about 2.5 ps either side of code 32. The trimmed NMOS was widened to 12 um. At 8 um the delay saturated at high codes and code 32 sat at 60 to 65% of the range, so the DAC's taps were moved down to run from 0.375 vdd to 0.71 vdd, where the response is steeper. After the clock path was redrawn with long-L tail devices (previous entry), a 26 um / 1 um trimmed device gave 5.99 ps at typical and 5.26 ps at fast_hot, with only 2.50 and 2.18 ps above code 32. Widened to 40 um / 1 um it gives 7.31 ps at typical (2.85 ps above code 32), 6.17 ps at fast_hot (2.44 ps) and 9.25 ps at slow_cold (3.65 ps), with the largest step near 200 fs at slow_cold (``vdl`` bench, codes 0, 32 and 63, schematic, nominal). The delay flattens at high codes, so the side above code 32 still covers less than three sigma of the present skew.
+
+Jitter at slow_cold with a long-L fixed device
+----------------------------------------------
+
+With the fixed tail device at 24 um / 1 um the jitter estimate reached 69.5 fs at code 0 at slow_cold (``jitter`` bench, schematic), because its current and so the edge's slew fell. It was widened to 36 um, which gives 51.3 to 56.9 fs; 32 um gave 59.9 fs, too little margin.
+
+Skew bench against the function bench
+-------------------------------------
+
+The first skew deck timed both channels on held ramps but disagreed with the function bench's sine fit by 0.77 ps at typical with nominal devices. Channel A's second sampling edge came early, and the held value depended on the input over the whole track phase, by about 7 ps of instant, so a ramp that did not repeat gave the two channels different histories. The deck now applies a ramp that repeats every nanosecond, times each channel on its fifth sample, and reads each held difference as its gate falls through the common mode on a 10 ps step. It reads -0.00054 ps where the function bench reads -0.00048 ps (typical, nominal, schematic).
 
 Offset and gain mismatch from the sub-ADC input
 -----------------------------------------------
@@ -53,10 +69,10 @@ Offset difference from the IP's own devices (open)
 
 With the new load, draw 2 still puts the fs/2 tone at -50.5 dBc at typical and -50.1 dBc at fast_hot, about 1.05 mV between the channels (whole-circuit deck of the ``image`` bench at codes 32 and 32, seed 2, schematic). Turning off the load's mismatch barely changes it, so it is the IP's. Splitting the sampling switch XMS into eight instances cut its own share only from 0.86 to 0.79 mV a side, because the rest follows its Vth, which only area reduces. The larger share sits in the bootstrap switch's other devices (1.14 mV a side against 0.57 mV for the followers, with ideal clocks, six seeds, as relative shares only). The function row still holds, because the offset difference is below the 2 mV that takes SNDR to 44 dB.
 
-Correction overshoot
---------------------
+Correction overshoot (open)
+---------------------------
 
-The code picked from the sweep deck's delays left a residual skew of up to 0.59 ps, where one code step is about 0.15 ps. The sweep deck times the positive-side switch gate from a quiet input, and the whole-circuit run takes the skew from the held samples, so the two differ slightly in what they call a delay. The image still meets -55 dBc in every draw. The model's loop, which acts on the held samples, will replace this search.
+The code picked from the sweep deck's delays left a residual skew of up to 0.59 ps, where one code step was about 0.15 ps. The sweep deck timed the positive-side switch gate through 0.3 V plus vdd/2 from a quiet input, while the held samples see the instant where the switch really opens, and the whole-circuit runs carried the bias drift of an earlier entry. The sweep deck now times channel B from a held ramp (see below) and the image command picks the code from it in batches. In the image command at typical with mismatch the residual skew came to -0.31 and 0.18 ps (samples 10001 and 10002, schematic, before the clock path was redrawn). Two whole-circuit runs at codes 32 and 48 (``function`` deck, typical, nominal, schematic, with a 26 um trimmed device) gave skews of -0.00048 and -1.28309 ps, a change of -1.283 ps, where the sweep deck's delay changes by -1.400 ps. The two differ by 0.117 ps, more than the 87 fs of one code step there, so the sweep still does not fully measure what the held samples see; a ramp at the common mode does not weigh the instants of the rest of the swing. The run at code 32 with the maximum time step halved to 10 ps gave 0.000028 ps, within 0.5 fs of the 20 ps run.
 
 Sweep deck read after the follower had moved the sample
 -------------------------------------------------------

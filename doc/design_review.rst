@@ -112,3 +112,58 @@ The changes that the first cut's sign-off run called for (the sub-ADC input, the
      - minor
      - Not taken. Each channel keeps its own delay_dac, with channel A's code pins tied to 32.
      - ``vdl`` and ``jitter`` benches; README.md, simulation time
+
+Repairs after the first sign-off run
+------------------------------------
+
+The first cut's sign-off run and a read of its figures found the faults below. Each row gives the repair that was taken and the run that shows it. The figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - R1
+     - When the clocks started, vbp was kicked to 0.684 V and recovered with a time constant near 10 ns, so the first 16 samples of each channel missed a sine fit by 1.1 mV rms and SNDR read 52.0 dB at typical.
+     - serious
+     - vbp is driven by a ten-unit diode at 1 mA from a one-to-ten NMOS mirror. vbp is within 0.03 mV of its settled value from 8 ns on, and the residual of each channel's fit is 0.079 to 0.081 mV over both the first and the last quarter of the record.
+     - ``function`` bench, typical, nominal: sndr_db 66.7, ``residual_*_first_mv`` and ``residual_*_last_mv``
+   * - R2
+     - In sign-off draw 2 the offset difference between the channels was 2.0 to 2.1 mV, the fs/2 tone -44 dBc at every corner, and the function row failed. The bench's sub-ADC input model held most of it.
+     - serious
+     - The sub-ADC input samples on its bottom plate, with its clamp and input switches split into separate instances, and the sampling switch is split into eight instances. The load's own share fell to 0.20 mV. About 1.05 mV remains in draw 2 from the bootstrap switches' other devices and the followers (open, doc/failures.rst).
+     - ``image`` bench, ``fs2_dbc`` and ``offset_difference_mv``, every corner, both draws
+   * - R3
+     - The channels' gain mismatch was 0.16 to 0.45% against a 0.06% sigma budget, and it held the image after correction at typical draw 2 to -55.2 dBc.
+     - serious
+     - The image bench prints the gain mismatch and the residual skew beside the image. The load's share fell to 0.01%. What remains, 0.1 to 0.2% in some draws, is the IP's own (open).
+     - ``image`` bench, ``gain_mismatch_pct`` and ``skew_after_ps``, every corner, both draws
+   * - R4
+     - The code picked from the sweep deck's delays left up to 0.59 ps of residual skew, about four steps, because the sweep timed B's gate through a fixed level rather than the instant that the held samples see.
+     - serious
+     - The sweep deck times B from a held ramp read as the gate falls through the common mode, on a 10 ps step, with its held slope calibrated at each corner. Between codes 32 and 48 the whole-circuit skew changes by -1.283 ps and the sweep's delay by -1.400 ps, 0.12 ps apart against a 87 fs step (open). Halving the whole-circuit run's step moves its skew by 0.5 fs.
+     - ``function`` deck at codes 32 and 48 and at a 10 ps step, ``vdl`` bench, typical, nominal (doc/failures.rst, correction overshoot)
+   * - R5
+     - The skew before correction had a sigma of about 1.5 ps against a 0.6 ps budget, and at fast_hot code 32 sat at 63% of an 8.2 ps range, so only two sigma could be removed on one side.
+     - serious
+     - Long-L tail devices in the delay cell, split instances on the trkb pull-up, the delay cell's switch and the lower discharge device, a long-L receiver, and a wider trimmed device. Three attempts are recorded. The sigma is 1.00 ps over ten draws (open), and the side above code 32 covers 2.85 ps at typical and 2.44 ps at fast_hot.
+     - ``make skew-seeds``; ``vdl`` bench, every corner
+   * - R6
+     - The non-overlap between the channels was 385 to 590 ps, so at slow_cold a channel tracked only about 0.4 ns of its 1 ns.
+     - minor
+     - The track-start path was upsized. The non-overlap is 231 to 241 ps at typical, measured against the worst terminals, and each channel tracks 752 to 762 ps. The vdl bench prints the track time beside the non-overlap.
+     - ``vdl`` bench, ``nonoverlap_ps``, ``track_a_ps``, ``track_b_ps`` at codes 0 and 63, every corner
+   * - R7
+     - CI took 37 minutes and 196 core-minutes, close to the limit on a machine with only two cores. The sweep rebuilt the circuit for every code.
+     - serious
+     - The sweep sets its code pins with ``alter`` and keeps gmin stepping only, the image bench takes its skew before correction from the short skew deck and runs the sweep in batches, and each planted fault fails the shortest bench that catches it. CI's time is recorded in README.md.
+     - ``.ci/run`` on a clean clone (README.md, simulation settings and time)
+   * - R8
+     - On a fresh clone with an empty HOME, ``make test`` stopped with "No module named pytest", because only .ci/run built the virtual environment.
+     - minor
+     - The Makefile builds build/venv from requirements.txt for every target that needs it, and .ci/run calls ``make test``.
+     - ``make test`` on a fresh clone with an empty HOME and a minimal PATH (86 passed)

@@ -82,7 +82,7 @@ The sweep deck times channel B from what its held samples see rather than from a
 
 The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It is the rms noise at the delay cell output with the input held at the trip point, over the slew of the starved edge at the same level.
 
-Mismatch draws use the kit's mismatch models with the sign-off's fixed seeds. The image bench's decks keep the same instance order as the function deck, so every run of one draw sees the same devices. `signoff sim` gives mismatch only to rows with samples, so a single draw of the function deck needs `--samples 2 --seed N` on a bench whose rows have samples.
+Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` draws seeds 1 and 2 for every row with two samples, and `signoff sim --samples 2 --seed N` draws seeds 10000 N + 1 and 10000 N + 2. Benches whose rows have no samples run on nominal devices. The image bench's decks keep the same instance order as the function deck, so every run of one draw sees the same devices.
 
 ## Simulation settings and time
 

@@ -68,9 +68,10 @@ def pick_code(delays_of, skew, middle=32, step_guess=150e-15, rounds=4):
     """The code whose delay change cancels a skew, on a delay that falls as the code rises.
 
     A channel late by skew wants that much less delay. delays_of(codes) returns {code: delay} for a
-    list of codes, so that a sweep can run them together. The search starts from a guess at
-    step_guess a code, then visits windows of five codes around its estimate until the target lies
-    between the picked code and a visited neighbour, or the picked code is a rail.
+    list of codes, so that a sweep can run them together. The search starts with the middle code and
+    five codes around a guess at step_guess a code, then visits windows of five codes around its
+    estimate until the target lies between the picked code and a visited neighbour, or the picked
+    code is a rail.
     """
     known = {}
 
@@ -89,7 +90,8 @@ def pick_code(delays_of, skew, middle=32, step_guess=150e-15, rounds=4):
     def clamp(code):
         return min(max(int(code), 0), CODES - 1)
 
-    visit([middle, clamp(middle + round(skew / step_guess))])
+    guess = clamp(middle + round(skew / step_guess))
+    visit([middle, *range(guess - 2, guess + 3)])
     target = known[middle] - skew
     for _ in range(rounds):
         best = min(sorted(known), key=lambda code: abs(known[code] - target))

@@ -5,6 +5,10 @@ latskew delay-line jitter, estimated from .noise at the trip point
 * slew of the starved edge at the same point, estimates the jitter the cell adds. ngspice has no
 * periodic noise analysis, so this is an estimate from .noise and not a transient noise figure.
 
+* A 1 Tohm shunt on every node gives the holding channel's floating Cs nodes a DC path. Without it
+* no operating point converged at slow_cold, and the jitter figures are the same with it.
+.option rshunt=1e12
+
 * supply
 VDD vdd 0 {vdd}
 

@@ -53,7 +53,7 @@ while k < length(codes)
   * find the input that puts the output at half the supply
   op
   let half = v(vdd)/2
-  dc vtrip 0.3 0.9 2m
+  dc vtrip 0.3 0.9 4m
   meas dc trip_point when v(doutb)=$&half fall=1
   let trip = trip_point
 

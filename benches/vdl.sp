@@ -70,12 +70,12 @@ let track_b_ps = 0
 
 * calibrate the held slope at code 32
 alter @ec5[gain] = 1
-tran 10p 1.65n
+tran 10p 1.6n
 let difference = v(xdut.sbp) - v(xdut.sbn)
 meas tran held_base find difference when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=1n
 alter voffp dc = 0.005
 alter voffn dc = -0.005
-tran 10p 1.65n
+tran 10p 1.6n
 let difference = v(xdut.sbp) - v(xdut.sbn)
 meas tran held find difference when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=1n
 let slope = ramp*(held - held_base)/0.01
@@ -100,7 +100,7 @@ foreach each $codes
   alter @ec0[gain] = $&bit
 
   * sample the ramp once
-  tran 10p 1.65n
+  tran 10p 1.6n
   let half = v(vdd)[0]/2
   meas tran clock_edge when v(clkn)=$&half fall=1 td=1n
   let difference = v(xdut.sbp) - v(xdut.sbn)

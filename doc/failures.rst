@@ -83,3 +83,8 @@ Operating point by source stepping
 ----------------------------------
 
 Skipping gmin stepping (``gminsteps=0``) cut the sweep's operating point from about 550 to 100 iterations, but its result then depended on the code simulated before, and code 31 read 220.84 ps or 220.97 ps by its history (``vdl`` bench, typical, schematic). The floating nodes of the holding channel take whatever value the stepping leaves. The sweep keeps gmin stepping and skips only the direct iteration that never converges here (``noopiter``).
+
+Jitter deck without an operating point at slow_cold
+---------------------------------------------------
+
+After the clock path was redrawn, no operating point of the jitter deck converged at slow_cold: gmin stepping, source stepping and the transient operating point all failed, and the DC sweep for the trip point stalled at 0.51 V (``jitter`` bench, schematic). In that deck the holding channel's Cs nodes have no DC path. Sweeping down from the high input instead did not help. A 1 Tohm shunt on every node (``rshunt``) lets every point converge and leaves the figures as they were, 55.58 and 51.19 fs at codes 0 and 32 at slow_cold with it against 55.58 and 51.19 fs from the failed run's fallback.

@@ -16,7 +16,30 @@ iref -> bias -> vbp (four follower current sources)
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the schematic: the whole front end as transistors from circuit/, simulated in ngspice with the kit's models, junction areas and estimated wire loads. None comes from a drawn layout yet, and the model is not built yet. The figures were made by one `signoff run signoff/latskew.toml` at the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws. The jitter deck and the skew deck were changed after that run (a shunt for convergence, and the third samples in place of the fifth); their figures are from `signoff sim` runs of the changed decks, as noted.
+
+| Row | Limit | Result (schematic) | Status |
+|---|---|---|---|
+| Image after correction, every corner, two draws | at most -55 dBc | -82.5 to -61.9 dBc, worst at slow_cold draw 2 | met |
+| SFDR, channel A, every corner, two draws | at least 50 dBc | 55.8 to 69.1 dBc, worst at slow_cold draw 2 | met |
+| SFDR, channel B, every corner, two draws | at least 50 dBc | 56.2 to 68.7 dBc, worst at slow_cold draw 2 | met |
+| SNDR, every corner, two draws | at least 44 dB | 48.1 to 59.2 dB, worst at fast_hot draw 2 | met |
+| SNDR at typical, nominal devices, codes 32 and 32 | at least 44 dB | 69.8 dB | met |
+| Delay range, codes 0 to 63 | at least 4 ps | 6.26 ps (fast_hot) to 9.37 ps (slow_cold) | met |
+| Smallest delay step | above 0 (at least 1 fs) | 61.7 fs (fast_hot) | met |
+| Largest delay step | at most 300 fs | 200.7 fs (slow_cold) | met |
+| Delay-line jitter, estimate from .noise, codes 0, 32, 63 | at most 60 fs | 42.5 to 55.6 fs, worst at slow_cold code 0 (slow_cold from `signoff sim` with the shunt) | met |
+| Power at typical | at most 12 mW | 8.55 mW | met |
+| Follower current-source headroom at full scale (project row) | at least 0.15 V | 0.169 V (slow_cold) | met |
+| Smallest step of the delay DAC (project row) | at least 3 mV | 5.99 mV (slow_cold) | met |
+| Systematic skew at codes 32 and 32, nominal (project row) | within 0.5 ps | 0.018 ps at typical (`signoff sim`, third samples) | met |
+| Model delay against transistors | within 20 fs | model not built | open |
+| Image at typical (stretch) | at most -65 dBc | -72.1 and -68.1 dBc | met |
+| SFDR at typical (stretch) | at least 56 dBc | 67.2 to 69.1 dBc | met |
+
+Before correction the skew between the channels was -0.74 to -0.31 ps over the six sign-off draws (skew deck), channel B's code came to 25 to 29, and the skew after correction was -0.05 to 0.35 ps. The gain mismatch between the channels after correction was -0.12 to 0.06%, and the offset difference -1.33 to 0.47 mV. The residual of each channel's sine fit is the same over the first and the last quarter of the record (0.079 and 0.081 mV at typical, nominal), so the bias has settled before the record starts. The non-overlap between the channels is 202 to 307 ps at codes 0 and 63, measured against the worst terminals, and each channel tracks 682 to 794 ps of its 1 ns.
+
+Open items, each with its reason, are listed in signoff/pending, and CI prints them. The drawn ti_core, the real-number model with its loop, the skew detector RTL and its flow, and the datasheet are not built yet. Until the model's loop exists, the image bench picks channel B's code by a direct search on the sweep deck's delays. Both planted faults are caught: the DAC tree's bits exchanged fail the DAC's step row, and an extra inverter in channel B's driver path fails the systematic skew row.
 
 ## Using the front end
 

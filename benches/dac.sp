@@ -12,6 +12,10 @@ EC2 code2 0 vdd 0 0
 EC1 code1 0 vdd 0 0
 EC0 code0 0 vdd 0 0
 
+* The operating point of every code goes straight to gmin stepping, because the direct
+* iteration never converges on the tree's floating branches.
+.option noopiter
+
 * channel B's DAC
 * Its load, the gate of the delay cell's trimmed NMOS, draws no DC current, so the operating
 * point of the DAC alone gives vctrl at each code.

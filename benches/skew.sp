@@ -23,13 +23,11 @@ RCKN ckn clkn 50
 * track phase: a flat input before the edge in place of the previous ramp moves the instant by
 * about 7 ps. The ramp crosses zero 0.21 ns after each clock edge and stays linear 0.2 ns either
 * side. One run with the ramps rising and one with them falling cancel the channels' offsets and
-* pedestals, and a third with 10 mV added calibrates each channel's held slope.
+* pedestals.
 VRAMP ramp 0 pulse(-0.15 0.15 0.21n 0.4n 0.1n 0.09n 1n)
 VCM cm 0 0.3
-VOFFP offp cm 0
-VOFFN offn cm 0
-EINP sigp offp ramp 0 1
-EINN sign offn ramp 0 -1
+EINP sigp cm ramp 0 1
+EINN sign cm ramp 0 -1
 RINP sigp inp 25
 RINN sign inn 25
 
@@ -80,18 +78,12 @@ meas tran b_down find b_held when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=5.2n
 let a_fall = a_down
 let b_fall = b_down
 
-* calibrate the held slopes with 10 mV added to rising ramps
-alter @einp[gain] = 1
-alter @einn[gain] = -1
-alter voffp dc = 0.005
-alter voffn dc = -0.005
-tran 10p 6.7n
-let a_held = v(xdut.sap) - v(xdut.san)
-let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_cal find a_held when v(xdut.xcore.xsap.gate)=0.3 fall=1 td=4.2n
-meas tran b_cal find b_held when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=5.2n
-let a_slope = ramp*(a_cal - a_rise)/0.01
-let b_slope = ramp*(b_cal - b_rise)/0.01
+* scale by the ramp's own slope
+* A third run with 10 mV added to the rising ramps gave held slopes of 1.4988 V/ns in both
+* channels at typical against the ramp's 1.5 V/ns. The 0.1% it would correct is common to both
+* channels, so it moves the skew by well under 0.01 ps, and that run is left out.
+let a_slope = ramp
+let b_slope = ramp
 
 * instants after the ramps' crossings, B late when positive
 let a_instant_ps = (a_rise - a_fall)/(2*a_slope)*1e12

@@ -71,7 +71,7 @@ A higher code gives a higher vctrl and less delay, so channel B samples earlier.
 
 ## Known limits
 
-The skew between the channels before correction has a sigma of 1.00 ps at typical (ten draws, schematic), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The delay line flattens at high codes, so the side above code 32 covers 2.4 ps at fast_hot, less than three sigma. The offset difference between the channels reaches 1.33 mV in sign-off draw 2 at fast_hot, which puts the fs/2 tone at -48.3 dBc, and the gain mismatch between the channels reaches 0.12% in draw 2 at slow_cold, above its 0.06% budget. The sweep deck's change of delay between codes 32 and 48 differs from the whole-circuit runs' change of skew by 0.12 ps, a little over one code step. The bootstrap switch lets its bottom plate dip below vss as tracking starts, so its top-plate devices see more than vdd for a moment. The core is not drawn yet, so every figure comes from the schematic. doc/failures.rst records these and the other failures met so far.
+The skew between the channels before correction has a sigma of 1.00 ps at typical (ten draws, schematic), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The delay line flattens at high codes, so the side above code 32 covers 2.4 ps at fast_hot, less than three sigma. The offset difference between the channels reaches 1.33 mV in sign-off draw 2 at fast_hot, which puts the fs/2 tone at -48.3 dBc, and the gain mismatch between the channels reaches 0.12% in draw 2 at slow_cold, above its 0.06% budget. The sweep deck's change of delay between codes 32 and 48 differs from the whole-circuit runs' change of skew by 0.12 ps, a little over one code step. The bootstrap switch lets its bottom plate dip below vss as tracking starts, so its top-plate devices see more than vdd for a moment (up to 1.37 V at fast_hot on the first cut, not measured again since). The core is not drawn yet, so every figure comes from the schematic. doc/failures.rst records these and the other failures met so far.
 
 ## Files
 

@@ -113,4 +113,4 @@ Every simulation runs with `method=gear`. A 256-sample run takes its maximum tim
 
 Every transistor costs about 11 us of CPU a Newton iteration, so a run's time follows its transistor count. The front end has 647 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads another 84. A 256-sample run of the whole front end takes about 10 to 12 minutes of one core on a loaded machine. The sweep deck takes about 7 s a code, most of it in each code's operating point, which needs gmin stepping because the DAC trees' off branches leave floating nodes.
 
-@CITIME@
+A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, on 8 cores) took 28.7 minutes of wall time and 159.8 core-minutes (user 9565 s plus system 25 s of the whole run), over the 150 core-minutes that CI may use. An earlier run, before the skew deck's calibration run and the DAC deck's direct iterations were dropped, took 27.9 minutes and 153.7 core-minutes; the whole-circuit runs themselves came out about 8% slower in the later run. The seven 256-sample runs take about half of it, the three 64-code sweeps about a quarter. On a machine with 2 cores the same work takes about 80 minutes, inside the 120-minute limit.

@@ -160,7 +160,7 @@ The first cut's sign-off run and a read of its figures found the faults below. E
    * - R7
      - CI took 37 minutes and 196 core-minutes, close to the limit on a machine with only two cores. The sweep rebuilt the circuit for every code.
      - serious
-     - The sweep sets its code pins with ``alter`` and keeps gmin stepping only, the image bench takes its skew before correction from the short skew deck and runs the sweep in batches, and each planted fault fails the shortest bench that catches it. CI's time is recorded in README.md.
+     - The sweep sets its code pins with ``alter`` and keeps gmin stepping only, the image bench takes its skew before correction from the short skew deck and runs the sweep in batches, and each planted fault fails the shortest bench that catches it. A clean-clone run still took 159.8 core-minutes against 150 (open), recorded in README.md.
      - ``.ci/run`` on a clean clone (README.md, simulation settings and time)
    * - R8
      - On a fresh clone with an empty HOME, ``make test`` stopped with "No module named pytest", because only .ci/run built the virtual environment.

@@ -89,7 +89,7 @@ Jitter deck without an operating point at slow_cold
 
 After the clock path was redrawn, no operating point of the jitter deck converged at slow_cold: gmin stepping, source stepping and the transient operating point all failed, and the DC sweep for the trip point stalled at 0.51 V (``jitter`` bench, schematic). In that deck the holding channel's Cs nodes have no DC path. Sweeping down from the high input instead did not help. A 1 Tohm shunt on every node (``rshunt``) lets every point converge and leaves the figures as they were, 55.58 and 51.19 fs at codes 0 and 32 at slow_cold with it against 55.58 and 51.19 fs from the failed run's fallback.
 
-CI over its core-minutes
-------------------------
+CI over its core-minutes (open)
+-------------------------------
 
-The first cut's CI took 196 core-minutes. The sweep rebuilt the circuit for every code with ``alterparam`` and ``reset``, the image command ran a second whole-circuit run per draw for its skew before correction, and the faults would have rerun 64-code sweeps at every corner. After the sweep moved to ``alter``, the skew before correction to the short skew deck and the faults to the DAC and skew decks, a clean-clone CI still took 153.7 core-minutes, because the redesigned front end has 647 transistors where the first cut had about 490: the split sampling switch, the sub-ADC load's bottom-plate switches and the clock path's split devices. The skew deck's calibration run (its held slopes were within 0.1% of the ramp's) and the DAC deck's direct iterations were then dropped. A whole-circuit run is still about 12 minutes of one core, and seven of them take half of CI.
+The first cut's CI took 196 core-minutes. The sweep rebuilt the circuit for every code with ``alterparam`` and ``reset``, the image command ran a second whole-circuit run per draw for its skew before correction, and the faults would have rerun 64-code sweeps at every corner. After the sweep moved to ``alter``, the skew before correction to the short skew deck and the faults to the DAC and skew decks, a clean-clone CI still took 153.7 core-minutes, because the redesigned front end has 647 transistors where the first cut had about 490: the split sampling switch, the sub-ADC load's bottom-plate switches and the clock path's split devices. The skew deck's calibration run (its held slopes were within 0.1% of the ramp's) and the DAC deck's direct iterations were then dropped, but the next clean-clone run took 159.8 core-minutes, because its whole-circuit runs came out about 8% slower. A whole-circuit run is about 12 to 13 minutes of one core, and seven of them take half of CI, so the transistor count of every run is what must come down.

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from latskew.sinefit import channel_skew, fit_sine
+from latskew.sinefit import fit_sine, phase_skew
 from latskew.spectrum import interleave_figures, sfdr_dbc
 from latskew.waveform import held_samples, interleave, read_wrdata
 
@@ -42,16 +42,15 @@ def figures(data, cycles, count=COUNT, start=START):
     x = samples(data, count, start)
     found = interleave_figures(x, cycles)
 
-    # Fit each channel on its nominal grid, B one half period after A
-    nominal = np.arange(count // 2) * PERIOD
-    found["skew_ps"] = channel_skew(nominal, x[0::2], nominal + PERIOD / 2, x[1::2], FREQUENCY) * 1e12
     found["sfdr_a_dbc"] = sfdr_dbc(x[0::2], cycles)
     found["sfdr_b_dbc"] = sfdr_dbc(x[1::2], cycles)
     found["amplitude_v"] = (x.max() - x.min()) / 2
 
-    # Compare the channels' fits and show any drift through the record
+    # Fit each channel on its nominal grid, B one half period after A, and compare the fits
+    nominal = np.arange(count // 2) * PERIOD
     fit_a = fit_sine(nominal, x[0::2], FREQUENCY)
     fit_b = fit_sine(nominal + PERIOD / 2, x[1::2], FREQUENCY)
+    found["skew_ps"] = phase_skew(fit_a["phase"], fit_b["phase"], FREQUENCY) * 1e12
     found["gain_mismatch_pct"] = 100 * (fit_b["amplitude"] / fit_a["amplitude"] - 1)
     found["offset_difference_mv"] = 1000 * (fit_b["offset"] - fit_a["offset"])
     for name, fit in (("a", fit_a), ("b", fit_b)):

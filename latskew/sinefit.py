@@ -27,10 +27,13 @@ def fit_sine(t, x, frequency):
     }
 
 
-def channel_skew(times_a, x_a, times_b, x_b, frequency):
-    phase_a = fit_sine(times_a, x_a, frequency)["phase"]
-    phase_b = fit_sine(times_b, x_b, frequency)["phase"]
-
+def phase_skew(phase_a, phase_b, frequency):
     # Wrap the phase difference into (-pi, pi]
     difference = np.pi - (np.pi - (phase_b - phase_a)) % (2 * np.pi)
     return difference / (2 * np.pi * frequency)
+
+
+def channel_skew(times_a, x_a, times_b, x_b, frequency):
+    phase_a = fit_sine(times_a, x_a, frequency)["phase"]
+    phase_b = fit_sine(times_b, x_b, frequency)["phase"]
+    return phase_skew(phase_a, phase_b, frequency)

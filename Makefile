@@ -3,13 +3,16 @@ CONFIG := signoff/latskew.toml
 CORNER ?= typical
 SEEDS ?= 1 2 3 4 5 6 7 8 9 10
 VENV := build/venv
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 # The measurement code and the benches' post scripts run in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BENCHES := function image vdl dac skew jitter power headroom
 
-.PHONY: test signoff lock skew-seeds $(BENCHES)
+.PHONY: test layout signoff lock skew-seeds $(BENCHES)
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -20,11 +23,20 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	python -m pytest -q tests
 
-$(BENCHES): $(VENV)/ready
+$(BENCHES): $(VENV)/ready layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: $(VENV)/ready
-	signoff run $(CONFIG)
+# Drawn core: Magic places the kit's devices, then the resistors get their EXTBlock marker
+layout: build/layout/ti_core.gds
+
+build/layout/ti_core.gds: layout/ti_core.tcl layout/extblock.py circuit/ti_core.spice circuit/bootstrap_switch.spice circuit/delay_cell.spice circuit/switch_driver.spice
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ti_core.tcl < /dev/null > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
+	tail -1 build/magic.log
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+signoff: $(VENV)/ready layout
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config ;; esac; done
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,6 +1,7 @@
-latskew skew: sampling instants of both channels from held ramps, both codes 32
+latskew skew: sampling instants of both channels from held ramps, channel A at code 32
 .include ../circuit/latskew.spice
 .include subadc_load.spice
+.param code_b=32
 
 * supply and reference
 VDD vdd 0 {vdd}
@@ -31,15 +32,23 @@ EINN sign cm ramp 0 -1
 RINP sigp inp 25
 RINN sign inn 25
 
-* front end at code 32 and sub-ADC inputs
-XDUT vdd 0 inp inn clkp clkn iref vdd 0 0 0 0 0 outap outan outbp outbn hold_a hold_b latskew
+* channel B code
+VC5 code5 0 {vdd*(floor(code_b/32)-2*floor(code_b/64))}
+VC4 code4 0 {vdd*(floor(code_b/16)-2*floor(code_b/32))}
+VC3 code3 0 {vdd*(floor(code_b/8)-2*floor(code_b/16))}
+VC2 code2 0 {vdd*(floor(code_b/4)-2*floor(code_b/8))}
+VC1 code1 0 {vdd*(floor(code_b/2)-2*floor(code_b/4))}
+VC0 code0 0 {vdd*(code_b-2*floor(code_b/2))}
+
+* front end and sub-ADC inputs
+XDUT vdd 0 inp inn clkp clkn iref code5 code4 code3 code2 code1 code0 outap outan outbp outbn hold_a hold_b latskew
 XLAP outap heldap hold_a vdd 0 subadc_load
 XLAN outan heldan hold_a vdd 0 subadc_load
 XLBP outbp heldbp hold_b vdd 0 subadc_load
 XLBN outbn heldbn hold_b vdd 0 subadc_load
 
 .option noopiter
-.save v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn) v(xdut.xcore.xsap.gate) v(xdut.xcore.xsbp.gate)
+.save v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn) v(xdut.xcore.xsap_gate) v(xdut.xcore.xsbp_gate)
 
 .control
 let ramp = 1.5e9
@@ -62,8 +71,8 @@ let skew_ps = 0
 tran 10p 6.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_up find a_held when v(xdut.xcore.xsap.gate)=0.3 fall=1 td=4.2n
-meas tran b_up find b_held when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=5.2n
+meas tran a_up find a_held when v(xdut.xcore.xsap_gate)=0.3 fall=1 td=4.2n
+meas tran b_up find b_held when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=5.2n
 let a_rise = a_up
 let b_rise = b_up
 
@@ -73,8 +82,8 @@ alter @einn[gain] = 1
 tran 10p 6.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_down find a_held when v(xdut.xcore.xsap.gate)=0.3 fall=1 td=4.2n
-meas tran b_down find b_held when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=5.2n
+meas tran a_down find a_held when v(xdut.xcore.xsap_gate)=0.3 fall=1 td=4.2n
+meas tran b_down find b_held when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=5.2n
 let a_fall = a_down
 let b_fall = b_down
 

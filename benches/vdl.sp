@@ -48,7 +48,7 @@ XLBP outbp heldbp hold_b vdd 0 subadc_load
 XLBN outbn heldbn hold_b vdd 0 subadc_load
 
 .option noopiter
-.save v(vdd) v(clkn) v(xdut.sbp) v(xdut.sbn) v(xdut.xcore.xsbp.gate) v(xdut.xcore.xsap.gate)
+.save v(vdd) v(clkn) v(xdut.sbp) v(xdut.sbn) v(xdut.xcore.xsbp_gate) v(xdut.xcore.xsap_gate)
 
 .control
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
@@ -72,12 +72,12 @@ let track_b_ps = 0
 alter @ec5[gain] = 1
 tran 10p 1.6n
 let difference = v(xdut.sbp) - v(xdut.sbn)
-meas tran held_base find difference when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=1n
+meas tran held_base find difference when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=1n
 alter voffp dc = 0.005
 alter voffn dc = -0.005
 tran 10p 1.6n
 let difference = v(xdut.sbp) - v(xdut.sbn)
-meas tran held find difference when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=1n
+meas tran held find difference when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=1n
 let slope = ramp*(held - held_base)/0.01
 print slope
 alter voffp dc = 0
@@ -104,7 +104,7 @@ foreach each $codes
   let half = v(vdd)[0]/2
   meas tran clock_edge when v(clkn)=$&half fall=1 td=1n
   let difference = v(xdut.sbp) - v(xdut.sbn)
-  meas tran held find difference when v(xdut.xcore.xsbp.gate)=0.3 fall=1 td=1n
+  meas tran held find difference when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=1n
   let delay = tcross + held/slope - clock_edge
   print code delay >> delays.txt
 
@@ -117,20 +117,20 @@ foreach each $codes
     let close_level = 0.175 + half
     let level = 0.3 + half
     tran 10p 3.1n
-    meas tran b_open when v(xdut.xcore.xsbp.gate)=$&open_level fall=1 td=1n
-    meas tran a_close when v(xdut.xcore.xsap.gate)=$&close_level rise=1 td=1n
-    meas tran a_open when v(xdut.xcore.xsap.gate)=$&open_level fall=1 td=2n
-    meas tran b_close when v(xdut.xcore.xsbp.gate)=$&close_level rise=1 td=2n
+    meas tran b_open when v(xdut.xcore.xsbp_gate)=$&open_level fall=1 td=1n
+    meas tran a_close when v(xdut.xcore.xsap_gate)=$&close_level rise=1 td=1n
+    meas tran a_open when v(xdut.xcore.xsap_gate)=$&open_level fall=1 td=2n
+    meas tran b_close when v(xdut.xcore.xsbp_gate)=$&close_level rise=1 td=2n
     let nonoverlap_ps = (a_close - b_open)*1e12
     print code nonoverlap_ps
     let nonoverlap_ps = (b_close - a_open)*1e12
     print code nonoverlap_ps
 
     * track time, closing to opening through the common mode plus vdd/2
-    meas tran b_track_start when v(xdut.xcore.xsbp.gate)=$&level rise=1
-    meas tran b_track_end when v(xdut.xcore.xsbp.gate)=$&level fall=1 td=1n
-    meas tran a_track_start when v(xdut.xcore.xsap.gate)=$&level rise=1 td=1n
-    meas tran a_track_end when v(xdut.xcore.xsap.gate)=$&level fall=1 td=2n
+    meas tran b_track_start when v(xdut.xcore.xsbp_gate)=$&level rise=1
+    meas tran b_track_end when v(xdut.xcore.xsbp_gate)=$&level fall=1 td=1n
+    meas tran a_track_start when v(xdut.xcore.xsap_gate)=$&level rise=1 td=1n
+    meas tran a_track_end when v(xdut.xcore.xsap_gate)=$&level fall=1 td=2n
     let track_a_ps = (a_track_end - a_track_start)*1e12
     let track_b_ps = (b_track_end - b_track_start)*1e12
     print code track_a_ps track_b_ps

@@ -45,10 +45,5 @@ XMD2B mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
 XMD2C mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
 XMD2D mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
 
-* wire loads
-XCW1 gate vss cparasitic c=5f
-XCW2 top vss cparasitic c=6f                                   ; route and the n-well shared by XMC and XMT
-XCW3 bottom vss cparasitic c=5f
-XCW4 vout vss cparasitic c=3f
 
 .ends bootstrap_switch

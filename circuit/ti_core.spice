@@ -21,17 +21,5 @@ XSBN inn sbn trkb trkbb vdd vss bootstrap_switch
 XCBP sbp vss cap_cmim w=10u l=10u
 XCBN sbn vss cap_cmim w=10u l=10u
 
-* wire loads
-* Estimates for a mirror-symmetric floor plan about 60 um across, until the core is drawn.
-XCWIP inp vss cparasitic c=15f               ; input tree to four switches
-XCWIN inn vss cparasitic c=15f
-XCWDA douta vss cparasitic c=4f
-XCWDB doutb vss cparasitic c=4f
-XCWTA trka vss cparasitic c=8f               ; clock routes to both switches of a channel
-XCWTB trkb vss cparasitic c=8f
-XCWKA trkba vss cparasitic c=8f
-XCWKB trkbb vss cparasitic c=8f
-XCWHA hold_a vss cparasitic c=5f
-XCWHB hold_b vss cparasitic c=5f
 
 .ends ti_core

@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BENCHES := function image vdl dac skew jitter power headroom
 
-.PHONY: test layout signoff lock skew-seeds $(BENCHES)
+.PHONY: test layout plot signoff lock skew-seeds $(BENCHES)
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -35,6 +35,10 @@ build/layout/ti_core.gds: layout/ti_core.tcl layout/extblock.py circuit/ti_core.
 	tail -1 build/magic.log
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+# Picture of the drawn core for the documents
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ti_core.gds doc/ti_core.png
+
 signoff: $(VENV)/ready layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config ;; esac; done
 
@@ -48,7 +52,7 @@ skew-seeds: $(VENV)/ready
 	@for seed in $(SEEDS); do \
 	  echo "seed $$seed"; \
 	  signoff sim $(CONFIG) skew --corner typical --samples 2 --seed $$seed -j 2 --out build/skew_seeds/$$seed > /dev/null || exit 1; \
-	  for log in build/skew_seeds/$$seed/spec/skew/*/run.log; do \
+	  for log in build/skew_seeds/$$seed/spec/skew/*_sample_*/run.log; do \
 	    skew=$$(sed -n 's/^skew_ps = //p' $$log); \
 	    echo "  $$(basename $$(dirname $$log)) skew_ps = $$skew"; \
 	    echo "$$skew" >> build/skew_seeds.txt; \

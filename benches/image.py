@@ -50,13 +50,17 @@ def whole_circuit(code, folder):
 
 
 def sweep(folder):
-    """delays_of for pick_code: one run of the sweep deck a batch of codes, each in its own folder."""
+    """delays_of for pick_code: one run of the sweep deck a batch of new codes, each in its own folder."""
     batches = []
+    known = {}
 
     def delays_of(codes):
-        batches.append(codes)
-        run = simulate("vdl.sp", MIDDLE, folder / f"vdl_{len(batches)}", codes)
-        return read_code_delays(run / "delays.txt")
+        wanted = [code for code in codes if code not in known]
+        if wanted:
+            batches.append(wanted)
+            run = simulate("vdl.sp", MIDDLE, folder / f"vdl_{len(batches)}", wanted)
+            known.update(read_code_delays(run / "delays.txt"))
+        return {code: known[code] for code in codes if code in known}
 
     return delays_of
 
@@ -66,16 +70,37 @@ def skew_at_middle(folder):
     return printed_value((simulate("skew.sp", MIDDLE, folder) / "run.log").read_text(errors="replace"), "skew_ps")
 
 
+def local_step(delays_of, code):
+    """The larger delay step next to a code, from the sweep deck."""
+    codes = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < 64]
+    found = delays_of(codes)
+    return max(abs(found[low] - found[low + 1]) for low in codes[:-1])
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    delays_of = sweep(folder)
     before_ps = skew_at_middle(folder / "skew_32")
     print(f"image: skew at codes 32 and 32 is {before_ps:.4f} ps", flush=True)
-    code, visited = pick_code(sweep(folder), before_ps * 1e-12, MIDDLE)
+    code, visited = pick_code(delays_of, before_ps * 1e-12, MIDDLE)
     print(f"image: visited codes {visited}, picked {code}", flush=True)
     after = whole_circuit(code, folder / f"whole_{code}")
+    first_code, first_skew_ps = code, after["skew_ps"]
+
+    # Correct once more from the whole-circuit run's own skew, as a loop on the held samples would
+    # The skew deck's ramps through the common mode can miss the full-scale tone's skew by several
+    # code steps, so a residual of more than one and a half steps moves the code again.
+    step = local_step(delays_of, code)
+    if abs(first_skew_ps) * 1e-12 > 1.5 * step:
+        code, visited = pick_code(delays_of, first_skew_ps * 1e-12, first_code)
+        print(f"image: residual {first_skew_ps:.4f} ps at code {first_code}, visited codes {visited}, picked {code}", flush=True)
+        if code != first_code:
+            after = whole_circuit(code, folder / f"whole_{code}")
 
     # Skew before correction, then the corrected run's figures with its residual skew
     print(f"skew_before_ps = {before_ps:.6g}")
+    print(f"first_code = {first_code}")
+    print(f"skew_first_ps = {first_skew_ps:.6g}")
     print(f"code = {code}")
     print(f"skew_after_ps = {after['skew_ps']:.6g}")
     for name in PRINTED:

@@ -21,12 +21,12 @@ RCKN ckn clkn 50
 * read as the gate falls through the input's common mode, where the switch is off and the follower
 * has not yet pulled the held node after it. Read later, the follower's settling makes it depend on
 * the time step by about a millivolt.
-* 0.75 V/ns a side crosses 0.3 V at 1.41 ns and stays linear from 1.21 to 1.61 ns, which covers
+* 0.75 V/ns a side crosses 0.3 V at 1.51 ns and stays linear from 1.31 to 1.71 ns, which covers
 * B's sampling instant at every corner and code. A second run at code 32 with 10 mV added to the
 * difference calibrates the held difference's own slope, which the sampling gain makes about a
 * tenth less than the ramp's.
-VINP sigp offp pwl(0 0.15 1.21n 0.15 1.61n 0.45)
-VINN sign offn pwl(0 0.45 1.21n 0.45 1.61n 0.15)
+VINP sigp offp pwl(0 0.15 1.31n 0.15 1.71n 0.45)
+VINN sign offn pwl(0 0.45 1.31n 0.45 1.71n 0.15)
 VOFFP offp 0 0
 VOFFN offn 0 0
 RINP sigp inp 25
@@ -52,7 +52,7 @@ XLBN outbn heldbn hold_b vdd 0 subadc_load
 
 .control
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
-let tcross = 1.41e-9
+let tcross = 1.51e-9
 let ramp = 1.5e9
 let slope = 0
 let held_base = 0
@@ -70,12 +70,12 @@ let track_b_ps = 0
 
 * calibrate the held slope at code 32
 alter @ec5[gain] = 1
-tran 10p 1.6n
+tran 10p 1.8n
 let difference = v(xdut.sbp) - v(xdut.sbn)
 meas tran held_base find difference when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=1n
 alter voffp dc = 0.005
 alter voffn dc = -0.005
-tran 10p 1.6n
+tran 10p 1.8n
 let difference = v(xdut.sbp) - v(xdut.sbn)
 meas tran held find difference when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=1n
 let slope = ramp*(held - held_base)/0.01
@@ -100,7 +100,7 @@ foreach each $codes
   alter @ec0[gain] = $&bit
 
   * sample the ramp once
-  tran 10p 1.6n
+  tran 10p 1.8n
   let half = v(vdd)[0]/2
   meas tran clock_edge when v(clkn)=$&half fall=1 td=1n
   let difference = v(xdut.sbp) - v(xdut.sbn)

@@ -2,17 +2,9 @@
 .subckt bootstrap_switch vin vout trk trkb vdd vss
 
 * sampling switch
-* Eight instances, each with its own length draw, average the 2 nm sigma of L that sets the
-* mismatch of the injected charge. Each keeps two fingers around a shared drain, so vout sees the
-* same drain area as one 20 um device of eight fingers.
-XMS1 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; 20 um in all, 43 to 48 ohm at slow_cold, about 17 ps with Cs and the follower input
-XMS2 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
-XMS3 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
-XMS4 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
-XMS5 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
-XMS6 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
-XMS7 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
-XMS8 vout gate vin vss sg13_lv_nmos w=2.5u l=0.13u ng=2        ; one eighth of the switch
+* Drawn as 16 fingers, each of which takes its own length draw in the extracted netlist. That
+* averages the 2 nm sigma of L that sets the mismatch of the injected charge.
+XMS vout gate vin vss sg13_lv_nmos w=20u l=0.13u ng=16          ; 43 to 48 ohm at slow_cold, about 17 ps with Cs and the follower input
 
 * boost capacitor, charged to vdd while holding
 XCB top bottom cap_cmim w=24u l=24u                             ; 0.87 pF, still 9.9 times the 79 fF of gate node and top plate at bcs
@@ -37,13 +29,10 @@ XMH pgate trk vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2          ; lifts pgate withi
 
 * discharge the gate
 * The upper device keeps its gate at vdd, so neither device sees the boosted gate across it. The
-* lower device turns on with trkb and sets the sampling instant, so it is split into 4 instances
-* whose L draws average. The upper one, with a full gate drive, moves the instant far less.
-XMD1 gate vdd mid vss sg13_lv_nmos w=16u l=0.2u ng=4          ; the sampling edge, at least the strength of 10 um at 0.13 um
-XMD2A mid trkb vss vss sg13_lv_nmos w=4u l=0.2u               ; 16 um in all, same as XMD1
-XMD2B mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
-XMD2C mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
-XMD2D mid trkb vss vss sg13_lv_nmos w=4u l=0.2u
-
+* lower device turns on with trkb and sets the sampling instant, so its four fingers, each with
+* its own L draw once extracted, average that draw. The upper one, with a full gate drive, moves
+* the instant far less.
+XMD1 gate vdd mid vss sg13_lv_nmos w=16u l=0.2u ng=4          ; the sampling edge, at least the strength of 10 um at 0.2 um
+XMD2 mid trkb vss vss sg13_lv_nmos w=16u l=0.2u ng=4          ; same as XMD1
 
 .ends bootstrap_switch

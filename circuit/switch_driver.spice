@@ -9,25 +9,11 @@ XMP2 dd d1 vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4            ; with d1, adds abo
 XMN2 dd d1 vss vss sg13_lv_nmos w=2u l=0.2u
 
 * sampling-edge gate
-* trkb rises straight from the fall of d, so the sampling edge skips the delay. The pull-up on
-* d is split into 16 instances because a slow input edge turns its L draw into skew. At 0.2 um
-* a 2 nm draw moves the PMOS current by 0.8%, and this edge moves by about 1 ps for each percent.
-XMPA1 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u                 ; fast rise on about 150 fF of discharge gates
-XMPA2 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA3 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA4 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA5 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA6 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA7 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA8 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA9 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA10 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA11 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA12 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA13 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA14 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA15 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
-XMPA16 trkb d vdd vdd sg13_lv_pmos w=1u l=0.2u
+* trkb rises straight from the fall of d, so the sampling edge skips the delay. At 0.2 um a 2 nm
+* L draw moves the PMOS current by 0.8%, and this edge moves by about 1 ps for each percent, so
+* the pull-up is drawn as 16 fingers that the extracted netlist keeps as devices with their own
+* draws.
+XMPA trkb d vdd vdd sg13_lv_pmos w=16u l=0.2u ng=16           ; fast rise on about 150 fF of discharge gates
 XMPB trkb dd vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2           ; holds trkb once dd falls
 XMNA trkb d nand vss sg13_lv_nmos w=12u l=0.2u ng=4          ; stacked pair, pulls about 150 fF down at the track start
 XMNB nand dd vss vss sg13_lv_nmos w=12u l=0.2u ng=4

@@ -89,6 +89,26 @@ Jitter deck without an operating point at slow_cold
 
 After the clock path was redrawn, no operating point of the jitter deck converged at slow_cold: gmin stepping, source stepping and the transient operating point all failed, and the DC sweep for the trip point stalled at 0.51 V (``jitter`` bench, schematic). In that deck the holding channel's Cs nodes have no DC path. Sweeping down from the high input instead did not help. A 1 Tohm shunt on every node (``rshunt``) lets every point converge and leaves the figures as they were, 55.58 and 51.19 fs at codes 0 and 32 at slow_cold with it against 55.58 and 51.19 fs from the failed run's fallback.
 
+First drawn core: late and unequal sampling instants
+----------------------------------------------------
+
+The first drawn ti_core put every device of a channel in long rows, with all the capacitors in one row below the switches and the tracks 0.5 um apart. Its extracted wiring was 10 to 20 times the estimated wire loads (166 fF on trkba against 8 fF, 128 fF on douta against 4 fF), which made both channels sample about 95 ps later, and channel B sampled 6.58 ps before A at codes 32 and 32 (``skew`` deck, typical, nominal, extracted). The extracted capacitances of the two channels agreed net for net, and the cause of the difference was not isolated. The core was redrawn with each switch's capacitors in the row under it, the devices on the switch gate beside the sampling switch, the tracks 0.8 um apart and nets on both sides of a row on one track where the straps allow. The skew then came to 0.04 ps.
+
+Delay-line jitter over 60 fs on the drawn core
+----------------------------------------------
+
+With the arrays drawn as separate devices (16 pull-ups of the switch driver, 8 input devices of the delay cell), each in its own guard ring, the delay cell output carried 80 fF of extracted wiring on top of about 100 fF of gates and drains. The estimate came to 55.4 to 63.3 fs at typical and 60.6 to 69.7 fs at slow_cold (``jitter`` bench, extracted). Each array was redrawn as one device of as many fingers, which the extracted netlist still keeps as separate devices with their own mismatch draws. That cut the wiring to 57 fF and the estimate to 54.9 to 62.6 fs at slow_cold. The fixed tail device was then widened from 36 um to 42 um, which gave 53.0 to 58.9 fs at slow_cold.
+
+Sweep read past the end of its run
+----------------------------------
+
+On the extracted core channel B samples about 320 ps after clkn falls at slow_cold, against about 250 ps at typical, and its gate reached the 0.3 V read level only after the 1.6 ns run had ended, so the sweep deck's measure failed (``vdl`` bench, slow_cold, extracted). The ramp now crosses the common mode at 1.51 ns, 0.1 ns later, and the runs go to 1.8 ns.
+
+Code pick off by several steps on the drawn core
+------------------------------------------------
+
+On the extracted core the skew deck's ramps through the common mode and the full-scale tone disagree on the skew in sign-off draw 1. At slow_cold the skew deck read -0.02 ps, so the search kept code 32, and the whole-circuit run at code 32 then showed a residual skew of -1.14 ps and an image of -54.87 dBc, over the -55 dBc limit. Draw 1 at typical and fast_hot left -0.56 and -0.55 ps, while draw 2 left 0.08 to -0.15 ps at every corner (``image`` bench, extracted). The tone sweeps the whole input range, where the ramps see only its middle, so the likely cause is a difference between the channels' instants that depends on the input level in that draw; it was not isolated. The image command now moves the code once more from the whole-circuit run's own skew when the residual exceeds one and a half code steps, as a loop on the held samples would, and runs the whole circuit again at the new code.
+
 CI over its core-minutes (open)
 -------------------------------
 

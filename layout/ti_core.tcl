@@ -170,26 +170,27 @@ proc up_nets {dev} {
     switch $model { cap_cmim { return $nets } rppd { return [lrange $nets 1 1] } default { return [list [lindex $nets 1]] } }
 }
 proc lookup {item} {
-    if {[regexp {^dummy:(.*)$} $item -> path]} { return [lreplace [device $path] 0 0 dummy:$path] }
-    return [device $item]
+    if {![regexp {^dummy:(.*)$} $item -> path]} { return [device $item] }
+    # a dummy is one finger of the device it stands beside
+    lassign [device $path] - nets model params
+    set nf [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+    dict set params w [expr {[um [dict get $params w]] / $nf}]u
+    dict set params ng 1
+    return [list dummy:$path $nets $model $params]
 }
 
 # channel A, top row first
 # Arrays of matched devices end in dummies, tied to their bulk.
-proc array {inst prefix names} {
-    set items [list dummy:$inst:$prefix[lindex $names 0]]
-    foreach name $names { lappend items $inst:$prefix$name }
-    return [lappend items dummy:$inst:$prefix[lindex $names end]]
-}
+proc array {path} { return [list dummy:$path $path dummy:$path] }
 proc switch_row {inst} {
-    return [concat [list $inst:XRD $inst:XMH $inst:XMN $inst:XMB1 $inst:XMB2] [array $inst XMD2 {A B C D}] \
-        [list $inst:XMC $inst:XMI $inst:XMT $inst:XMD1] [array $inst XMS {1 2 3 4 5 6 7 8}]]
+    return [concat [list $inst:XRD $inst:XMH $inst:XMN $inst:XMB1 $inst:XMB2] [array $inst:XMD2] \
+        [list $inst:XMC $inst:XMI $inst:XMT $inst:XMD1] [array $inst:XMS]]
 }
 # The sampling switches sit next to the spine and the input, with the devices on their gate
 # beside them. Each switch's capacitors lie in the row below it, on the tracks of its drains.
 set rows [list \
-    [concat XDA:XMP [array XDA XMN {1 2 3 4 5 6 7 8}] XDA:XMS XDA:XMW] \
-    [concat [array XDRA XMPA {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}] XDRA:XMNA XDRA:XMNB XDRA:XMP4 XDRA:XMN4 \
+    [concat XDA:XMP [array XDA:XMN] XDA:XMS XDA:XMW] \
+    [concat [array XDRA:XMPA] XDRA:XMNA XDRA:XMNB XDRA:XMP4 XDRA:XMN4 \
         XDRA:XMP1 XDRA:XMN1 XDRA:XMPB XDRA:XMP3 XDRA:XMN3A XDRA:XMN3B XDRA:XMP2 XDRA:XMN2] \
     [switch_row XSAP] \
     [list XSAP:XCB XCAP] \

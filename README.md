@@ -69,6 +69,16 @@ Each command builds its own Python environment in build/venv from requirements.t
 
 A higher code gives a higher vctrl and less delay, so channel B samples earlier. Channel A's code pins are tied to 32 inside latskew.
 
+## Drawn core
+
+ti_core is drawn by layout/ti_core.tcl, one Magic script that places the kit's device generators (`magic::gencell` with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim) at the sizes it reads from circuit/, and wires them. `make layout` runs it and writes build/layout/ti_core.gds, then adds the EXTBlock marker that Magic leaves out of rppd resistors (layout/extblock.py). `make plot` draws doc/ti_core.png from that GDS (layout/plot.py).
+
+![ti_core layout](doc/ti_core.png)
+
+Channel A's devices sit in six rows: the delay cell, the switch driver, the positive switch, its boost and sampling capacitors, the negative switch and its capacitors. Every transistor has its own guard ring, substrate contacts around an NMOS and well contacts around a PMOS, so contacts ring every device of the switches. The matched arrays (the delay cell's input device, the driver's sampling-edge pull-up, the sampling switch and the lower discharge device) are each drawn as one device of many fingers, with a one-finger dummy tied to its bulk at each end. The extracted netlist keeps every finger as a device with its own mismatch draw. Under each row runs a channel of Metal4 tracks, one for each net of the row's sources, drains and bulks and of the next row's gates, and Metal3 straps drop from each terminal to its track. A net on both sides of a channel shares one track where the straps allow, and a Metal5 spine beside the axis joins a net's tracks in different channels. Channel B is channel A mirrored about the axis, so the two clock paths have the same devices, orientation and wiring. The input pins sit on the axis halfway between the positive and the negative switch rows, so the input reaches all four switches by equal lengths. The core measures 141 um by 144 um.
+
+signoff/ti_core.toml signs the core off on its own, as a block of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match, and the systematic skew of its extracted netlist at equal vctrl at every corner (benches/core_skew.sp). Its planted fault, tests/faults/core_missing_via.patch, leaves out the via under the capacitors' bottom-plate pads and fails LVS. In signoff/latskew.toml ti_core has its layout key, so every row of the front end runs on the extracted core (capacitance only, as Magic extracts it), while the other blocks stay schematic with their estimated wire loads.
+
 ## Known limits
 
 The skew between the channels before correction has a sigma of 1.00 ps at typical (ten draws, schematic), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The delay line flattens at high codes, so the side above code 32 covers 2.4 ps at fast_hot, less than three sigma. The offset difference between the channels reaches 1.33 mV in sign-off draw 2 at fast_hot, which puts the fs/2 tone at -48.3 dBc, and the gain mismatch between the channels reaches 0.12% in draw 2 at slow_cold, above its 0.06% budget. The sweep deck's change of delay between codes 32 and 48 differs from the whole-circuit runs' change of skew by 0.12 ps, a little over one code step. The bootstrap switch lets its bottom plate dip below vss as tracking starts, so its top-plate devices see more than vdd for a moment (up to 1.37 V at fast_hot on the first cut, not measured again since). The core is not drawn yet, so every figure comes from the schematic. doc/failures.rst records these and the other failures met so far.
@@ -78,15 +88,16 @@ The skew between the channels before correction has a sigma of 1.00 ps at typica
 | Path | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top level latskew.spice |
+| layout/ | the Magic script that draws ti_core, and the GDS fix-up and plot scripts |
 | benches/ | ngspice decks, the sub-ADC input model and the image command |
 | latskew/ | measurement code: held samples, spectra, sine fit, delay-line figures, code search |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, its locked limits and the open items |
-| doc/ | the design review table and the design failures |
+| signoff/ | the sign-off configurations of the front end and of the drawn core, the locked limits and the open items |
+| doc/ | the design review table, the design failures and the picture of the drawn core |
 
 ## Benches
 
-Every bench instantiates ti_core rather than its parts, so the same decks will measure the drawn core once its layout exists. The input comes from a 50 ohm differential driver (25 ohm a side), the clocks through 50 ohm with 30 ps edges, and the bench sinks 100 uA from iref through a current sink with 1 Mohm of output resistance. Every run discards its first 20 ns.
+Every bench instantiates ti_core rather than its parts, so the same decks measure the extracted core. Inner nets of the core are probed by their extracted names, such as `xdut.xcore.xsbp_gate` for the gate of channel B's positive switch. The input comes from a 50 ohm differential driver (25 ohm a side), the clocks through 50 ohm with 30 ps edges, and the bench sinks 100 uA from iref through a current sink with 1 Mohm of output resistance. Every run discards its first 20 ns.
 
 The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's input would be built, with bottom-plate sampling on 150 fF a side. While hold is high, the node read as the held sample is clamped to vss by four small NMOS instances and the capacitor's other plate follows the follower through six PMOS instances. When hold falls, the clamp opens first, so the charge it injects does not depend on the signal, and the input plate opens one stage later. While hold is low the input plate is reset to a 1.05 V bench reference, as a SAR DAC drives its plates, and the held sample is read on the clamped node halfway between the fall of hold and its next rise. The reset lets go before the clamp closes again, so the follower is kicked only by the difference between two samples. Every device of the load keeps its mismatch.
 
@@ -95,7 +106,8 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 | function | deck and post script | one 256-sample run of 488.28125 MHz at 0.5 Vppd, nominal devices, both codes 32: sndr_db, image_dbc, fs2_dbc, sfdr_a_dbc, sfdr_b_dbc, skew_ps, gain_mismatch_pct, offset_difference_mv, and the residual of each channel's sine fit over the first and the last quarter of the record |
 | image | command (benches/image.py) | for each corner and mismatch draw: the skew at codes 32 and 32 from the skew deck, channel B's code from the sweep deck's delays at the codes the search visits (in batches, one sweep run a batch), and a whole-circuit run at that code: image_dbc, sfdr_a_dbc, sfdr_b_dbc, sndr_db, fs2_dbc, skew_before_ps, skew_after_ps (the residual skew), gain_mismatch_pct, offset_difference_mv, the residual quarters and code |
 | vdl | deck and post script | the sweep deck: latskew with its sub-ADC loads, one sampling edge of channel B a code from its operating point: range_ps, step_min_fs, step_max_fs, and nonoverlap_ps, track_a_ps and track_b_ps at codes 0 and 63 |
-| skew | deck | the skew of channel B against A at codes 32 and 32 from held ramps: skew_ps |
+| skew | deck | the skew of channel B against A from held ramps, with A at code 32 and B at code_b (32, or 63 for the trim_reach row): skew_ps |
+| core_skew | deck, in signoff/ti_core.toml | the drawn core alone with its clock receivers, followers and sub-ADC loads, both delay lines on one control voltage at the code-32 level: skew_ps from held ramps |
 | dac | deck | channel B's DAC alone, vctrl at every code from its operating point: step_min_mv, step_max_mv |
 | jitter | deck | channel B's delay cell in ti_core held at its trip point through a noiseless 300 ohm, .noise from 10 kHz to 100 GHz divided by the slew of the starved edge, at codes 0, 32 and 63: jitter_fs |
 | power | deck | average vdd current over four whole clock periods with a full-scale tone: power_mw |

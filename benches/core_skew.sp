@@ -10,7 +10,8 @@ IREF iref 0 100u                           ; bench sink
 RREF iref 0 1meg                           ; its output resistance
 
 * clocks, 50 ohm and 30 ps edges
-* From the operating point channel A tracks and B holds. Each channel is timed on its third sample.
+* From the operating point channel A tracks and B holds. Each channel is timed on its fifth sample:
+* at slow_cold the third samples still carried 0.52 ps of start-up difference, the fifth 0.002 ps.
 VCKP ckp 0 pulse({vdd} 0 0.2n 30p 30p 0.97n 2n)
 VCKN ckn 0 pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
 RCKP ckp clkp 50
@@ -59,22 +60,22 @@ let b_instant_ps = 0
 let skew_ps = 0
 
 * sample rising ramps
-tran 10p 6.7n
+tran 10p 10.7n
 let a_held = v(sap) - v(san)
 let b_held = v(sbp) - v(sbn)
-meas tran a_up find a_held when v(xcore.xsap_gate)=0.3 fall=1 td=4.2n
-meas tran b_up find b_held when v(xcore.xsbp_gate)=0.3 fall=1 td=5.2n
+meas tran a_up find a_held when v(xcore.xsap_gate)=0.3 fall=1 td=8.2n
+meas tran b_up find b_held when v(xcore.xsbp_gate)=0.3 fall=1 td=9.2n
 let a_rise = a_up
 let b_rise = b_up
 
 * sample falling ramps
 alter @einp[gain] = -1
 alter @einn[gain] = 1
-tran 10p 6.7n
+tran 10p 10.7n
 let a_held = v(sap) - v(san)
 let b_held = v(sbp) - v(sbn)
-meas tran a_down find a_held when v(xcore.xsap_gate)=0.3 fall=1 td=4.2n
-meas tran b_down find b_held when v(xcore.xsbp_gate)=0.3 fall=1 td=5.2n
+meas tran a_down find a_held when v(xcore.xsap_gate)=0.3 fall=1 td=8.2n
+meas tran b_down find b_held when v(xcore.xsbp_gate)=0.3 fall=1 td=9.2n
 let a_fall = a_down
 let b_fall = b_down
 

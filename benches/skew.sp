@@ -9,10 +9,9 @@ IREF iref 0 100u                           ; bench sink
 RREF iref 0 1meg                           ; its output resistance
 
 * clocks, 50 ohm and 30 ps edges
-* From the operating point channel A tracks and B holds. A is timed after clkp falls at 4.2 ns
-* and B after clkn falls at 5.2 ns, each its third sample. Read as the gates fall through the
-* common mode, the third samples give a skew within 0.03 ps of the fifth (typical, mismatch
-* draw 1), where held values read 0.85 ns after the edge still differed by about 0.5 mV.
+* From the operating point channel A tracks and B holds. A is timed after clkp falls at 8.2 ns
+* and B after clkn falls at 9.2 ns, each its fifth sample. On the drawn core at slow_cold the
+* third samples still differed by 0.52 ps of start-up, where the fifth agree within 0.002 ps.
 VCKP ckp 0 pulse({vdd} 0 0.2n 30p 30p 0.97n 2n)
 VCKN ckn 0 pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
 RCKP ckp clkp 50
@@ -63,27 +62,27 @@ let b_instant_ps = 0
 let skew_ps = 0
 
 * sample rising ramps
-* The run goes on to 6.7 ns so that a channel whose switch opens on the wrong clock edge is still
+* The run goes on to 10.7 ns so that a channel whose switch opens on the wrong clock edge is still
 * timed, and reads as a skew of a large part of a nanosecond.
 * Each held difference is read as its gate falls through the common mode, where the switch is
 * off and the follower has not yet pulled the held node after it. Read 0.85 ns later, it moved by
 * about a millivolt between maximum steps of 20 and 5 ps, most of a picosecond of skew.
-tran 10p 6.7n
+tran 10p 10.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_up find a_held when v(xdut.xcore.xsap_gate)=0.3 fall=1 td=4.2n
-meas tran b_up find b_held when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=5.2n
+meas tran a_up find a_held when v(xdut.xcore.xsap_gate)=0.3 fall=1 td=8.2n
+meas tran b_up find b_held when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=9.2n
 let a_rise = a_up
 let b_rise = b_up
 
 * sample falling ramps
 alter @einp[gain] = -1
 alter @einn[gain] = 1
-tran 10p 6.7n
+tran 10p 10.7n
 let a_held = v(xdut.sap) - v(xdut.san)
 let b_held = v(xdut.sbp) - v(xdut.sbn)
-meas tran a_down find a_held when v(xdut.xcore.xsap_gate)=0.3 fall=1 td=4.2n
-meas tran b_down find b_held when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=5.2n
+meas tran a_down find a_held when v(xdut.xcore.xsap_gate)=0.3 fall=1 td=8.2n
+meas tran b_down find b_held when v(xdut.xcore.xsbp_gate)=0.3 fall=1 td=9.2n
 let a_fall = a_down
 let b_fall = b_down
 

@@ -113,7 +113,7 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 | power | deck | average vdd current over four whole clock periods with a full-scale tone: power_mw |
 | headroom | deck | DC transfer of one follower side from 0.175 to 0.425 V: vds_min_v (the current source's smallest source-drain voltage), current_drop_pct, gain_error_pct |
 
-The sweep deck times channel B from what its held samples see rather than from a gate crossing. A differential ramp of 0.75 V/ns a side crosses the common mode near B's sampling edge, and the difference on B's Cs is read as B's gate falls through the common mode, where the switch is off and the follower has not yet pulled the held node after it. The instant is the ramp's crossing plus that difference over the held slope, which a second run at code 32 with 10 mV added to the input calibrates at each corner. The delay runs from the clkn crossing at vdd/2 to that instant, so it includes the whole clock path. The skew deck does the same for both channels with a ramp that repeats every nanosecond, rising in one run and falling in another so that the channels' offsets cancel, and times each channel on its third sample. The non-overlap runs from the opening gate falling through 0.425 V plus vdd/2 to the closing gate rising through 0.175 V plus vdd/2, because near Nyquist the closing switch's lower terminal holds the opposite full-scale sample. Track time runs from a gate's rise to its fall through 0.3 V plus vdd/2.
+The sweep deck times channel B from what its held samples see rather than from a gate crossing. A differential ramp of 0.75 V/ns a side crosses the common mode near B's sampling edge, and the difference on B's Cs is read as B's gate falls through the common mode, where the switch is off and the follower has not yet pulled the held node after it. The instant is the ramp's crossing plus that difference over the held slope, which a second run at code 32 with 10 mV added to the input calibrates at each corner. The delay runs from the clkn crossing at vdd/2 to that instant, so it includes the whole clock path. The skew deck does the same for both channels with a ramp that repeats every nanosecond, rising in one run and falling in another so that the channels' offsets cancel, and times each channel on its fifth sample. The non-overlap runs from the opening gate falling through 0.425 V plus vdd/2 to the closing gate rising through 0.175 V plus vdd/2, because near Nyquist the closing switch's lower terminal holds the opposite full-scale sample. Track time runs from a gate's rise to its fall through 0.3 V plus vdd/2.
 
 The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It is the rms noise at the delay cell output with the input held at the trip point, over the slew of the starved edge at the same level.
 

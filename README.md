@@ -16,30 +16,33 @@ iref -> bias -> vbp (four follower current sources)
 
 ## Results
 
-Every figure below comes from the schematic: the whole front end as transistors from circuit/, simulated in ngspice with the kit's models, junction areas and estimated wire loads. None comes from a drawn layout yet, and the model is not built yet. The figures were made by one `signoff run signoff/latskew.toml` at the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws. The jitter deck and the skew deck were changed after that run (a shunt for convergence, and the third samples in place of the fifth); their figures are from `signoff sim` runs of the changed decks, as noted.
+Every figure below comes from sign-off runs of commit 5d9152f. The image, SFDR and SNDR rows of two draws come from its clean-clone CI run (`bash .ci/run`), and the other rows from a `signoff run signoff/latskew.toml` and `signoff sim` runs of the same circuits, layout and decks, because the CI run was still going when this was written. The runs cover the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws, and the drawn core's own rows (`signoff sim signoff/ti_core.toml core_skew`). In every run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads and the kit's junction areas. The model is not built yet, so no figure comes from it.
 
-| Row | Limit | Result (schematic) | Status |
-|---|---|---|---|
-| Image after correction, every corner, two draws | at most -55 dBc | -82.5 to -61.9 dBc, worst at slow_cold draw 2 | met |
-| SFDR, channel A, every corner, two draws | at least 50 dBc | 55.8 to 69.1 dBc, worst at slow_cold draw 2 | met |
-| SFDR, channel B, every corner, two draws | at least 50 dBc | 56.2 to 68.7 dBc, worst at slow_cold draw 2 | met |
-| SNDR, every corner, two draws | at least 44 dB | 48.1 to 59.2 dB, worst at fast_hot draw 2 | met |
-| SNDR at typical, nominal devices, codes 32 and 32 | at least 44 dB | 69.8 dB | met |
-| Delay range, codes 0 to 63 | at least 4 ps | 6.26 ps (fast_hot) to 9.37 ps (slow_cold) | met |
-| Smallest delay step | above 0 (at least 1 fs) | 61.7 fs (fast_hot) | met |
-| Largest delay step | at most 300 fs | 200.7 fs (slow_cold) | met |
-| Delay-line jitter, estimate from .noise, codes 0, 32, 63 | at most 60 fs | 42.5 to 55.6 fs, worst at slow_cold code 0 (slow_cold from `signoff sim` with the shunt) | met |
-| Power at typical | at most 12 mW | 8.55 mW | met |
-| Follower current-source headroom at full scale (project row) | at least 0.15 V | 0.169 V (slow_cold) | met |
-| Smallest step of the delay DAC (project row) | at least 3 mV | 5.99 mV (slow_cold) | met |
-| Systematic skew at codes 32 and 32, nominal (project row) | within 0.5 ps | 0.018 ps at typical (`signoff sim`, third samples) | met |
-| Model delay against transistors | within 20 fs | model not built | open |
-| Image at typical (stretch) | at most -65 dBc | -72.1 and -68.1 dBc | met |
-| SFDR at typical (stretch) | at least 56 dBc | 67.2 to 69.1 dBc | met |
+| Row | Limit | Result | From | Status |
+|---|---|---|---|---|
+| Image after correction, every corner, two draws | at most -55 dBc | -75.2 to -64.3 dBc, worst at slow_cold draw 2 | extracted core | met |
+| SFDR, channel A, every corner, two draws | at least 50 dBc | 57.4 to 67.7 dBc, worst at slow_cold draw 2 | extracted core | met |
+| SFDR, channel B, every corner, two draws | at least 50 dBc | 57.4 to 67.4 dBc, worst at slow_cold draw 1 | extracted core | met |
+| SNDR, every corner, two draws | at least 44 dB | 55.6 to 58.1 dB, worst at fast_hot draw 1 | extracted core | met |
+| SNDR at typical, nominal devices, codes 32 and 32 | at least 44 dB | 67.3 dB | extracted core | met |
+| Delay range, codes 0 to 63 | at least 4 ps | 6.22 ps (fast_hot) to 9.59 ps (slow_cold) | extracted core | met |
+| Smallest delay step | above 0 (at least 1 fs) | 67.3 fs (fast_hot) | extracted core | met |
+| Largest delay step | at most 300 fs | 198.0 fs (slow_cold) | extracted core | met |
+| Delay-line jitter, estimate from .noise, codes 0, 32, 63 | at most 60 fs | 45.7 to 58.9 fs, worst at slow_cold code 0 | extracted core | met |
+| Power at typical | at most 12 mW | 9.00 mW | extracted core | met |
+| Follower current-source headroom at full scale (project row) | at least 0.15 V | 0.169 V (slow_cold) | schematic (follower alone) | met |
+| Smallest step of the delay DAC (project row) | at least 3 mV | 5.99 mV (slow_cold) | schematic (DAC alone) | met |
+| Systematic skew at codes 32 and 32, nominal (project row) | within 0.5 ps | -0.003 ps at typical | extracted core | met |
+| Skew of channel B at code 63 against A at 32, nominal (project row) | at most -1.5 ps | -2.69 ps at typical | extracted core | met |
+| Drawn core: DRC, LVS | zero errors, a match | zero DRC errors in the kit's deck, LVS match | layout | met |
+| Drawn core: skew at equal vctrl, nominal (ti_core row) | within 0.5 ps | -0.001 to 0.002 ps over the three corners | extracted core | met |
+| Model delay against transistors | within 20 fs | model not built | | open |
+| Image at typical (stretch) | at most -65 dBc | -68.9 and -69.8 dBc | extracted core | met |
+| SFDR at typical (stretch) | at least 56 dBc | 64.8 to 67.7 dBc | extracted core | met |
 
-Before correction the skew between the channels was -0.74 to -0.31 ps over the six sign-off draws (skew deck), channel B's code came to 25 to 29, and the skew after correction was -0.05 to 0.35 ps. The gain mismatch between the channels after correction was -0.12 to 0.06%, and the offset difference -1.33 to 0.47 mV. The residual of each channel's sine fit is the same over the first and the last quarter of the record (0.079 and 0.081 mV at typical, nominal), so the bias has settled before the record starts. The non-overlap between the channels is 202 to 307 ps at codes 0 and 63, measured against the worst terminals, and each channel tracks 682 to 794 ps of its 1 ns.
+Before correction the skew between the channels was -0.57 to 1.25 ps over the six sign-off draws (skew deck). The codes picked from the sweep deck's delays (29 to 41) left residual skews of -0.68 to 0.38 ps in the whole-circuit runs, so the image command moved the code once more in four draws (draw 1 at every corner and draw 2 at slow_cold). Channel B's code then came to 24 to 44, and the skew after correction to -0.14 to 0.08 ps. The gain mismatch between the channels after correction was -0.07 to 0.12%, and the offset difference -0.39 to 0.18 mV, which puts the fs/2 tone at -57.4 dBc or below.
 
-Open items, each with its reason, are listed in signoff/pending, and CI prints them. The drawn ti_core, the real-number model with its loop, the skew detector RTL and its flow, and the datasheet are not built yet. Until the model's loop exists, the image bench picks channel B's code by a direct search on the sweep deck's delays. Both planted faults are caught: the DAC tree's bits exchanged fail the DAC's step row, and an extra inverter in channel B's driver path fails the systematic skew row.
+The non-overlap between the channels is 320 to 540 ps at codes 0 and 63, measured against the worst terminals, and each channel tracks 453 to 673 ps of its 1 ns (``vdl`` bench, extracted core). The extracted wiring slows the track-start path, so these moved from 202 to 307 ps and 682 to 794 ps on the schematic. Open items, each with its reason, are listed in signoff/pending, and CI prints them: the real-number model with its loop, the skew detector RTL and its flow, the datasheet, and the design budgets named under Known limits. All three planted faults are caught: the DAC tree's bits exchanged fail the DAC's step row, an extra inverter at the switch driver's input (in the schematic and the drawn core alike) fails the code-63 skew row, and a missing via under the capacitors' bottom-plate pads fails LVS of the drawn core.
 
 ## Using the front end
 
@@ -81,7 +84,7 @@ signoff/ti_core.toml signs the core off on its own, as a block of kind analog: z
 
 ## Known limits
 
-The skew between the channels before correction has a sigma of 1.00 ps at typical (ten draws, schematic), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The delay line flattens at high codes, so the side above code 32 covers 2.4 ps at fast_hot, less than three sigma. The offset difference between the channels reaches 1.33 mV in sign-off draw 2 at fast_hot, which puts the fs/2 tone at -48.3 dBc, and the gain mismatch between the channels reaches 0.12% in draw 2 at slow_cold, above its 0.06% budget. The sweep deck's change of delay between codes 32 and 48 differs from the whole-circuit runs' change of skew by 0.12 ps, a little over one code step. The bootstrap switch lets its bottom plate dip below vss as tracking starts, so its top-plate devices see more than vdd for a moment (up to 1.37 V at fast_hot on the first cut, not measured again since). The core is not drawn yet, so every figure comes from the schematic. doc/failures.rst records these and the other failures met so far.
+The skew between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make skew-seeds` with the skew deck's third samples, extracted core), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The side of the delay line above code 32 covers 2.50 ps at fast_hot, less than three sigma. The gain mismatch between the channels reaches 0.12% in sign-off draw 2 at slow_cold, above its 0.06% budget. The skew deck's ramps through the common mode missed the full-scale tone's skew by up to 0.7 ps in the sign-off draws on the extracted core, so the image command corrects the code once more from the whole-circuit run. The sweep deck's change of delay between codes 32 and 48 was checked against whole-circuit runs on the schematic only, where it differed by 0.12 ps, a little over one code step. The bootstrap switch lets its bottom plate dip below vss as tracking starts, so its top-plate devices see more than vdd for a moment (up to 1.37 V at fast_hot on the first cut, not measured again since). doc/failures.rst records these and the other failures met so far.
 
 ## Files
 
@@ -123,6 +126,6 @@ Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` dra
 
 Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The sweep and skew decks run at a 10 ps maximum step, because at 20 ps their held differences moved by about a millivolt.
 
-Every transistor costs about 11 us of CPU a Newton iteration, so a run's time follows its transistor count. The front end has 647 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads another 84. A 256-sample run of the whole front end takes about 10 to 12 minutes of one core on a loaded machine. The sweep deck takes about 7 s a code, most of it in each code's operating point, which needs gmin stepping because the DAC trees' off branches leave floating nodes.
+A run's time follows its transistor count. With the extracted core the front end has 811 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 74 schematic instances become 326 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck takes about 10 s a code, of which nearly half is each code's operating point, which needs gmin stepping.
 
-A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, on 8 cores) took 28.7 minutes of wall time and 159.8 core-minutes (user 9565 s plus system 25 s of the whole run), over the 150 core-minutes that CI may use. An earlier run, before the skew deck's calibration run and the DAC deck's direct iterations were dropped, took 27.9 minutes and 153.7 core-minutes; the whole-circuit runs themselves came out about 8% slower in the later run. The seven 256-sample runs take about half of it, the three 64-code sweeps about a quarter. On a machine with 2 cores the same work takes about 80 minutes, inside the 120-minute limit.
+A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit 86b8c7b) took 66.9 minutes of wall time and 132.4 core-minutes (user 7920 s plus system 23 s of the whole run), inside the 150 core-minutes that CI may use. That run failed only the drawn core's skew row at slow_cold, 0.52 ps from the start-up that the third samples still carried; the skew decks now read the fifth samples, which cost about 5 core-minutes more. The clean-clone run of commit 5d9152f had not finished when this was written. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time: `signoff run signoff/latskew.toml` alone took 141.4 core-minutes with eight jobs (26 minutes of wall time), for work that takes well under that with two. The seven to ten 256-sample runs take about half of CI and the three 64-code sweeps about a quarter.

@@ -109,9 +109,9 @@ Code pick off by several steps on the drawn core
 
 On the extracted core the skew deck's ramps through the common mode and the full-scale tone disagree on the skew in sign-off draw 1. At slow_cold the skew deck read -0.02 ps, so the search kept code 32, and the whole-circuit run at code 32 then showed a residual skew of -1.14 ps and an image of -54.87 dBc, over the -55 dBc limit. Draw 1 at typical and fast_hot left -0.56 and -0.55 ps, while draw 2 left 0.08 to -0.15 ps at every corner (``image`` bench, extracted). The tone sweeps the whole input range, where the ramps see only its middle, so the likely cause is a difference between the channels' instants that depends on the input level in that draw; it was not isolated. The image command now moves the code once more from the whole-circuit run's own skew when the residual exceeds one and a half code steps, as a loop on the held samples would, and runs the whole circuit again at the new code.
 
-CI over its core-minutes
-------------------------
+CI over its core-minutes (open)
+-------------------------------
 
 The first cut's CI took 196 core-minutes. The sweep rebuilt the circuit for every code with ``alterparam`` and ``reset``, the image command ran a second whole-circuit run per draw for its skew before correction, and the faults would have rerun 64-code sweeps at every corner. After the sweep moved to ``alter``, the skew before correction to the short skew deck and the faults to the DAC and skew decks, a clean-clone CI still took 153.7 core-minutes, because the redesigned front end has 647 transistors where the first cut had about 490: the split sampling switch, the sub-ADC load's bottom-plate switches and the clock path's split devices. The skew deck's calibration run (its held slopes were within 0.1% of the ramp's) and the DAC deck's direct iterations were then dropped, but the next clean-clone run took 159.8 core-minutes, because its whole-circuit runs came out about 8% slower. A whole-circuit run is about 12 to 13 minutes of one core, and seven of them take half of CI, so the transistor count of every run is what must come down.
 
-The drawn core added transistors again, because its extracted netlist keeps every finger as a device: the front end came to 811 transistors. A sign-off run of the front end alone, with eight jobs at a time on this host's eight cores, took 141.4 core-minutes, and each 256-sample run in it took about 11 minutes against about 6 minutes alone, so most of the excess was the jobs sharing the host's cores. CI now runs two jobs at a time, as on a 2-core machine. A clean-clone CI run then took 66.9 minutes of wall time and 132.4 core-minutes (commit 86b8c7b). It failed only the drawn core's skew row, from the start-up of the third samples, and the run of the fixed decks had not finished when this was written.
+The drawn core added transistors again, because its extracted netlist keeps every finger as a device: the front end came to 811 transistors. A sign-off run of the front end alone, with eight jobs at a time on this host's eight cores, took 141.4 core-minutes, and each 256-sample run in it took about 11 minutes against about 6 minutes alone, so most of the excess was the jobs sharing the host's cores. CI now runs two jobs at a time, as on a 2-core machine. A clean-clone CI run then took 66.9 minutes of wall time and 132.4 core-minutes (commit 86b8c7b). It failed only the drawn core's skew row, from the start-up of the third samples. With the decks on their fifth samples, the clean-clone run at commit 5d9152f took 79.3 minutes and 157.6 core-minutes, over the 150 allowed, because the image command ran four second whole-circuit runs.

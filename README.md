@@ -16,7 +16,7 @@ iref -> bias -> vbp (four follower current sources)
 
 ## Results
 
-Every figure below comes from sign-off runs of commit 5d9152f. The image, SFDR and SNDR rows of two draws come from its clean-clone CI run (`bash .ci/run`), and the other rows from a `signoff run signoff/latskew.toml` and `signoff sim` runs of the same circuits, layout and decks, because the CI run was still going when this was written. The runs cover the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws, and the drawn core's own rows (`signoff sim signoff/ti_core.toml core_skew`). In every run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads and the kit's junction areas. The model is not built yet, so no figure comes from it.
+Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 5d9152f): `signoff run signoff/latskew.toml` at the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws, and `signoff run signoff/ti_core.toml`. In every run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads and the kit's junction areas. The model is not built yet, so no figure comes from it.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
@@ -128,4 +128,4 @@ Every simulation runs with `method=gear`. A 256-sample run takes its maximum tim
 
 A run's time follows its transistor count. With the extracted core the front end has 811 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 74 schematic instances become 326 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck takes about 10 s a code, of which nearly half is each code's operating point, which needs gmin stepping.
 
-A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit 86b8c7b) took 66.9 minutes of wall time and 132.4 core-minutes (user 7920 s plus system 23 s of the whole run), inside the 150 core-minutes that CI may use. That run failed only the drawn core's skew row at slow_cold, 0.52 ps from the start-up that the third samples still carried; the skew decks now read the fifth samples, which cost about 5 core-minutes more. The clean-clone run of commit 5d9152f had not finished when this was written. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time: `signoff run signoff/latskew.toml` alone took 141.4 core-minutes with eight jobs (26 minutes of wall time), for work that takes well under that with two. The seven to ten 256-sample runs take about half of CI and the three 64-code sweeps about a quarter.
+A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit 5d9152f) took 79.3 minutes of wall time and 157.6 core-minutes (user 9429 s plus system 25 s of the whole run), over the 150 core-minutes that CI may use. An earlier run at commit 86b8c7b, with the skew decks still on their third samples, took 66.9 minutes and 132.4 core-minutes. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time: `signoff run signoff/latskew.toml` alone took 141.4 core-minutes with eight jobs (26 minutes of wall time), for work that takes well under that with two. The seven to ten 256-sample runs take about half of CI and the three 64-code sweeps about a quarter.

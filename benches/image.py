@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from latskew.delayline import pick_code, read_code_delays  # noqa: E402
+from latskew.delayline import CODES, pick_code, read_code_delays  # noqa: E402
 from latskew.held import COLUMNS, PRINTED, figures  # noqa: E402
 from latskew.waveform import printed_value, read_wrdata  # noqa: E402
 
@@ -72,7 +72,7 @@ def skew_at_middle(folder):
 
 def local_step(delays_of, code):
     """The larger delay step next to a code, from the sweep deck."""
-    codes = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < 64]
+    codes = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < CODES]
     found = delays_of(codes)
     return max(abs(found[low] - found[low + 1]) for low in codes[:-1])
 

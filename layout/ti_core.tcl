@@ -1,9 +1,9 @@
 # ti_core layout
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ti_core.tcl
 # Every device comes from the kit's generators, with the sizes read from circuit/*.spice. The
-# devices of channel A sit in rows, each row over a channel of Metal3 tracks, one for every net
-# that the row's sources, drains and bulks or the next row's gates use. Metal2 straps drop from the
-# terminals to their tracks, and a Metal4 spine on the axis side joins the tracks of a net. Channel
+# devices of channel A sit in rows, each row over a channel of Metal4 tracks, one for every net
+# that the row's sources, drains and bulks or the next row's gates use. Metal3 straps drop from the
+# terminals to their tracks, and a Metal5 spine on the axis side joins the tracks of a net. Channel
 # B is channel A mirrored about the axis.
 
 set root [pwd]

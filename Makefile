@@ -10,9 +10,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 # The measurement code and the benches' post scripts run in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := function image vdl dac skew jitter power headroom
+BENCHES := function image vdl vdl_model dac skew jitter power headroom
+LOGIC := detector flow
 
-.PHONY: test layout plot signoff lock skew-seeds $(BENCHES)
+.PHONY: test layout plot signoff lock skew-seeds records datasheet-plots $(BENCHES) $(LOGIC)
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -26,6 +27,10 @@ test: $(VENV)/ready
 $(BENCHES): $(VENV)/ready layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# The detector's bench and flow have no corner
+$(LOGIC): $(VENV)/ready
+	signoff sim $(CONFIG) $@
+
 # Drawn core: Magic places the kit's devices, then the resistors get their EXTBlock marker
 layout: build/layout/ti_core.gds
 
@@ -38,6 +43,17 @@ build/layout/ti_core.gds: layout/ti_core.tcl layout/extblock.py circuit/ti_core.
 # Picture of the drawn core for the documents
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ti_core.gds doc/ti_core.png
+
+# Long records of the model's loop and spectra, from the image runs of a sign-off run
+SIGNOFF_RUN ?= build/signoff/latskew
+RUN_LABEL ?= $(SIGNOFF_RUN)
+records: $(VENV)/ready
+	python -m latskew.records $(SIGNOFF_RUN) build/records
+	cp build/records/records.txt doc/model_records.txt
+
+# Datasheet plots from the same sign-off run and records
+datasheet-plots: $(VENV)/ready
+	python -m latskew.plots $(SIGNOFF_RUN) build/records "$(RUN_LABEL)" doc
 
 signoff: $(VENV)/ready layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config ;; esac; done

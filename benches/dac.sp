@@ -1,4 +1,4 @@
-latskew delay DAC: vctrl at every code
+latskew delay DAC: vctrl at every code, printed to vctrl.txt in code order
 .include ../circuit/latskew.spice
 
 * supply
@@ -43,6 +43,8 @@ foreach each 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 
   op
   let vctrl_mv[code] = 1000*v(vctrl)
+  let vctrl = v(vctrl)
+  print vctrl >> vctrl.txt
 end
 
 * steps between neighbouring codes

@@ -36,6 +36,8 @@ XLBP outbp heldbp hold_b vdd 0 subadc_load
 XLBN outbn heldbn hold_b vdd 0 subadc_load
 
 .save v(heldap) v(heldan) v(heldbp) v(heldbn) v(hold_a) v(hold_b)
+* the sampling capacitors and the input pins, for the model's track bandwidth
+.save v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn) v(inp) v(inn) v(xdut.xcore.xsap_gate) v(xdut.xcore.xsbp_gate)
 .tran 20p 279n
 
 .control
@@ -49,5 +51,11 @@ let hold_b = v(hold_b)
 set wr_singlescale
 set wr_vecnames
 wrdata held.txt a_p a_n b_p b_n hold_a hold_b
+let cap_a = v(xdut.sap) - v(xdut.san)
+let cap_b = v(xdut.sbp) - v(xdut.sbn)
+let input = v(inp) - v(inn)
+let gate_a = v(xdut.xcore.xsap_gate)
+let gate_b = v(xdut.xcore.xsbp_gate)
+wrdata track.txt cap_a cap_b input gate_a gate_b
 .endc
 .end

@@ -1,107 +1,66 @@
 #!/usr/bin/env python3
-# Interleaving image after skew correction
+# Interleaving image after the model's loop
 
+import json
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from latskew.delayline import CODES, pick_code, read_code_delays  # noqa: E402
-from latskew.held import COLUMNS, PRINTED, figures  # noqa: E402
-from latskew.waveform import printed_value, read_wrdata  # noqa: E402
+from latskew.held import COLUMNS, FREQUENCY, PRINTED, figures, samples  # noqa: E402
+from latskew.model import cell_levels, channel_model, fit_cell, fit_taps, front_end_noise, loop_parameters, run_loop  # noqa: E402
+from latskew.simulation import simulate  # noqa: E402
+from latskew.sweep import sweep  # noqa: E402
+from latskew.waveform import read_wrdata  # noqa: E402
 
-BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from vdl import tap_voltages  # noqa: E402
+
+TAG = "image"
 CYCLES = 125
 MIDDLE = 32
-
-
-def deck_text(name, code, codes=None):
-    """One of the bench decks, with the corner's header and cells, at channel B's code."""
-    lines = (BENCHES / name).read_text().splitlines()[1:]
-    body = []
-    for line in lines:
-        if line.strip().lower() == ".end":
-            continue
-        if codes is not None and line.startswith("set codes = ("):
-            line = "set codes = ( " + " ".join(map(str, codes)) + " )"
-        body.append(re.sub(r"^\.include (\S+)", lambda match: f".include {(BENCHES / match[1]).resolve()}", line))
-    header = [f"* {name} at code {code}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    return "\n".join(header + body + [f".param code_b={code}", ".end", ""])
-
-
-def simulate(name, code, folder, codes=None):
-    """Run a deck in a folder of its own and return the folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text(name, code, codes))
-    print(f"image: {name} at code {code} in {folder.name}", flush=True)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode or re.search(r"(?im)^(error|.*\bfailed!|.*timestep too small)", text):
-        raise RuntimeError(f"ngspice failed in {folder}; see run.log")
-    return folder
-
-
-def whole_circuit(code, folder):
-    return figures(read_wrdata(simulate("function.sp", code, folder) / "held.txt", COLUMNS), CYCLES)
-
-
-def sweep(folder):
-    """delays_of for pick_code: one run of the sweep deck a batch of new codes, each in its own folder."""
-    batches = []
-    known = {}
-
-    def delays_of(codes):
-        wanted = [code for code in codes if code not in known]
-        if wanted:
-            batches.append(wanted)
-            run = simulate("vdl.sp", MIDDLE, folder / f"vdl_{len(batches)}", wanted)
-            known.update(read_code_delays(run / "delays.txt"))
-        return {code: known[code] for code in codes if code in known}
-
-    return delays_of
-
-
-def skew_at_middle(folder):
-    """Channel B's skew at codes 32 and 32, from the skew deck's held ramps."""
-    return printed_value((simulate("skew.sp", MIDDLE, folder) / "run.log").read_text(errors="replace"), "skew_ps")
-
-
-def local_step(delays_of, code):
-    """The larger delay step next to a code, from the sweep deck."""
-    codes = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < CODES]
-    found = delays_of(codes)
-    return max(abs(found[low] - found[low + 1]) for low in codes[:-1])
+AMPLITUDE_V = 0.25
+UPDATES = 128
+TRACK_COLUMNS = ("cap_a", "cap_b", "input", "gate_a", "gate_b")
+FIT_SAMPLES = 96
+FIT_STOP_NS = 119
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    delays_of = sweep(folder)
-    before_ps = skew_at_middle(folder / "skew_32")
-    print(f"image: skew at codes 32 and 32 is {before_ps:.4f} ps", flush=True)
-    code, visited = pick_code(delays_of, before_ps * 1e-12, MIDDLE)
-    print(f"image: visited codes {visited}, picked {code}", flush=True)
-    after = whole_circuit(code, folder / f"whole_{code}")
-    first_code, first_skew_ps = code, after["skew_ps"]
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
-    # Correct once more from the whole-circuit run's own skew, as a loop on the held samples would
-    # The skew deck's ramps through the common mode can miss the full-scale tone's skew by several
-    # code steps, so a residual of more than one and a half steps moves the code again.
-    step = local_step(delays_of, code)
-    if abs(first_skew_ps) * 1e-12 > 1.5 * step:
-        code, visited = pick_code(delays_of, first_skew_ps * 1e-12, first_code)
-        print(f"image: residual {first_skew_ps:.4f} ps at code {first_code}, visited codes {visited}, picked {code}", flush=True)
-        if code != first_code:
-            after = whole_circuit(code, folder / f"whole_{code}")
+    # Fit the delay line to the DAC's taps and the delay cell at this corner
+    taps = tap_voltages(folder, TAG)
+    string = fit_taps(taps)
+    levels = cell_levels(taps)
+    cell = fit_cell(levels, sweep(levels, taps[MIDDLE], folder / "cell", tag=TAG)[0])
+    noise_v = front_end_noise((simulate("noise.sp", folder / "noise", tag=TAG) / "run.log").read_text(errors="replace"))
 
-    # Skew before correction, then the corrected run's figures with its residual skew
-    print(f"skew_before_ps = {before_ps:.6g}")
-    print(f"first_code = {first_code}")
-    print(f"skew_first_ps = {first_skew_ps:.6g}")
+    # Fit each channel to a shorter whole-circuit run at codes 32 and 32
+    # Its 96 samples hold no whole number of the tone's periods, and the fits carry the harmonics.
+    first = simulate("function.sp", folder / f"whole_{MIDDLE}", MIDDLE, tag=TAG, tran=f".tran 20p {FIT_STOP_NS}n")
+    held = read_wrdata(first / "held.txt", COLUMNS)
+    channels = channel_model(samples(held, FIT_SAMPLES), read_wrdata(first / "track.txt", TRACK_COLUMNS), FREQUENCY, AMPLITUDE_V)
+    fitted = {**string, **cell, **channels}
+    print(f"{TAG}: skew at codes 32 and 32 is {1e12 * channels['skew_s']:.4f} ps", flush=True)
+
+    # Run the model's loop with the detector from code 32
+    parameters = loop_parameters(fitted, noise_v, seed, UPDATES)
+    codes = run_loop(parameters, folder / "loop", tag=TAG)
+    code = codes[-1]
+    (folder / "model.json").write_text(json.dumps({"parameters": parameters, "fitted": fitted, "codes": codes}, indent=1) + "\n")
+    print(f"{TAG}: the loop reached code {code}", flush=True)
+
+    # Run the whole circuit at the loop's code
+    after = figures(read_wrdata(simulate("function.sp", folder / f"whole_{code}", code, tag=TAG) / "held.txt", COLUMNS), CYCLES)
+
+    print(f"skew_before_ps = {1e12 * channels['skew_s']:.6g}")
+    print(f"gain_mismatch_before_pct = {100 * (channels['gain_b'] / channels['gain_a'] - 1):.6g}")
     print(f"code = {code}")
+    print(f"codes_last_16_spread = {max(codes[-16:]) - min(codes[-16:])}")
+    print(f"noise_lsb = {parameters['NOISE_LSB']:.6g}")
     print(f"skew_after_ps = {after['skew_ps']:.6g}")
     for name in PRINTED:
         if name != "skew_ps":
@@ -112,5 +71,5 @@ if __name__ == "__main__":
     try:
         main()
     except (RuntimeError, ValueError, KeyError) as error:
-        print(f"image: {error}", file=sys.stderr)
+        print(f"{TAG}: {error}", file=sys.stderr)
         sys.exit(1)

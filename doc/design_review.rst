@@ -167,3 +167,38 @@ The first cut's sign-off run and a read of its figures found the faults below. E
      - minor
      - The Makefile builds build/venv from requirements.txt for every target that needs it, and .ci/run calls ``make test``.
      - ``make test`` on a fresh clone with an empty HOME and a minimal PATH (86 passed)
+
+Review of the model's loop and the shorter fit run
+--------------------------------------------------
+
+Two changes were reviewed in the same way before they were built, from the requirements and the changed plan alone: channel A's DAC without its tree, to save simulation time, and the image bench's new way to its code (block simulations, a 128-sample whole-circuit run at codes 32 and 32, the model's loop, then the 256-sample run at the loop's code). The first change was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - If each channel's first-order bandwidth were given to the model on top of a skew taken from the held samples' phases, the tracking lag would count twice. With 40 ps of tracking time constant, a 1% difference between the channels left 406 fs of residual skew.
+     - serious
+     - The model takes each channel's phase at the tone from the held-sample fit. The bandwidth only splits it, so channel B's sampling instant is the fitted skew plus the difference of the two lags, and the model's phase difference at the tone equals the fitted one.
+     - tests/test_model.py, ``test_channel_model_puts_the_skew_into_b``; ``image`` bench, ``skew_after_ps``
+   * - M2
+     - A delay-cell bench without DAC B's 1.54 pF decoupling capacitor let the starved edge kick vctrl by several millivolts, so its delays came out 50 to 240 fs short of the circuit's.
+     - serious
+     - The sweep deck keeps a copy of DAC B's capacitor on vctrl_b, driven through 100 ohm, and the delay cell's curve and the sweep over the taps come from the same deck.
+     - ``vdl_model`` bench, ``model_delay`` row, every corner
+   * - M3
+     - Channel A without its tree no longer has the 6-bit resistor-string DAC that the specification puts on every delay line.
+     - serious
+     - The change was dropped, and channel A keeps delay_dac with its code tied to 32. CI's time was cut instead by timing channel B over all the levels in one periodic run.
+     - circuit/latskew.spice; CI's time in README.md
+   * - M4
+     - The code after the last update is a random point of the loop's wander, about 300 fs of skew at the 95th percentile, which can cost the stretch image row at typical.
+     - minor
+     - None. The image row takes the code that the loop reaches after its last update, as a running loop would present it. ``make records`` runs the loop four times longer and records its wander.
+     - ``image`` row; doc/model_records.txt

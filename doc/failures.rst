@@ -115,3 +115,28 @@ CI over its core-minutes (open)
 The first cut's CI took 196 core-minutes. The sweep rebuilt the circuit for every code with ``alterparam`` and ``reset``, the image command ran a second whole-circuit run per draw for its skew before correction, and the faults would have rerun 64-code sweeps at every corner. After the sweep moved to ``alter``, the skew before correction to the short skew deck and the faults to the DAC and skew decks, a clean-clone CI still took 153.7 core-minutes, because the redesigned front end has 647 transistors where the first cut had about 490: the split sampling switch, the sub-ADC load's bottom-plate switches and the clock path's split devices. The skew deck's calibration run (its held slopes were within 0.1% of the ramp's) and the DAC deck's direct iterations were then dropped, but the next clean-clone run took 159.8 core-minutes, because its whole-circuit runs came out about 8% slower. A whole-circuit run is about 12 to 13 minutes of one core, and seven of them take half of CI, so the transistor count of every run is what must come down.
 
 The drawn core added transistors again, because its extracted netlist keeps every finger as a device: the front end came to 811 transistors. A sign-off run of the front end alone, with eight jobs at a time on this host's eight cores, took 141.4 core-minutes, and each 256-sample run in it took about 11 minutes against about 6 minutes alone, so most of the excess was the jobs sharing the host's cores. CI now runs two jobs at a time, as on a 2-core machine. A clean-clone CI run then took 66.9 minutes of wall time and 132.4 core-minutes (commit 86b8c7b). It failed only the drawn core's skew row, from the start-up of the third samples. With the decks on their fifth samples, the clean-clone run at commit 5d9152f took 79.3 minutes and 157.6 core-minutes, over the 150 allowed, because the image command ran four second whole-circuit runs.
+
+Sweep too slow for two benches
+------------------------------
+
+The sweep deck ran each of the 64 codes from its own operating point, about 10 s of one core a code, nearly half of it gmin stepping. The model's bench needs the same sweep at every corner, and the two benches together would have taken about 65 core-minutes of CI. Faster operating points (other gmin factors, source stepping) reached other solutions for channel B's floating held nodes and moved the delays by 12 to 150 fs, and a 20 ps step moved them by 0.3 to 0.5 ps. The sweep now times channel B once every clock period in one transient, with vctrl_b stepped from one of DAC B's tap voltages to the next through 100 ohm and DAC B's own 1.54 pF decoupling capacitor, each tap from DAC B's operating point. That takes about 5 core-minutes a corner. Against the old sweep the delays are 1.48 to 1.55 ps shorter, because every period starts from the last rather than from an operating point, and the change of delay between codes 32 and 48 agrees within 18 fs (typical, extracted).
+
+Steps in the periodic sweep
+---------------------------
+
+Three artifacts of the periodic sweep moved single delays by tens of femtoseconds. After a jump of 0.4 V in vctrl, the next period's delay at slow_cold was 220 fs off, so each run now starts its list with a lead-in period at its first level, and the levels run up and down in small steps. A level change with its own corners moved the time steps of every later period, so the levels now change on the clock's own corners. And past 100 ns of a run every delay came out 20 fs shorter at once, with a constant control voltage too, so no run of the sweep reaches 100 ns, and longer lists are split into runs of at most 43 levels.
+
+Model delay at slow_cold (open)
+-------------------------------
+
+The model's delay line is the string's taps on a line and a starved edge, delay = t_fixed + t_starved / (1 + g ln^2(1 + exp((v - V_T)/s))), fitted at twelve control voltages over the taps' span. At typical and fast_hot it meets the transistors within 13.1 and 8.0 fs at every code, but at slow_cold the delay's slope against vctrl bends sharply near 0.58 V, and the fit leaves 26.6 fs at its own points and 37.2 fs at code 10 (``vdl_model`` bench, extracted). Four attempts are recorded. The first sweep jumped 0.4 V into code 0 and gave 219 fs. With a lead-in period and small steps it gave 43 fs, with the level changes on the clock's corners 34 fs, and with the runs split before 100 ns 37.2 fs. A sixth parameter (a free exponent for the overdrive) brought the fit to 13.4 fs at its points but still 35 fs at the taps (scratch fit to the second sweep's delays). The row stays open in signoff/pending.
+
+Detector timing at the slow corner
+----------------------------------
+
+The first detector formed both products, subtracted them and accumulated the result in one clock. Through the stock flow at 125 MHz its setup slack at the slow corner was -0.28 ns, with the input ports given a fifth of the period. With one multiplier for odd times the difference of the even samples it was -0.75 ns. The samples and the product now have registers of their own, so the multiplier and the accumulator each have a clock, and the code still steps every 4096 clocks.
+
+Detector cases that the loop misses
+-----------------------------------
+
+The model's loop does not hold every code within two of the zero-skew code, because each decision carries about 300 fs of noise and a step is about 115 fs at typical, so the code wanders by up to three codes. Without noise the coherent tone's quantization leaves dead bands of several codes where the sum is exactly zero. Over its last 16 updates the code averages 1.2 to 1.5 codes below the zero-skew code for channel B late by 1 and 1.5 ps (``detector`` bench). These cases stay in tests/cases/detector.txt as listed misses with their reasons. The sub-ADC model first spanned exactly the held full scale, so the positive peak clipped at code 127 and the loop sat a further code low. It now spans 5% more.

@@ -121,3 +121,23 @@ def test_fit_sine_rejects_bad_input():
         fit_sine(times, np.append(np.zeros(7), np.nan), 0.1)
     with pytest.raises(ValueError):
         fit_sine(times, np.zeros(7), 0.1)
+
+
+def test_harmonics_keep_out_of_a_short_record():
+    # 64 samples of one channel near Nyquist hold 1.5 periods of the alias, so a third harmonic leaks
+    frequency = 488.28125e6
+    t = np.arange(64) * 2e-9
+    for skew in (0.7e-12, -0.7e-12):
+        x = 0.22 * np.sin(2 * np.pi * frequency * (t + skew)) + 0.004 * np.sin(3 * 2 * np.pi * frequency * t + 0.4) + 0.003
+        plain = fit_sine(t, x, frequency)
+        fitted = fit_sine(t, x, frequency, harmonics=5)
+        assert fitted["phase"] / (2 * np.pi * frequency) == pytest.approx(skew, abs=1e-16)
+        assert fitted["amplitude"] == pytest.approx(0.22, rel=1e-9)
+        assert fitted["offset"] == pytest.approx(0.003, abs=1e-12)
+        assert abs(plain["phase"] / (2 * np.pi * frequency) - skew) > 6e-15
+
+
+def test_too_short_a_record_for_the_harmonics_fails():
+    t = np.arange(10) * 2e-9
+    with pytest.raises(ValueError):
+        fit_sine(t, np.sin(t * 1e9), 488.28125e6, harmonics=5)

@@ -1,0 +1,137 @@
+latskew delay line: channel B's sampling instant at a list of control voltages, one a clock period
+.include subadc_load.spice
+
+* supply and reference
+VDD vdd 0 {vdd}
+IREF iref 0 100u                           ; bench sink
+RREF iref 0 1meg                           ; its output resistance
+
+* clocks, 50 ohm and 30 ps edges
+* Channel A samples as clkp falls at 0.03 ns plus every 2 ns, and B as clkn falls 1 ns later.
+VCKP ckp 0 pulse({vdd} 0 0.03n 30p 30p 0.97n 2n)
+VCKN ckn 0 pulse(0 {vdd} 0.03n 30p 30p 0.97n 2n)
+RCKP ckp clkp 50
+RCKN ckn clkn 50
+
+* differential ramp through the common mode in every period
+* 0.75 V/ns a side crosses 0.3 V at 1.34 ns plus every 2 ns and stays linear 0.2 ns either side,
+* which covers B's sampling instant at every corner and control voltage. It returns while B holds.
+* The offset sources add 10 mV to the difference in the period that calibrates the held slope.
+VINP sigp offp pulse(0.15 0.45 1.14n 0.4n 0.1n 0.06n 2n)
+VINN sign offn pulse(0.45 0.15 1.14n 0.4n 0.1n 0.06n 2n)
+VOFFP offp 0 pwl(@OFFSET_P@)
+VOFFN offn 0 pwl(@OFFSET_N@)
+RINP sigp inp 25
+RINN sign inn 25
+
+* channel B's control voltage, one level a period
+* The levels are DAC B's own tap voltages from its operating point. They are driven through 100 ohm
+* rather than the DAC's 39k to 575k, so that vctrl_b settles within a period, and DAC B's decoupling
+* capacitor holds vctrl_b against the starved edge's kick as it does in the DAC.
+VCONTROL control 0 pwl(@LEVELS@)
+RCONTROL control vctrl_b 100
+XCDECB vctrl_b 0 cap_cmim w=32u l=32u
+
+* latskew without DAC B
+XCKA clkp dina vdd 0 clock_buffer
+XCKB clkn dinb vdd 0 clock_buffer
+XDACA vdd 0 0 0 0 0 vctrl_a vdd 0 delay_dac
+XCORE inp inn dina dinb douta doutb vctrl_a vctrl_b sap san sbp sbn hold_a hold_b vdd 0 ti_core
+XBIAS iref vbp vdd 0 bias
+XFAP sap outap vbp vdd 0 hold_follower
+XFAN san outan vbp vdd 0 hold_follower
+XFBP sbp outbp vbp vdd 0 hold_follower
+XFBN sbn outbn vbp vdd 0 hold_follower
+
+* wire loads between blocks, as in latskew
+XCWIP inp 0 cparasitic c=20f
+XCWIN inn 0 cparasitic c=20f
+XCWCP dina 0 cparasitic c=6f
+XCWCN dinb 0 cparasitic c=6f
+XCWVA vctrl_a 0 cparasitic c=10f
+XCWVB vctrl_b 0 cparasitic c=10f
+XCWAP outap 0 cparasitic c=25f
+XCWAN outan 0 cparasitic c=25f
+XCWBP outbp 0 cparasitic c=25f
+XCWBN outbn 0 cparasitic c=25f
+
+* sub-ADC inputs
+XLAP outap heldap hold_a vdd 0 subadc_load
+XLAN outan heldan hold_a vdd 0 subadc_load
+XLBP outbp heldbp hold_b vdd 0 subadc_load
+XLBN outbn heldbn hold_b vdd 0 subadc_load
+
+* DAC A's tree has floating branches, so the operating point goes straight to gmin stepping
+.option noopiter
+.save v(vdd) v(clkn) v(sbp) v(sbn) v(xcore.xsbp_gate) v(xcore.xsap_gate) v(vctrl_b)
+
+.control
+let ramp = 1.5e9
+let half = 0
+let held = 0
+let slope = 0
+let delay = 0
+let tcross = 0
+let start = 0
+let open_level = 0
+let close_level = 0
+let level = 0
+let nonoverlap_ps = 0
+let track_a_ps = 0
+let track_b_ps = 0
+
+* Run every period on a fixed 10 ps step, as the delay depends on where the steps fall
+* Runs stay under 100 ns, because past it every delay comes out 20 fs shorter with no change in the
+* circuit (a constant control voltage shows it), so longer sweeps are split.
+tran 10p @STOP@
+let half = v(vdd)[0]/2
+let difference = v(sbp) - v(sbn)
+
+* calibrate the held slope on the two calibration periods
+meas tran held_base find difference when v(xcore.xsbp_gate)=0.3 fall=@BASE@
+meas tran held_offset find difference when v(xcore.xsbp_gate)=0.3 fall=@OFFSET@
+let slope = ramp*(held_offset - held_base)/0.01
+print slope
+
+* time B in every measured period, from the clkn crossing to the instant that its held ramp gives
+foreach period @PERIODS@
+  meas tran clock_edge when v(clkn)=$&half fall=$period
+  meas tran held find difference when v(xcore.xsbp_gate)=0.3 fall=$period
+  let tcross = 1.34e-9 + 2e-9*($period - 1)
+  let delay = tcross + held/slope - clock_edge
+  print delay >> delays.txt
+end
+
+* non-overlap and track time in the periods asked for
+* A switch opens when its gate falls to about its input plus vdd/2, taken at the positive
+* full-scale input, and the other closes when its gate rises past its lower terminal plus
+* vdd/2, taken at the negative full scale that its held sample nearly is near Nyquist.
+let open_level = 0.425 + half
+let close_level = 0.175 + half
+let level = 0.3 + half
+foreach period @EDGES@
+  let start = 2e-9*($period - 1) + 0.83e-9
+  meas tran b_open when v(xcore.xsbp_gate)=$&open_level fall=1 td=$&start
+  meas tran a_close when v(xcore.xsap_gate)=$&close_level rise=1 td=$&start
+  let start = start + 1e-9
+  meas tran a_open when v(xcore.xsap_gate)=$&open_level fall=1 td=$&start
+  meas tran b_close when v(xcore.xsbp_gate)=$&close_level rise=1 td=$&start
+  let nonoverlap_ps = (a_close - b_open)*1e12
+  print nonoverlap_ps
+  let nonoverlap_ps = (b_close - a_open)*1e12
+  print nonoverlap_ps
+
+  * track time, closing to opening through the common mode plus vdd/2
+  let start = start - 2e-9
+  meas tran b_track_start when v(xcore.xsbp_gate)=$&level rise=1 td=$&start
+  let start = start + 1e-9
+  meas tran b_track_end when v(xcore.xsbp_gate)=$&level fall=1 td=$&start
+  meas tran a_track_start when v(xcore.xsap_gate)=$&level rise=1 td=$&start
+  let start = start + 1e-9
+  meas tran a_track_end when v(xcore.xsap_gate)=$&level fall=1 td=$&start
+  let track_a_ps = (a_track_end - a_track_start)*1e12
+  let track_b_ps = (b_track_end - b_track_start)*1e12
+  print track_a_ps track_b_ps
+end
+.endc
+.end

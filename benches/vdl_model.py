@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# Delay-line model against the transistors
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from latskew.delayline import CODES  # noqa: E402
+from latskew.model import cell_levels, delay_model, fit_cell, fit_taps  # noqa: E402
+from latskew.sweep import sweep  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from vdl import MIDDLE, tap_voltages  # noqa: E402
+
+TAG = "vdl_model"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    # Sweep B's delay up the cell's levels and down the taps in one run
+    taps = tap_voltages(folder, TAG)
+    levels = cell_levels(taps)
+    delays, _ = sweep([*levels, *taps[::-1]], taps[MIDDLE], folder / "sweep", tag=TAG)
+    cell_delays, transistors = delays[:len(levels)], delays[len(levels):][::-1]
+
+    # Fit the model to the taps and to the cell's levels alone
+    string = fit_taps(taps)
+    cell = fit_cell(levels, cell_delays)
+    print(f"{TAG}: taps {string['tap_low_v']:.5f} V plus {1e3 * string['tap_step_v']:.4f} mV a code, "
+          f"largest deviation {1e3 * string['tap_error_v']:.3f} mV; cell fit within {1e15 * cell['fit_error_s']:.2f} fs", flush=True)
+
+    # Compare the SystemVerilog model's delay with the transistors' at every code
+    model = delay_model({**string, **cell}, folder / "model", tag=TAG)
+    errors = [model[code] - transistors[code] for code in range(CODES)]
+    with open(folder / "model_delays.txt", "w") as table:
+        table.write("code model_s transistors_s error_fs\n")
+        for code in range(CODES):
+            table.write(f"{code} {model[code]:.6e} {transistors[code]:.6e} {1e15 * errors[code]:.3f}\n")
+    worst = max(range(CODES), key=lambda code: abs(errors[code]))
+
+    print(f"error_max_fs = {1e15 * abs(errors[worst]):.6g}")
+    print(f"error_worst_code = {worst}")
+    print(f"tap_error_mv = {1e3 * string['tap_error_v']:.6g}")
+    print(f"cell_fit_error_fs = {1e15 * cell['fit_error_s']:.6g}")
+    print(f"tap_low_v = {string['tap_low_v']:.6g}")
+    print(f"tap_step_mv = {1e3 * string['tap_step_v']:.6g}")
+    print(f"fixed_ps = {1e12 * cell['fixed_s']:.6g}")
+    print(f"starved_ps = {1e12 * cell['starved_s']:.6g}")
+    print(f"trim_gain = {cell['trim_gain']:.6g}")
+    print(f"threshold_v = {cell['threshold_v']:.6g}")
+    print(f"slope_v = {cell['slope_v']:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError) as error:
+        print(f"{TAG}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,217 @@
+# Parameters of the real-number model from block simulations
+
+import math
+import re
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from latskew.simulation import BENCHES, DETECTOR, MODEL_FILES, ROOT, run_logic
+from latskew.sinefit import fit_sine, phase_skew
+
+CODES = 64
+HARMONICS = 5
+BOLTZMANN = 1.380649e-23
+
+
+def cell_levels(taps, count=12, margin=0.01):
+    """Control voltages for the delay cell's curve, evenly over the taps' span and a little beyond."""
+    return list(np.linspace(min(taps) - margin, max(taps) + margin, count))
+
+
+def fit_taps(taps):
+    """The string's taps as v = low + code step, with the largest deviation from that line."""
+    taps = np.asarray(taps, dtype=float)
+    if len(taps) != CODES or not np.all(np.isfinite(taps)):
+        raise ValueError(f"need {CODES} finite tap voltages")
+    codes = np.arange(CODES)
+    step, low = np.polyfit(codes, taps, 1)
+    if step <= 0:
+        raise ValueError("the taps do not rise with code")
+    return {"tap_low_v": low, "tap_step_v": step, "tap_error_v": float(np.max(np.abs(taps - low - step * codes)))}
+
+
+def cell_delay(vctrl, fixed_s, starved_s, trim_gain, threshold_v, slope_v):
+    """Delay of the clock path against vctrl: a fixed part plus the starved edge's charge over its current."""
+    overdrive = np.logaddexp(0.0, (np.asarray(vctrl, dtype=float) - threshold_v) / slope_v)
+    return fixed_s + starved_s / (1.0 + trim_gain * overdrive**2)
+
+
+CELL_NAMES = ("fixed_s", "starved_s", "trim_gain", "threshold_v", "slope_v")
+
+
+def fit_cell(vctrl, delays):
+    """Parameters of cell_delay that fit delays measured at several control voltages."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if len(vctrl) != len(delays) or len(vctrl) < len(CELL_NAMES) + 2:
+        raise ValueError(f"need at least {len(CELL_NAMES) + 2} control voltages with one delay each")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(delays))):
+        raise ValueError("control voltages or delays are not finite")
+    if np.any(np.diff(delays[np.argsort(vctrl)]) >= 0):
+        raise ValueError("the delay does not fall as vctrl rises")
+
+    # Fit in picoseconds and volts, from a start that puts the knee at the lowest voltage
+    span = delays.max() - delays.min()
+    start = (delays.min() * 1e12 - 0.2 * span * 1e12, 2.0 * span * 1e12, 1.0, vctrl.min(), 0.05)
+    lower = (0.0, 0.0, 1e-6, vctrl.min() - 0.5, 0.005)
+    upper = (np.inf, np.inf, 1e6, vctrl.max() + 0.5, 0.5)
+
+    def residual(values):
+        fixed, starved, gain, threshold, slope = values
+        return cell_delay(vctrl, fixed * 1e-12, starved * 1e-12, gain, threshold, slope) * 1e12 - delays * 1e12
+
+    found = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=20000, xtol=1e-14, ftol=1e-14)
+    if not found.success:
+        raise ValueError(f"the delay fit did not converge ({found.message})")
+    fixed, starved, gain, threshold, slope = found.x
+    return {"fixed_s": fixed * 1e-12, "starved_s": starved * 1e-12, "trim_gain": gain, "threshold_v": threshold,
+            "slope_v": slope, "fit_error_s": float(np.max(np.abs(found.fun))) * 1e-12}
+
+
+def crossings(time, values, level, rising):
+    """Interpolated times at which values cross level in one direction."""
+    below = values < level
+    found = np.nonzero((below[:-1] & ~below[1:]) if rising else (~below[:-1] & below[1:]))[0]
+    return time[found] + (level - values[found]) / (values[found + 1] - values[found]) * (time[found + 1] - time[found])
+
+
+def late_track(time, gate, start=20e-9, settle=0.25e-9, margin=0.02e-9):
+    """The times while a switch tracks, from settle after its gate rises to margin before it falls.
+
+    By then the step from the channel's last held sample has settled, so the capacitor follows the
+    input through the switch's bandwidth alone.
+    """
+    time = np.asarray(time, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    level = (np.max(gate) + np.min(gate)) / 2
+    ons = crossings(time, gate, level, rising=True)
+    offs = crossings(time, gate, level, rising=False)
+    chosen = np.zeros(len(time), dtype=bool)
+    windows = 0
+    for on in ons[ons > start]:
+        later = offs[offs > on]
+        if len(later) and later[0] - margin > on + settle:
+            chosen |= (time > on + settle) & (time < later[0] - margin)
+            windows += 1
+    if windows < 8:
+        raise ValueError(f"the switch tracks {windows} times after the start, fewer than 8")
+    return chosen
+
+
+def bandwidth_from_track(time, capacitor, source, gate, frequency):
+    """First-order bandwidth of a channel from the phase by which its capacitor lags the input while tracking."""
+    time, capacitor, source = (np.asarray(values, dtype=float) for values in (time, capacitor, source))
+    chosen = late_track(time, gate)
+    fit_cap = fit_sine(time[chosen], capacitor[chosen], frequency, HARMONICS)
+    fit_source = fit_sine(time[chosen], source[chosen], frequency, HARMONICS)
+    lag = (fit_source["phase"] - fit_cap["phase"] + np.pi) % (2 * np.pi) - np.pi
+    if not 0 < lag < np.pi / 2:
+        raise ValueError(f"the capacitor's phase lag of {lag:.4g} rad is not that of a first-order low pass")
+    return frequency / math.tan(lag)
+
+
+LINE_PARAMETERS = {"TAP_LOW_V": "tap_low_v", "TAP_STEP_V": "tap_step_v", "FIXED_S": "fixed_s", "STARVED_S": "starved_s",
+                   "TRIM_GAIN": "trim_gain", "THRESHOLD_V": "threshold_v", "SLOPE_V": "slope_v"}
+
+
+def delay_model(fitted, folder, tag="model"):
+    """{code: delay} of the SystemVerilog delay line with the fitted parameters."""
+    parameters = {name: float(fitted[key]) for name, key in LINE_PARAMETERS.items()}
+    lines = run_logic("delay_line_bench", [BENCHES / "delay_line_bench.sv", ROOT / "model" / "delay_line.sv"], parameters, folder, tag)
+    delays = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 3 and fields[0].isdigit():
+            delays[int(fields[0])] = float(fields[1])
+    if sorted(delays) != list(range(CODES)):
+        raise ValueError(f"the delay-line model printed {len(delays)} of {CODES} codes")
+    return delays
+
+
+def channel_model(interleaved, track, frequency, amplitude_v, period=2e-9):
+    """Gain, offset, bandwidth and sampling instant of each channel from a whole-circuit run.
+
+    The fits carry the tone's harmonics, so a record of any length serves. interleaved holds the held differential samples, A first; track holds the run's time, each
+    channel's capacitor difference and hold, and the input difference. Channel A's instant is the
+    reference, and B's instant carries the measured skew with the two bandwidths' lags taken out.
+    """
+    nominal = np.arange(len(interleaved) // 2) * period
+    channels = {}
+    for name, times, held in (("a", nominal, interleaved[0::2]), ("b", nominal + period / 2, interleaved[1::2])):
+        fit = fit_sine(times, held, frequency, HARMONICS)
+        bandwidth = bandwidth_from_track(track["time"], track[f"cap_{name}"], track["input"], track[f"gate_{name}"], frequency)
+        ratio = frequency / bandwidth
+        channels[name] = {"fit": fit, "bandwidth_hz": bandwidth, "lag_rad": math.atan(ratio),
+                          "gain": fit["amplitude"] * math.sqrt(1 + ratio**2) / amplitude_v, "offset_v": fit["offset"]}
+    skew = phase_skew(channels["a"]["fit"]["phase"], channels["b"]["fit"]["phase"], frequency)
+    omega = 2 * math.pi * frequency
+    return {
+        "gain_a": channels["a"]["gain"], "gain_b": channels["b"]["gain"],
+        "offset_a_v": channels["a"]["offset_v"], "offset_b_v": channels["b"]["offset_v"],
+        "bandwidth_a_hz": channels["a"]["bandwidth_hz"], "bandwidth_b_hz": channels["b"]["bandwidth_hz"],
+        "instant_a_s": 0.0, "instant_b_s": skew + (channels["b"]["lag_rad"] - channels["a"]["lag_rad"]) / omega,
+        "skew_s": skew,
+    }
+
+
+SUB_ADC_NOISE_LSB = 0.5
+FULL_SCALE_V = 0.5
+FULL_SCALE_MARGIN = 1.05
+
+
+def loop_parameters(fitted, noise_v, seed, updates):
+    """Parameters of model/skew_loop.sv: the fitted line and channels, and the sub-ADC's LSB and noise.
+
+    The sub-ADC spans the held full scale with 5% to spare for the channels' gain and offset, so a
+    full-scale tone never clips. A clipped peak biases the detector by about one code. The sub-ADC's
+    own 0.5 LSB rms adds to the front end's noise.
+    """
+    lsb = FULL_SCALE_MARGIN * FULL_SCALE_V * (fitted["gain_a"] + fitted["gain_b"]) / 2 / 256
+    parameters = {name: float(fitted[key]) for name, key in LINE_PARAMETERS.items()}
+    for name in ("gain_a", "gain_b", "offset_a_v", "offset_b_v", "bandwidth_a_hz", "bandwidth_b_hz", "instant_a_s", "instant_b_s"):
+        parameters[name.upper()] = float(fitted[name])
+    parameters["LSB_V"] = lsb
+    parameters["NOISE_LSB"] = math.hypot(SUB_ADC_NOISE_LSB, noise_v / lsb)
+    parameters["SEED"] = int(seed)
+    parameters["UPDATES"] = int(updates)
+    return parameters
+
+
+def run_loop_record(parameters, folder, tag="model"):
+    """Codes after each update of the model's loop from code 32, and the samples it records after them."""
+    lines = run_logic("skew_loop", [*MODEL_FILES, DETECTOR], parameters, folder, tag)
+    codes = []
+    samples = {"a": [], "b": []}
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "update":
+            if int(fields[1]) != len(codes) + 1:
+                raise ValueError(f"the loop printed update {fields[1]} after {len(codes)}")
+            codes.append(int(fields[3]))
+        elif len(fields) == 3 and fields[0] == "sample" and fields[1] in samples:
+            samples[fields[1]].append(int(fields[2]))
+    if len(codes) != parameters["UPDATES"]:
+        raise ValueError(f"the loop printed {len(codes)} of {parameters['UPDATES']} updates")
+    wanted = parameters.get("RECORD", 0)
+    if len(samples["a"]) + len(samples["b"]) != wanted or len(samples["a"]) != len(samples["b"]):
+        raise ValueError(f"the loop recorded {len(samples['a'])} and {len(samples['b'])} samples of {wanted}")
+    interleaved = np.empty(wanted)
+    interleaved[0::2], interleaved[1::2] = samples["a"], samples["b"]
+    return {"codes": codes, "samples": interleaved}
+
+
+def run_loop(parameters, folder, tag="model"):
+    """Codes after each update of the model's loop, from code 32."""
+    return run_loop_record(parameters, folder, tag)["codes"]
+
+
+def front_end_noise(log_text):
+    """One side's rms noise at the follower output from the noise deck's log."""
+    found = re.findall(r"(?m)^onoise_total\s*=\s*(\S+)", log_text)
+    if len(found) != 1:
+        raise ValueError("the noise deck printed no single onoise_total")
+    value = float(found[0])
+    if not 0 < value < 0.1:
+        raise ValueError(f"onoise_total of {value} V is not a noise voltage")
+    return value

@@ -1,0 +1,147 @@
+# Model parameter tests
+
+import math
+
+import numpy as np
+import pytest
+
+from latskew.sinefit import fit_sine
+
+from latskew.model import (bandwidth_from_track, cell_delay, channel_model, fit_cell, fit_taps, front_end_noise,
+                           late_track, loop_parameters, run_loop, run_loop_record)
+
+FREQUENCY = 488.28125e6
+CELL = {"fixed_s": 150e-12, "starved_s": 40e-12, "trim_gain": 3.0, "threshold_v": 0.5, "slope_v": 0.06}
+
+
+def test_taps_on_a_line_and_off_it():
+    codes = np.arange(64)
+    taps = 0.45 + 6.3e-3 * codes
+    found = fit_taps(taps)
+    assert found["tap_low_v"] == pytest.approx(0.45)
+    assert found["tap_step_v"] == pytest.approx(6.3e-3)
+    assert found["tap_error_v"] < 1e-12
+
+    # one tap 1 mV high, first at the bottom and then at the top
+    for code in (3, 60):
+        bent = taps.copy()
+        bent[code] += 1e-3
+        assert fit_taps(bent)["tap_error_v"] == pytest.approx(1e-3, rel=0.1)
+
+
+def test_taps_that_fall_or_are_missing_fail():
+    with pytest.raises(ValueError):
+        fit_taps(0.85 - 6.3e-3 * np.arange(64))
+    with pytest.raises(ValueError):
+        fit_taps(0.45 + 6.3e-3 * np.arange(63))
+
+
+def test_cell_fit_recovers_the_delay():
+    vctrl = np.linspace(0.40, 0.90, 12)
+    delays = cell_delay(vctrl, **CELL)
+    found = fit_cell(vctrl, delays)
+    assert found["fit_error_s"] < 0.01e-15
+    between = np.linspace(0.41, 0.89, 50)
+    fitted = cell_delay(between, *(found[name] for name in CELL))
+    assert np.max(np.abs(fitted - cell_delay(between, **CELL))) < 0.1e-15
+
+    # The same points in reverse order give the same fit
+    again = fit_cell(vctrl[::-1], delays[::-1])
+    assert again["starved_s"] == pytest.approx(found["starved_s"], rel=1e-6)
+
+
+def test_cell_delay_falls_with_vctrl():
+    delays = cell_delay(np.array([0.4, 0.6, 0.8]), **CELL)
+    assert delays[0] > delays[1] > delays[2]
+    assert delays[0] < CELL["fixed_s"] + CELL["starved_s"]
+
+
+def test_cell_fit_refuses_a_rising_delay_or_too_few_points():
+    vctrl = np.linspace(0.40, 0.90, 12)
+    with pytest.raises(ValueError):
+        fit_cell(vctrl, cell_delay(vctrl, **CELL)[::-1])
+    with pytest.raises(ValueError):
+        fit_cell(vctrl[:5], cell_delay(vctrl[:5], **CELL))
+
+
+def track_record(bandwidth, lag_from_source=True, period=2e-9, count=64):
+    """A tracking capacitor that follows a tone through a first-order low pass in the second half of each period."""
+    time = np.arange(0, count * period, 5e-12)
+    source = 0.25 * np.sin(2 * np.pi * FREQUENCY * time)
+    lag = math.atan(FREQUENCY / bandwidth)
+    gain = 1 / math.hypot(1, FREQUENCY / bandwidth)
+    lagged = gain * 0.25 * np.sin(2 * np.pi * FREQUENCY * time - (lag if lag_from_source else -lag))
+    gate = np.where((time % period) >= period / 2, 1.8, 0.0)
+    return time, lagged, source, gate
+
+
+def test_bandwidth_from_a_known_lag():
+    for bandwidth in (5e9, 20e9):
+        time, capacitor, source, hold = track_record(bandwidth)
+        assert bandwidth_from_track(time, capacitor, source, hold, FREQUENCY) == pytest.approx(bandwidth, rel=1e-3)
+
+
+def test_bandwidth_with_capacitor_and_input_swapped_fails():
+    time, capacitor, source, hold = track_record(10e9)
+    with pytest.raises(ValueError):
+        bandwidth_from_track(time, source, capacitor, hold, FREQUENCY)
+
+
+def test_late_track_takes_the_end_of_each_track_phase():
+    time, _, _, gate = track_record(10e9)
+    chosen = late_track(time, gate)
+    phase = time[chosen] % 2e-9
+    assert phase.min() > 1.25e-9 - 1e-15 and phase.max() < 1.98e-9 + 1e-15
+    assert phase.min() < 1.26e-9 and phase.max() > 1.97e-9
+    with pytest.raises(ValueError):
+        late_track(time, np.linspace(0, 1e-3, len(time)))
+
+
+def test_channel_model_puts_the_skew_into_b():
+    period = 2e-9
+    bandwidth = {"a": 20e9, "b": 10e9}
+    skew = 0.7e-12
+    count = 256
+    times = np.arange(count) * period / 2 + np.where(np.arange(count) % 2, skew, 0.0)
+    gains = np.where(np.arange(count) % 2, 0.91, 0.90)
+    lags = np.where(np.arange(count) % 2, math.atan(FREQUENCY / bandwidth["b"]), math.atan(FREQUENCY / bandwidth["a"]))
+    magnitudes = 1 / np.sqrt(1 + (FREQUENCY / np.where(np.arange(count) % 2, bandwidth["b"], bandwidth["a"]))**2)
+    interleaved = 0.002 + gains * magnitudes * 0.25 * np.sin(2 * np.pi * FREQUENCY * times - lags)
+    track = {}
+    for name in "ab":
+        time, capacitor, source, hold = track_record(bandwidth[name])
+        track.update({"time": time, f"cap_{name}": capacitor, "input": source, f"gate_{name}": hold})
+    found = channel_model(interleaved, track, FREQUENCY, 0.25)
+    assert found["gain_a"] == pytest.approx(0.90, rel=1e-4)
+    assert found["gain_b"] == pytest.approx(0.91, rel=1e-4)
+    assert found["offset_a_v"] == pytest.approx(0.002, abs=1e-6)
+    assert found["instant_b_s"] == pytest.approx(skew, abs=1e-16)
+    measured = skew - (lags[1] - lags[0]) / (2 * np.pi * FREQUENCY)
+    assert found["skew_s"] == pytest.approx(measured, abs=1e-16)
+
+
+def test_loop_parameters_add_the_noises():
+    fitted = {**CELL, "tap_low_v": 0.45, "tap_step_v": 6.3e-3, "gain_a": 0.9, "gain_b": 0.9, "offset_a_v": 0.0, "offset_b_v": 0.0,
+              "bandwidth_a_hz": 2e10, "bandwidth_b_hz": 2e10, "instant_a_s": 0.0, "instant_b_s": 1e-12}
+    lsb = 1.05 * 0.5 * 0.9 / 256
+    parameters = loop_parameters(fitted, 0.5 * lsb, 3, 8)
+    assert parameters["LSB_V"] == pytest.approx(lsb)
+    assert parameters["NOISE_LSB"] == pytest.approx(math.sqrt(0.5))
+    assert parameters["INSTANT_B_S"] == 1e-12
+    assert parameters["SEED"] == 3 and parameters["UPDATES"] == 8
+
+
+def test_loop_steps_a_late_channel_b_up_and_an_early_one_down(tmp_path):
+    fitted = {**CELL, "tap_low_v": 0.45, "tap_step_v": 6.3e-3, "gain_a": 0.9, "gain_b": 0.9, "offset_a_v": 0.0, "offset_b_v": 0.0,
+              "bandwidth_a_hz": 2e10, "bandwidth_b_hz": 2e10, "instant_a_s": 0.0, "instant_b_s": 2e-12}
+    late = run_loop(loop_parameters(fitted, 0.0, 1, 3), tmp_path / "late")
+    assert late == [33, 34, 35]
+    early = run_loop(loop_parameters({**fitted, "instant_b_s": -2e-12}, 0.0, 1, 3), tmp_path / "early")
+    assert early == [31, 30, 29]
+
+
+def test_noise_is_read_once_or_fails():
+    assert front_end_noise("onoise_total = 1.5e-04\n") == pytest.approx(1.5e-4)
+    for text in ("", "onoise_total = 1.5e-04\nonoise_total = 2e-04\n", "onoise_total = 3\n"):
+        with pytest.raises(ValueError):
+            front_end_noise(text)

@@ -46,7 +46,7 @@ The non-overlap between the channels is 320 to 540 ps at codes 0 and 63, measure
 
 ## Using the front end
 
-You need `signoff`, the project's sign-off command, together with ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in signoff/pending.
+You need `signoff`, the project's sign-off command, together with ngspice 45, Magic, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (/opt/orfs/flow by default), and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in signoff/pending.
 
 Run the main bench, one 256-sample run of the whole front end at typical:
 
@@ -56,7 +56,9 @@ Run the tests of the measurement code (CI runs the same command first):
 
     make test
 
-Each command builds its own Python environment in build/venv from requirements.txt the first time, so both work on a fresh clone. `make vdl`, `make dac`, `make skew`, `make jitter`, `make power`, `make headroom` and `make image` run the other benches at typical (`CORNER=slow_cold` picks another corner), `make skew-seeds` records the skew before correction over ten seeds (two mismatch draws each) at typical, and `make signoff` runs the whole sign-off.
+Each command builds its own Python environment in build/venv from requirements.txt the first time, so both work on a fresh clone. `make vdl`, `make vdl_model`, `make dac`, `make skew`, `make jitter`, `make power`, `make headroom` and `make image` run the other benches at typical (`CORNER=slow_cold` picks another corner), `make detector` and `make flow` run the skew detector's bench and its stock OpenROAD flow, `make skew-seeds` records the skew before correction over ten seeds (two mismatch draws each) at typical, and `make signoff` runs the whole sign-off.
+
+Records too long for CI come from the model. After a sign-off run, `make records` reruns the model's loop of every image draw for 512 updates, four times as long as in sign-off, and takes a 32768-sample spectrum before and after it (latskew/records.py, written to build/records and doc/model_records.txt). `make datasheet-plots` then draws the datasheet's plots from the same run (latskew/plots.py). doc/datasheet.rst is the user guide of the IP.
 
 ### Ports
 
@@ -82,6 +84,27 @@ Channel A's devices sit in six rows: the delay cell, the switch driver, the posi
 
 signoff/ti_core.toml signs the core off on its own, as a block of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match, and the systematic skew of its extracted netlist at equal vctrl at every corner (benches/core_skew.sp). Its planted fault, tests/faults/core_missing_via.patch, leaves out the via under the capacitors' bottom-plate pads and fails LVS. In signoff/latskew.toml ti_core has its layout key, so every row of the front end runs on the extracted core (capacitance only, as Magic extracts it), while the other blocks stay schematic with their estimated wire loads.
 
+## Skew detector
+
+rtl/skew_detector.sv runs on a 125 MHz clock. On each clock it takes a triplet of signed 8-bit samples: an even sample from channel A, the odd sample from channel B 1 ns after it, and the next even sample. It registers them, forms the odd sample times the next even one minus the first even sample times the odd one as one product, odd times (even_next - even_first), registers that too, and adds it into a signed 29-bit sum, wide enough for 4096 triplets of full-scale samples. Every 4096 clocks it steps the code by one in the sign of the sum, held within 0 to 63, and clears the sum. A positive sum means that channel B samples late, and the higher code makes it earlier. A zero sum leaves the code. Because the samples and the product each have a register, the first sum after reset holds two zero triplets and 4094 others.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 125 MHz clock, rising edge |
+| rst_n | in | 1 | asynchronous reset, active low: code to 32, sum, count and registers to zero |
+| even_first | in | 8, signed | the even sample of channel A |
+| odd | in | 8, signed | the odd sample of channel B after it |
+| even_next | in | 8, signed | the next even sample of channel A |
+| code | out | 6 | channel B's delay code, to code5 to code0 of latskew |
+| sum | out | 29, signed | the running sum, for observation |
+| update | out | 1 | high for the clock after each step of the code |
+
+## Real-number model
+
+model/ holds one SystemVerilog module a file. ti_channel holds the input tone through a first-order bandwidth with its gain and offset at its sampling instant. delay_line delays both edges of its clock by t_fixed + t_starved / (1 + g ln^2(1 + exp((vctrl - V_T)/s))), with vctrl = v_low + code v_step from the DAC's taps, the starved edge's charge over the fixed and trimmed devices' current. sub_adc quantizes to 8 bits with Gaussian noise from a fixed seed: 0.5 LSB rms of its own and the front end's noise from benches/noise.sp, which is an estimate from .noise of one follower behind its sampling capacitor. skew_loop wires two channels, two delay lines and two sub-ADCs to the detector RTL, starts at code 32 and prints the code after every update.
+
+The image bench fits the model at each corner and draw. The delay line comes from DAC B's vctrl at every code and the delay cell at twelve control voltages over their span. Each channel's gain, offset and skew come from a 96-sample whole-circuit run at codes 32 and 32, fitted with the tone's harmonics up to the fifth so that a record with no whole number of periods serves. Each channel's bandwidth comes from the phase by which its Cs lags the input pins while its switch is on, and it only splits the fitted phase between bandwidth and instant, so the model's phase difference at the tone is the measured one.
+
 ## Known limits
 
 The skew between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make skew-seeds` with the skew deck's third samples, extracted core), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The side of the delay line above code 32 covers 2.50 ps at fast_hot, less than three sigma. The gain mismatch between the channels reaches 0.12% in sign-off draw 2 at slow_cold, above its 0.06% budget. The skew deck's ramps through the common mode missed the full-scale tone's skew by up to 0.7 ps in the sign-off draws on the extracted core, so the image command corrects the code once more from the whole-circuit run. The sweep deck's change of delay between codes 32 and 48 was checked against whole-circuit runs on the schematic only, where it differed by 0.12 ps, a little over one code step. The bootstrap switch lets its bottom plate dip below vss as tracking starts, so its top-plate devices see more than vdd for a moment (up to 1.37 V at fast_hot on the first cut, not measured again since). doc/failures.rst records these and the other failures met so far.
@@ -91,10 +114,13 @@ The skew between the channels before correction has a sigma of 0.95 ps over twen
 | Path | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top level latskew.spice |
+| rtl/ | the skew detector in SystemVerilog |
+| model/ | the real-number SystemVerilog model: channel, delay line, sub-ADC and the loop around the detector |
+| flow/ | the detector's run through the stock OpenROAD flow |
 | layout/ | the Magic script that draws ti_core, and the GDS fix-up and plot scripts |
-| benches/ | ngspice decks, the sub-ADC input model and the image command |
-| latskew/ | measurement code: held samples, spectra, sine fit, delay-line figures, code search |
-| tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
+| benches/ | ngspice decks, the sub-ADC input model, the command benches and the detector's testbenches |
+| latskew/ | measurement and model code: held samples, spectra, sine fit, delay-line figures, the periodic sweep, the model's fits, records and plots |
+| tests/ | pytest tests of the measurement code, the detector's cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the front end and of the drawn core, the locked limits and the open items |
 | doc/ | the design review table, the design failures and the picture of the drawn core |
 
@@ -107,8 +133,11 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 | Bench | Kind | What it measures |
 |---|---|---|
 | function | deck and post script | one 256-sample run of 488.28125 MHz at 0.5 Vppd, nominal devices, both codes 32: sndr_db, image_dbc, fs2_dbc, sfdr_a_dbc, sfdr_b_dbc, skew_ps, gain_mismatch_pct, offset_difference_mv, and the residual of each channel's sine fit over the first and the last quarter of the record |
-| image | command (benches/image.py) | for each corner and mismatch draw: the skew at codes 32 and 32 from the skew deck, channel B's code from the sweep deck's delays at the codes the search visits (in batches, one sweep run a batch), and a whole-circuit run at that code: image_dbc, sfdr_a_dbc, sfdr_b_dbc, sndr_db, fs2_dbc, skew_before_ps, skew_after_ps (the residual skew), gain_mismatch_pct, offset_difference_mv, the residual quarters and code |
-| vdl | deck and post script | the sweep deck: latskew with its sub-ADC loads, one sampling edge of channel B a code from its operating point: range_ps, step_min_fs, step_max_fs, and nonoverlap_ps, track_a_ps and track_b_ps at codes 0 and 63 |
+| image | command (benches/image.py) | for each corner and mismatch draw: DAC B's vctrl at every code, the delay cell at twelve control voltages (sweep deck) and the front end's noise (benches/noise.sp); a 96-sample whole-circuit run at codes 32 and 32 that gives each channel's gain, offset, bandwidth and skew; the model's loop from code 32 for 128 updates of 4096 triplets with the detector RTL in Icarus; and a 256-sample whole-circuit run at the loop's last code: image_dbc, sfdr_a_dbc, sfdr_b_dbc, sndr_db, fs2_dbc, skew_before_ps, skew_after_ps (the residual skew), gain_mismatch_pct, offset_difference_mv, noise_lsb, the residual quarters and code |
+| vdl | command (benches/vdl.py) | DAC B's vctrl at every code from its operating point, then the sweep deck (benches/delay_sweep.sp) at those voltages: range_ps, step_min_fs, step_max_fs, and the smallest nonoverlap_ps, track_a_ps and track_b_ps at codes 0 and 63 |
+| vdl_model | command (benches/vdl_model.py) | the sweep deck at twelve control voltages and at every code's vctrl in one sweep; the model's delay line fitted to the twelve and run in Icarus at every code: error_max_fs, error_worst_code, the fit's own error and the fitted parameters |
+| detector | command (benches/detector.py), no corner | the detector RTL around the model in Icarus, over the cases in tests/cases/detector.txt, and the reset test (benches/detector_reset.sv): failures, listed_misses, unknown_outputs |
+| flow | command (flow/flow.py), no corner | the detector through the stock OpenROAD flow at 125 MHz, then one timing session a corner on the routed design with its extracted parasitics and a 5% derate: route_violations, setup and hold slack at the slow and fast corners |
 | skew | deck | the skew of channel B against A from held ramps, with A at code 32 and B at code_b (32, or 63 for the trim_reach row): skew_ps |
 | core_skew | deck, in signoff/ti_core.toml | the drawn core alone with its clock receivers, followers and sub-ADC loads, both delay lines on one control voltage at the code-32 level: skew_ps from held ramps |
 | dac | deck | channel B's DAC alone, vctrl at every code from its operating point: step_min_mv, step_max_mv |
@@ -116,7 +145,7 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 | power | deck | average vdd current over four whole clock periods with a full-scale tone: power_mw |
 | headroom | deck | DC transfer of one follower side from 0.175 to 0.425 V: vds_min_v (the current source's smallest source-drain voltage), current_drop_pct, gain_error_pct |
 
-The sweep deck times channel B from what its held samples see rather than from a gate crossing. A differential ramp of 0.75 V/ns a side crosses the common mode near B's sampling edge, and the difference on B's Cs is read as B's gate falls through the common mode, where the switch is off and the follower has not yet pulled the held node after it. The instant is the ramp's crossing plus that difference over the held slope, which a second run at code 32 with 10 mV added to the input calibrates at each corner. The delay runs from the clkn crossing at vdd/2 to that instant, so it includes the whole clock path. The skew deck does the same for both channels with a ramp that repeats every nanosecond, rising in one run and falling in another so that the channels' offsets cancel, and times each channel on its fifth sample. The non-overlap runs from the opening gate falling through 0.425 V plus vdd/2 to the closing gate rising through 0.175 V plus vdd/2, because near Nyquist the closing switch's lower terminal holds the opposite full-scale sample. Track time runs from a gate's rise to its fall through 0.3 V plus vdd/2.
+The sweep deck times channel B from what its held samples see rather than from a gate crossing, once every clock period in one transient. In every period a differential ramp of 0.75 V/ns a side crosses the common mode near B's sampling edge, and the difference on B's Cs is read as B's gate falls through the common mode, where the switch is off and the follower has not yet pulled the held node after it. The instant is the ramp's crossing plus that difference over the held slope, which a period with 10 mV added to the input calibrates at each corner. The delay runs from the clkn crossing at vdd/2 to that instant, so it includes the whole clock path. vctrl_b steps from one level to the next as clkn rises, a nanosecond before the sample, through 100 ohm and a copy of DAC B's 1.54 pF decoupling capacitor, and each level is DAC B's own vctrl at a code from its operating point, so the tree's order is in every sweep. Each run starts with two periods of warm-up, the two calibration periods and a lead-in at its first level, and stays under 100 ns (see doc/failures.rst). The skew deck does the same for both channels with a ramp that repeats every nanosecond, rising in one run and falling in another so that the channels' offsets cancel, and times each channel on its fifth sample. The non-overlap runs from the opening gate falling through 0.425 V plus vdd/2 to the closing gate rising through 0.175 V plus vdd/2, because near Nyquist the closing switch's lower terminal holds the opposite full-scale sample. Track time runs from a gate's rise to its fall through 0.3 V plus vdd/2.
 
 The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It is the rms noise at the delay cell output with the input held at the trip point, over the slew of the starved edge at the same level.
 
@@ -126,6 +155,6 @@ Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` dra
 
 Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The sweep and skew decks run at a 10 ps maximum step, because at 20 ps their held differences moved by about a millivolt.
 
-A run's time follows its transistor count. With the extracted core the front end has 811 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 74 schematic instances become 326 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck takes about 10 s a code, of which nearly half is each code's operating point, which needs gmin stepping.
+A run's time follows its transistor count. With the extracted core the front end has 811 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 74 schematic instances become 326 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck runs one clock period a level after a single operating point, about 5 core-minutes for the 64 codes of a corner, where a run from each code's operating point took about 10 s a code. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
 
 A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit 5d9152f) took 79.3 minutes of wall time and 157.6 core-minutes (user 9429 s plus system 25 s of the whole run), over the 150 core-minutes that CI may use. An earlier run at commit 86b8c7b, with the skew decks still on their third samples, took 66.9 minutes and 132.4 core-minutes. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time: `signoff run signoff/latskew.toml` alone took 141.4 core-minutes with eight jobs (26 minutes of wall time), for work that takes well under that with two. The seven to ten 256-sample runs take about half of CI and the three 64-code sweeps about a quarter.

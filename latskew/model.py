@@ -171,8 +171,8 @@ def loop_parameters(fitted, noise_v, seed, updates):
     parameters = {name: float(fitted[key]) for name, key in LINE_PARAMETERS.items()}
     for name in ("gain_a", "gain_b", "offset_a_v", "offset_b_v", "bandwidth_a_hz", "bandwidth_b_hz", "instant_a_s", "instant_b_s"):
         parameters[name.upper()] = float(fitted[name])
-    parameters["LSB_V"] = lsb
-    parameters["NOISE_LSB"] = math.hypot(SUB_ADC_NOISE_LSB, noise_v / lsb)
+    parameters["LSB_V"] = float(lsb)
+    parameters["NOISE_LSB"] = float(math.hypot(SUB_ADC_NOISE_LSB, noise_v / lsb))
     parameters["SEED"] = int(seed)
     parameters["UPDATES"] = int(updates)
     return parameters

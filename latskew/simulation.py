@@ -52,7 +52,7 @@ def simulate(name, folder, code=32, codes=None, tag="bench", tran=None, replace=
 def run_logic(top, sources, parameters, folder, tag="bench"):
     """Compile a SystemVerilog top with its parameters in Icarus, run it, and return its output lines."""
     folder.mkdir(parents=True, exist_ok=True)
-    overrides = [f"-P{top}.{name}={value!r}" if isinstance(value, float) else f"-P{top}.{name}={value}"
+    overrides = [f"-P{top}.{name}={float(value)!r}" if isinstance(value, float) else f"-P{top}.{name}={int(value)}"
                  for name, value in parameters.items()]
     print(f"{tag}: {top} in {folder.name}", flush=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", "run.vvp", *overrides, *map(str, sources)],

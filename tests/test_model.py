@@ -121,7 +121,7 @@ def test_channel_model_puts_the_skew_into_b():
 
 
 def test_loop_parameters_add_the_noises():
-    fitted = {**CELL, "tap_low_v": 0.45, "tap_step_v": 6.3e-3, "gain_a": 0.9, "gain_b": 0.9, "offset_a_v": 0.0, "offset_b_v": 0.0,
+    fitted = {**CELL, "tap_low_v": 0.45, "tap_step_v": 6.3e-3, "gain_a": np.float64(0.9), "gain_b": 0.9, "offset_a_v": 0.0, "offset_b_v": 0.0,
               "bandwidth_a_hz": 2e10, "bandwidth_b_hz": 2e10, "instant_a_s": 0.0, "instant_b_s": 1e-12}
     lsb = 1.05 * 0.5 * 0.9 / 256
     parameters = loop_parameters(fitted, 0.5 * lsb, 3, 8)
@@ -129,6 +129,7 @@ def test_loop_parameters_add_the_noises():
     assert parameters["NOISE_LSB"] == pytest.approx(math.sqrt(0.5))
     assert parameters["INSTANT_B_S"] == 1e-12
     assert parameters["SEED"] == 3 and parameters["UPDATES"] == 8
+    assert all(type(value) in (float, int) for value in parameters.values())
 
 
 def test_loop_steps_a_late_channel_b_up_and_an_early_one_down(tmp_path):

@@ -71,3 +71,214 @@ Operating conditions
      - 0.5 Vppd full scale at 0.3 V common mode, first Nyquist zone, from 50 ohm differential
    * - Load
      - an 8-bit sub-ADC input per side, 150 fF sampled on its bottom plate while the channel holds
+
+Performance
+-----------
+
+Every figure comes from the clean-clone CI run at commit e918891 (``signoff run signoff/latskew.toml`` and ``signoff run signoff/ti_core.toml``). Transistor figures are from the extracted core with the other blocks as schematics, and the rows with two draws carry mismatch seeds 1 and 2. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 14 10
+
+   * - Row
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - From
+     - Status
+   * - Image after correction, 488.28125 MHz, 0.5 Vppd, 256 samples, draws 1 and 2 (dBc)
+     - at most -55
+     - -67.0, -71.3
+     - -64.9, -64.3
+     - -65.6, -79.0
+     - extracted core at the model loop's code
+     - met
+   * - SFDR of channel A, draws 1 and 2 (dBc)
+     - at least 50
+     - 65.3, 67.7
+     - 57.7, 57.4
+     - 60.7, 60.5
+     - extracted core
+     - met
+   * - SFDR of channel B, draws 1 and 2 (dBc)
+     - at least 50
+     - 66.4, 67.4
+     - 57.4, 57.7
+     - 60.9, 62.3
+     - extracted core
+     - met
+   * - SNDR after correction, draws 1 and 2 (dB)
+     - at least 44
+     - 56.0, 58.0
+     - 56.0, 55.8
+     - 55.3, 57.9
+     - extracted core
+     - met
+   * - SNDR, nominal devices, codes 32 and 32 (dB)
+     - at least 44
+     - 67.3
+     -
+     -
+     - extracted core
+     - met
+   * - Delay range, codes 0 to 63 (ps)
+     - at least 4
+     - 7.37
+     - 9.52
+     - 6.23
+     - extracted core
+     - met
+   * - Smallest delay step (fs)
+     - above 0
+     - 76.9
+     - 101.5
+     - 64.2
+     - extracted core
+     - met
+   * - Largest delay step (fs)
+     - at most 300
+     - 159.4
+     - 189.3
+     - 138.3
+     - extracted core
+     - met
+   * - Delay-line jitter, estimate from .noise, worst of codes 0, 32, 63 (fs)
+     - at most 60
+     - 50.2
+     - 58.9
+     - 51.0
+     - extracted core
+     - met
+   * - Power, both channels with clock paths (mW)
+     - at most 12
+     - 9.01
+     -
+     -
+     - extracted core
+     - met
+   * - Model delay against transistors, worst code (fs)
+     - within 20
+     - 13.0
+     - 37.1
+     - 7.6
+     - model against extracted core
+     - open at slow_cold
+   * - Detector bench, failed checks
+     - 0
+     - 0 (7 listed misses)
+     -
+     -
+     - RTL and model
+     - met
+   * - Detector reset test, unknown output bits
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - met
+   * - Detector flow, routing violations
+     - 0
+     - 0
+     -
+     -
+     - stock OpenROAD flow
+     - met
+   * - Detector flow, setup and hold slack, 5% derate (ns)
+     - at least 0
+     -
+     - slow: 1.414, 0.208
+     - fast: 5.248, 0.114
+     - routed detector
+     - met
+   * - Image at typical, stretch (dBc)
+     - at most -65
+     - -67.0, -71.3
+     -
+     -
+     - extracted core
+     - met
+   * - SFDR at typical, stretch (dBc)
+     - at least 56
+     - 65.3 to 67.7
+     -
+     -
+     - extracted core
+     - met
+
+The jitter estimate falls from code 0 to code 63 at every corner, from 45.7 fs at typical code 63 to 58.9 fs at slow_cold code 0. The project's own rows also hold: the follower's current source keeps 0.169 V at the positive full-scale peak at slow_cold (at least 0.15 V), the DAC's smallest step is 5.99 mV (at least 3 mV), the skew at codes 32 and 32 with nominal devices is -0.003 ps at typical (within 0.5 ps), channel B at code 63 samples 2.69 ps before A at code 32 (at most -1.5 ps), and the drawn core has zero DRC errors, an LVS match and a skew within 0.003 ps at equal vctrl at every corner.
+
+Before correction the six draws showed -1.15 to 1.61 ps of skew. The model's loop took channel B's code to 26 to 44, and the whole-circuit runs at those codes left -0.30 to 0.02 ps, a gain mismatch of -0.07 to 0.12% and an offset difference of -0.39 to 0.18 mV between the channels. The gain mismatch and the offset difference are not corrected, because there is no gain or offset trim.
+
+Main curves
+-----------
+
+The plots are drawn by latskew/plots.py (``make datasheet-plots``) from the sign-off run named under Performance and from the model's records of that run (``make records``). Each plot carries a line naming its generator and run.
+
+.. image:: delay_code.png
+   :alt: Channel B's delay against code at the three corners, transistors and model
+
+Delay against code at the three corners, from the ``vdl_model`` bench: the points are the transistors' sweep on the extracted core, the lines the model's delay line fitted to twelve control voltages.
+
+.. image:: spectrum.png
+   :alt: Spectra of the held samples before and after correction
+
+Spectra of the interleaved samples for the sign-off draw with the worst image. On the left, the model with that draw's fitted parameters over 32768 samples, with channel B's code held at 32 and after 512 updates of the loop. On the right, the transistors' 256 held samples at the loop's code, from the image bench's whole-circuit run.
+
+.. image:: loop_code.png
+   :alt: Channel B's code against update for every sign-off draw
+
+Channel B's code against update for both draws at every corner, from the model's loop with each draw's fitted parameters, run for 512 updates.
+
+doc/model_records.txt holds the records behind the last two plots (``make records``, from the same CI run). Run four times as long as in sign-off, the loop's code stays within a band of 6 to 9 codes over its last 256 updates in every draw, and the code after update 128, which the transistor run used, lies inside that band. Over 32768 samples the model's image is -51.8 to -62.5 dBc with channel B at code 32 and -64.9 to -72.3 dBc after the loop. The model's SNDR of about 43 dB is set by its sub-ADC, whose 0.5 LSB rms of noise adds to the quantization. These are figures of the model, not of the transistors.
+
+Model
+-----
+
+The real-number model in model/ carries the channels, the delay lines, the sub-ADCs and the detector RTL itself. Its parameters come from block simulations at each corner. The delay line takes DAC B's vctrl at every code (the codes lie on a line to within about 1 uV at every corner) and the delay cell's edge against vctrl at twelve control voltages, fitted with delay = t_fixed + t_starved / (1 + g ln^2(1 + exp((vctrl - V_T)/s))). Each channel's gain, offset, bandwidth and sampling instant come from a 96-sample whole-circuit run at codes 32 and 32. The sub-ADC adds 0.5 LSB rms of its own noise and the front end's output noise, which is an estimate from .noise of one follower behind its sampling capacitor (about 150 uV a side at typical). Its full scale is 5% above the held full scale, so a full-scale tone does not clip.
+
+The fitted delay lines of the CI run's ``vdl_model`` bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+   * - v_low (V)
+     - 0.4492
+     - 0.4282
+     - 0.4712
+   * - v_step (mV)
+     - 6.351
+     - 5.996
+     - 6.682
+   * - t_fixed (ps)
+     - 232.44
+     - 280.60
+     - 208.29
+   * - t_starved (ps)
+     - 34.78
+     - 22.37
+     - 46.77
+   * - g
+     - 0.696
+     - 0.0243
+     - 1.484
+   * - V_T (V)
+     - 0.044
+     - 0.181
+     - -0.039
+   * - s (V)
+     - 0.351
+     - 0.069
+     - 0.500
+   * - Fit error at its own points (fs)
+     - 1.2
+     - 26.6
+     - 2.8
+
+The delays are measured from the clkn crossing at vdd/2 to the instant that channel B's held samples see, in a sweep that times one clock period a level. At slow_cold the delay's slope against vctrl bends more sharply than the equation can follow near 0.58 V, so the model misses the transistors by up to 37.1 fs there, against 20 fs. On a 5 ps time step rather than 10 ps the same fit came within 17.1 fs over codes 33 to 63, so part of the miss is the sweep's own time step. README.md and doc/failures.rst give the attempts.

@@ -140,3 +140,8 @@ Detector cases that the loop misses
 -----------------------------------
 
 The model's loop does not hold every code within two of the zero-skew code, because each decision carries about 300 fs of noise and a step is about 115 fs at typical, so the code wanders by up to three codes. Without noise the coherent tone's quantization leaves dead bands of several codes where the sum is exactly zero. Over its last 16 updates the code averages 1.2 to 1.5 codes below the zero-skew code for channel B late by 1 and 1.5 ps (``detector`` bench). These cases stay in tests/cases/detector.txt as listed misses with their reasons. The sub-ADC model first spanned exactly the held full scale, so the positive peak clipped at code 127 and the loop sat a further code low. It now spans 5% more.
+
+Jitter at a crossed corner (open)
+---------------------------------
+
+Each block's shortest bench was run once outside CI at three crossings of the specification's ranges: fast devices and bcs passives at 1.14 V and 100 C, slow devices with bcs passives at 1.14 V and 0 C, and fast devices with wcs passives at 1.26 V and 100 C (``headroom``, ``dac``, ``skew``, ``jitter``, ``power`` and ``vdl`` benches, extracted core, a scratch configuration with those corners beside the locked three). Every block worked at each of them, and every row held except the delay-line jitter at the first, where code 0 reached 60.5 fs against 60 fs. The low supply with fast devices slows the starved edge there while the noise stays as at fast_hot. The case is listed in signoff/pending. The delay cell's fixed tail device carries the edge current at code 0, and widening it, as was done for slow_cold, is the likely repair.

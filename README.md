@@ -16,33 +16,38 @@ iref -> bias -> vbp (four follower current sources)
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit 5d9152f): `signoff run signoff/latskew.toml` at the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws, and `signoff run signoff/ti_core.toml`. In every run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads and the kit's junction areas. The model is not built yet, so no figure comes from it.
+Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit e918891): `signoff run signoff/latskew.toml` at the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws, and `signoff run signoff/ti_core.toml`. In every transistor run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads and the kit's junction areas. Sign-off's own table calls these rows "met on the schematic" because of those blocks. The model's figures come from the real-number model in Icarus, and the detector's from its RTL.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
-| Image after correction, every corner, two draws | at most -55 dBc | -75.2 to -64.3 dBc, worst at slow_cold draw 2 | extracted core | met |
+| Image after correction, every corner, two draws | at most -55 dBc | -79.0 to -64.3 dBc, worst at slow_cold draw 2 | extracted core at the model loop's code | met |
 | SFDR, channel A, every corner, two draws | at least 50 dBc | 57.4 to 67.7 dBc, worst at slow_cold draw 2 | extracted core | met |
 | SFDR, channel B, every corner, two draws | at least 50 dBc | 57.4 to 67.4 dBc, worst at slow_cold draw 1 | extracted core | met |
-| SNDR, every corner, two draws | at least 44 dB | 55.6 to 58.1 dB, worst at fast_hot draw 1 | extracted core | met |
+| SNDR, every corner, two draws | at least 44 dB | 55.3 to 58.0 dB, worst at fast_hot draw 1 | extracted core | met |
 | SNDR at typical, nominal devices, codes 32 and 32 | at least 44 dB | 67.3 dB | extracted core | met |
-| Delay range, codes 0 to 63 | at least 4 ps | 6.22 ps (fast_hot) to 9.59 ps (slow_cold) | extracted core | met |
-| Smallest delay step | above 0 (at least 1 fs) | 67.3 fs (fast_hot) | extracted core | met |
-| Largest delay step | at most 300 fs | 198.0 fs (slow_cold) | extracted core | met |
-| Delay-line jitter, estimate from .noise, codes 0, 32, 63 | at most 60 fs | 45.7 to 58.9 fs, worst at slow_cold code 0 | extracted core | met |
-| Power at typical | at most 12 mW | 9.00 mW | extracted core | met |
+| Delay range, codes 0 to 63 | at least 4 ps | 6.23 ps (fast_hot) to 9.52 ps (slow_cold) | extracted core | met |
+| Smallest delay step | above 0 (at least 1 fs) | 64.2 fs (fast_hot) | extracted core | met |
+| Largest delay step | at most 300 fs | 189.3 fs (slow_cold) | extracted core | met |
+| Delay-line jitter, estimate from .noise, codes 0, 32, 63 | at most 60 fs | 45.7 to 58.9 fs, worst at slow_cold | extracted core | met |
+| Power at typical | at most 12 mW | 9.01 mW | extracted core | met |
+| Model delay against transistors, every code | within 20 fs | 13.0 fs (typical), 7.6 fs (fast_hot), 37.1 fs (slow_cold) | model against extracted core | open at slow_cold |
+| Detector bench, failed checks | 0 | 0, with 7 listed misses | RTL and model | met |
+| Detector reset test in Icarus, unknown output bits | 0 | 0 | RTL | met |
+| Detector flow: routing violations | 0 | 0 | stock OpenROAD flow | met |
+| Detector flow: setup and hold slack, slow corner, 5% derate | at least 0 | 1.414 and 0.208 ns | routed detector | met |
+| Detector flow: setup and hold slack, fast corner, 5% derate | at least 0 | 5.248 and 0.114 ns | routed detector | met |
 | Follower current-source headroom at full scale (project row) | at least 0.15 V | 0.169 V (slow_cold) | schematic (follower alone) | met |
 | Smallest step of the delay DAC (project row) | at least 3 mV | 5.99 mV (slow_cold) | schematic (DAC alone) | met |
 | Systematic skew at codes 32 and 32, nominal (project row) | within 0.5 ps | -0.003 ps at typical | extracted core | met |
 | Skew of channel B at code 63 against A at 32, nominal (project row) | at most -1.5 ps | -2.69 ps at typical | extracted core | met |
 | Drawn core: DRC, LVS | zero errors, a match | zero DRC errors in the kit's deck, LVS match | layout | met |
-| Drawn core: skew at equal vctrl, nominal (ti_core row) | within 0.5 ps | -0.001 to 0.002 ps over the three corners | extracted core | met |
-| Model delay against transistors | within 20 fs | model not built | | open |
-| Image at typical (stretch) | at most -65 dBc | -68.9 and -69.8 dBc | extracted core | met |
-| SFDR at typical (stretch) | at least 56 dBc | 64.8 to 67.7 dBc | extracted core | met |
+| Drawn core: skew at equal vctrl, nominal (ti_core row) | within 0.5 ps | within 0.003 ps over the three corners | extracted core | met |
+| Image at typical (stretch) | at most -65 dBc | -67.0 and -71.3 dBc | extracted core | met |
+| SFDR at typical (stretch) | at least 56 dBc | 65.3 to 67.7 dBc | extracted core | met |
 
-Before correction the skew between the channels was -0.57 to 1.25 ps over the six sign-off draws (skew deck). The codes picked from the sweep deck's delays (29 to 41) left residual skews of -0.68 to 0.38 ps in the whole-circuit runs, so the image command moved the code once more in four draws (draw 1 at every corner and draw 2 at slow_cold). Channel B's code then came to 24 to 44, and the skew after correction to -0.14 to 0.08 ps. The gain mismatch between the channels after correction was -0.07 to 0.12%, and the offset difference -0.39 to 0.18 mV, which puts the fs/2 tone at -57.4 dBc or below.
+Before correction the skew between the channels was -1.15 to 1.61 ps over the six sign-off draws (the image bench's 96-sample run at codes 32 and 32). The model's loop, with each draw's fitted parameters and the detector RTL, took channel B's code to 26 to 44 after 128 updates, with a spread of 3 to 5 codes over the last 16. At those codes the whole-circuit runs left -0.30 to 0.02 ps of skew, a gain mismatch of -0.07 to 0.12% and an offset difference of -0.39 to 0.18 mV, which puts the fs/2 tone at -57.3 dBc or below. The front end's own noise added to the sub-ADC's 0.5 LSB took the model's noise to 0.507 to 0.510 LSB.
 
-The non-overlap between the channels is 320 to 540 ps at codes 0 and 63, measured against the worst terminals, and each channel tracks 453 to 673 ps of its 1 ns (``vdl`` bench, extracted core). The extracted wiring slows the track-start path, so these moved from 202 to 307 ps and 682 to 794 ps on the schematic. Open items, each with its reason, are listed in signoff/pending, and CI prints them: the real-number model with its loop, the skew detector RTL and its flow, the datasheet, and the design budgets named under Known limits. All three planted faults are caught: the DAC tree's bits exchanged fail the DAC's step row, an extra inverter at the switch driver's input (in the schematic and the drawn core alike) fails the code-63 skew row, and a missing via under the capacitors' bottom-plate pads fails LVS of the drawn core.
+The non-overlap between the channels is 331 to 532 ps at codes 0 and 63, measured against the worst terminals, and each channel tracks 429 to 652 ps of its 1 ns (``vdl`` bench, extracted core). All four planted faults are caught: the DAC tree's bits exchanged fail the DAC's step row, an extra inverter at the switch driver's input (in the schematic and the drawn core alike) fails the code-63 skew row, the detector's product with its sign swapped fails the detector's bench, and a missing via under the capacitors' bottom-plate pads fails LVS of the drawn core. doc/datasheet.rst gives the figures by corner, with the main curves.
 
 ## Using the front end
 
@@ -107,7 +112,13 @@ The image bench fits the model at each corner and draw. The delay line comes fro
 
 ## Known limits
 
-The skew between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make skew-seeds` with the skew deck's third samples, extracted core), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The side of the delay line above code 32 covers 2.50 ps at fast_hot, less than three sigma. The gain mismatch between the channels reaches 0.12% in sign-off draw 2 at slow_cold, above its 0.06% budget. The skew deck's ramps through the common mode missed the full-scale tone's skew by up to 0.7 ps in the sign-off draws on the extracted core, so the image command corrects the code once more from the whole-circuit run. The sweep deck's change of delay between codes 32 and 48 was checked against whole-circuit runs on the schematic only, where it differed by 0.12 ps, a little over one code step. The bootstrap switch lets its bottom plate dip below vss as tracking starts, so its top-plate devices see more than vdd for a moment (up to 1.37 V at fast_hot on the first cut, not measured again since). doc/failures.rst records these and the other failures met so far.
+The model's delay line misses the transistors' by up to 37.2 fs at slow_cold against the specification's 20 fs, while it holds 13.1 fs at typical and 8.0 fs at fast_hot (``vdl_model`` bench, extracted core). The five-parameter starved-edge equation leaves 26.6 fs at its own fitting points at slow_cold, where the sweep's 10 ps time step also moves single delays by tens of femtoseconds: on a 5 ps step the same fit came within 17.1 fs over codes 33 to 63, at twice the sweep's time. The row stays open after four recorded attempts (doc/failures.rst).
+
+The detector's bench lists seven of its thirteen cases as misses, each printed with its reason: the loop's decision noise of about 300 fs lets the code wander up to three codes from the zero-skew code, its mean settles 1.2 to 1.5 codes low for channel B late by 1 and 1.5 ps, and without noise the coherent tone's quantization leaves dead bands several codes wide. The loop's code after its last update is used as it stands, and `make records` shows its wander over 512 updates.
+
+At a crossed corner outside the locked three (fast devices and bcs passives at 1.14 V and 100 C), the delay-line jitter estimate reached 60.5 fs at code 0 against 60 fs, while every other block's shortest bench held its rows at the three crossings tried (doc/failures.rst, listed in signoff/pending).
+
+The skew between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make skew-seeds` with the skew deck's third samples, extracted core), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The side of the delay line above code 32 covers 2.50 ps at fast_hot, less than three sigma. The gain mismatch between the channels reaches 0.12% in sign-off draw 2 at slow_cold, above its 0.06% budget. The bootstrap switch lets its bottom plate dip below vss as tracking starts, so its top-plate devices see more than vdd for a moment (up to 1.37 V at fast_hot on the first cut, not measured again since). doc/failures.rst records these and the other failures met so far.
 
 ## Files
 
@@ -149,7 +160,7 @@ The sweep deck times channel B from what its held samples see rather than from a
 
 The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It is the rms noise at the delay cell output with the input held at the trip point, over the slew of the starved edge at the same level.
 
-Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` draws seeds 1 and 2 for every row with two samples, and `signoff sim --samples 2 --seed N` draws seeds 10000 N + 1 and 10000 N + 2. Benches whose rows have no samples run on nominal devices. The image bench's decks keep the same instance order as the function deck, so every run of one draw sees the same devices.
+Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` draws seeds 1 and 2 for every row with two samples, and `signoff sim --samples 2 --seed N` draws seeds 10000 N + 1 and 10000 N + 2. Benches whose rows have no samples run on nominal devices. Both whole-circuit runs of an image draw use the function deck, so they see the same devices. The image bench's block simulations (the DAC, the sweep and the noise deck) are other netlists and draw their own mismatch, so the model's delay line comes from devices other than the whole circuit's, which the loop's sign-only steps tolerate.
 
 ## Simulation settings and time
 
@@ -157,4 +168,4 @@ Every simulation runs with `method=gear`. A 256-sample run takes its maximum tim
 
 A run's time follows its transistor count. With the extracted core the front end has 811 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 74 schematic instances become 326 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck runs one clock period a level after a single operating point, about 5 core-minutes for the 64 codes of a corner, where a run from each code's operating point took about 10 s a code. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
 
-A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit 5d9152f) took 79.3 minutes of wall time and 157.6 core-minutes (user 9429 s plus system 25 s of the whole run), over the 150 core-minutes that CI may use. An earlier run at commit 86b8c7b, with the skew decks still on their third samples, took 66.9 minutes and 132.4 core-minutes. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time: `signoff run signoff/latskew.toml` alone took 141.4 core-minutes with eight jobs (26 minutes of wall time), for work that takes well under that with two. The seven to ten 256-sample runs take about half of CI and the three 64-code sweeps about a quarter.
+A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit e918891) took 72.9 minutes of wall time and 144.7 core-minutes (user 8632.6 s plus system 47.5 s of the whole run), inside the 150 core-minutes that CI may use. `signoff run signoff/latskew.toml` took 4279 s of it and `signoff run signoff/ti_core.toml` 60 s. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time, so CI keeps to two. The thirteen whole-circuit runs (the function bench's and two for each image draw, the first of them 119 ns long) take about half of CI, the vdl and vdl_model benches about a quarter, and the detector's flow about 5 core-minutes (wall time of each run folder). The run before the model's loop, at commit 5d9152f, took 79.3 minutes and 157.6 core-minutes, because its image command still ran the old sweep deck and up to two extra whole-circuit runs.

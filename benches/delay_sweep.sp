@@ -63,7 +63,7 @@ XLBN outbn heldbn hold_b vdd 0 subadc_load
 
 * DAC A's tree has floating branches, so the operating point goes straight to gmin stepping
 .option noopiter
-.save v(vdd) v(clkn) v(sbp) v(sbn) v(xcore.xsbp_gate) v(xcore.xsap_gate) v(vctrl_b)
+.save v(vdd) v(clkn) v(sbp) v(sbn) v(xcore.xsbp_gate) v(xcore.xsap_gate)
 
 .control
 let ramp = 1.5e9

@@ -8,10 +8,10 @@ from scipy.optimize import least_squares
 
 from latskew.simulation import BENCHES, DETECTOR, MODEL_FILES, ROOT, run_logic
 from latskew.sinefit import fit_sine, phase_skew
+from latskew.waveform import crossings
 
 CODES = 64
 HARMONICS = 5
-BOLTZMANN = 1.380649e-23
 
 
 def cell_levels(taps, count=12, margin=0.01):
@@ -69,13 +69,6 @@ def fit_cell(vctrl, delays):
             "slope_v": slope, "fit_error_s": float(np.max(np.abs(found.fun))) * 1e-12}
 
 
-def crossings(time, values, level, rising):
-    """Interpolated times at which values cross level in one direction."""
-    below = values < level
-    found = np.nonzero((below[:-1] & ~below[1:]) if rising else (~below[:-1] & below[1:]))[0]
-    return time[found] + (level - values[found]) / (values[found + 1] - values[found]) * (time[found + 1] - time[found])
-
-
 def late_track(time, gate, start=20e-9, settle=0.25e-9, margin=0.02e-9):
     """The times while a switch tracks, from settle after its gate rises to margin before it falls.
 
@@ -85,8 +78,8 @@ def late_track(time, gate, start=20e-9, settle=0.25e-9, margin=0.02e-9):
     time = np.asarray(time, dtype=float)
     gate = np.asarray(gate, dtype=float)
     level = (np.max(gate) + np.min(gate)) / 2
-    ons = crossings(time, gate, level, rising=True)
-    offs = crossings(time, gate, level, rising=False)
+    ons = crossings(time, gate, level, "rise")
+    offs = crossings(time, gate, level, "fall")
     chosen = np.zeros(len(time), dtype=bool)
     windows = 0
     for on in ons[ons > start]:
@@ -132,8 +125,9 @@ def delay_model(fitted, folder, tag="model"):
 def channel_model(interleaved, track, frequency, amplitude_v, period=2e-9):
     """Gain, offset, bandwidth and sampling instant of each channel from a whole-circuit run.
 
-    The fits carry the tone's harmonics, so a record of any length serves. interleaved holds the held differential samples, A first; track holds the run's time, each
-    channel's capacitor difference and hold, and the input difference. Channel A's instant is the
+    The fits carry the tone's harmonics, so a record of any length serves. interleaved holds the held
+    differential samples, A first; track holds the run's time, each channel's capacitor difference and
+    switch gate, and the input difference. Channel A's instant is the
     reference, and B's instant carries the measured skew with the two bandwidths' lags taken out.
     """
     nominal = np.arange(len(interleaved) // 2) * period

@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from latskew.held import FREQUENCY
 from latskew.model import run_loop_record
 from latskew.spectrum import interleave_figures, sfdr_dbc
 
 UPDATES = 512
 RECORD = 32768
-FREQUENCY = 488.28125e6
 SAMPLE_RATE = 1e9
 
 

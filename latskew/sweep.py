@@ -52,7 +52,7 @@ def deck_lines(levels, calibration, edges):
         "@BASE@": str(WARMUP + 1),
         "@OFFSET@": str(offset),
         "@PERIODS@": " ".join(str(first + index) for index in range(len(levels))),
-        "@EDGES@": " ".join(str(first + index) for index in edges) or "",
+        "@EDGES@": " ".join(str(first + index) for index in edges),
         "@STOP@": f"{len(periods) * PERIOD * 1e9 + 0.1:.4g}n",
     }
 

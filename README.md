@@ -168,4 +168,4 @@ Every simulation runs with `method=gear`. A 256-sample run takes its maximum tim
 
 A run's time follows its transistor count. With the extracted core the front end has 811 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 74 schematic instances become 326 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck runs one clock period a level after a single operating point, about 5 core-minutes for the 64 codes of a corner, where a run from each code's operating point took about 10 s a code. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
 
-A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit e918891) took 72.9 minutes of wall time and 144.7 core-minutes (user 8632.6 s plus system 47.5 s of the whole run), inside the 150 core-minutes that CI may use. `signoff run signoff/latskew.toml` took 4279 s of it and `signoff run signoff/ti_core.toml` 60 s. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time, so CI keeps to two. The thirteen whole-circuit runs (the function bench's and two for each image draw, the first of them 119 ns long) take about half of CI, the vdl and vdl_model benches about a quarter, and the detector's flow about 5 core-minutes (wall time of each run folder). The run before the model's loop, at commit 5d9152f, took 79.3 minutes and 157.6 core-minutes, because its image command still ran the old sweep deck and up to two extra whole-circuit runs.
+A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit e918891) took 72.9 minutes of wall time and 144.7 core-minutes (user 8632.6 s plus system 47.5 s of the whole run), inside the 150 core-minutes that CI may use. `signoff run signoff/latskew.toml` took 4279 s of it and `signoff run signoff/ti_core.toml` 60 s. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time, so CI keeps to two. The thirteen whole-circuit runs (the function bench's and two for each image draw, the first of them 119 ns long) take about half of CI, the vdl and vdl_model benches about a quarter, and the detector's flow about 5 core-minutes (wall time of each run folder). A second clean-clone run at commit 65d4f3d, after the model's code was tidied, took 71.7 minutes and 142.0 core-minutes (user 8472.1 s plus system 47.3 s), exited 0 and gave the same table of figures. The run before the model's loop, at commit 5d9152f, took 79.3 minutes and 157.6 core-minutes, because its image command still ran the old sweep deck and up to two extra whole-circuit runs.

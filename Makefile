@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := function image vdl vdl_model dac skew jitter power headroom
 LOGIC := detector flow
 
-.PHONY: test layout plot signoff lock skew-seeds records datasheet-plots $(BENCHES) $(LOGIC)
+.PHONY: test layout plot signoff lock skew-seeds tone-skew records datasheet-plots $(BENCHES) $(LOGIC)
 
 $(VENV)/ready: requirements.txt
 	rm -rf $(VENV)
@@ -36,6 +36,7 @@ layout: build/layout/ti_core.gds
 
 build/layout/ti_core.gds: layout/ti_core.tcl layout/extblock.py circuit/ti_core.spice circuit/bootstrap_switch.spice circuit/delay_cell.spice circuit/switch_driver.spice
 	rm -rf build/layout
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ti_core.tcl < /dev/null > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
 	tail -1 build/magic.log
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
@@ -62,17 +63,29 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock
 
-# Skew before correction at typical, two mismatch draws for each seed
-skew-seeds: $(VENV)/ready
-	@rm -f build/skew_seeds.txt; mkdir -p build
+# One figure of a bench at typical over two mismatch draws for each seed, with its mean and sigma
+# SEED_JOBS seeds run at a time, each with its two draws side by side.
+SEED_JOBS ?= 1
+define seed_figure
+	@rm -rf build/$(1); mkdir -p build/$(1)
+	@printf '%s\n' $(SEEDS) | xargs -P $(SEED_JOBS) -I SEED sh -c \
+	  'echo "seed SEED"; signoff sim $(CONFIG) $(1) --corner typical --samples 2 --seed SEED -j 2 --out build/$(1)/SEED > build/$(1)/SEED.log 2>&1 || { tail -5 build/$(1)/SEED.log; exit 255; }'
 	@for seed in $(SEEDS); do \
-	  echo "seed $$seed"; \
-	  signoff sim $(CONFIG) skew --corner typical --samples 2 --seed $$seed -j 2 --out build/skew_seeds/$$seed > /dev/null || exit 1; \
-	  for log in build/skew_seeds/$$seed/spec/skew/*_sample_*/run.log; do \
-	    skew=$$(sed -n 's/^skew_ps = //p' $$log); \
-	    echo "  $$(basename $$(dirname $$log)) skew_ps = $$skew"; \
-	    echo "$$skew" >> build/skew_seeds.txt; \
+	  for log in build/$(1)/$$seed/spec/$(1)/*_sample_*/run.log; do \
+	    value=$$(sed -n 's/^$(2) = //p' $$log); \
+	    [ -n "$$value" ] || { echo "no $(2) in $$log" >&2; exit 1; }; \
+	    echo "seed $$seed $$(basename $$(dirname $$log)) $(2) = $$value"; \
+	    echo "$$value" >> build/$(1)/values.txt; \
 	  done; \
 	done
 	@awk '{ sum += $$1; square += $$1 * $$1 } END { mean = sum / NR; \
-	  printf "draws = %d\nmean_ps = %.4g\nsigma_ps = %.4g\n", NR, mean, sqrt((square - NR * mean * mean) / (NR - 1)) }' build/skew_seeds.txt
+	  printf "draws = %d\nmean_ps = %.4g\nsigma_ps = %.4g\n", NR, mean, sqrt((square - NR * mean * mean) / (NR - 1)) }' build/$(1)/values.txt
+endef
+
+# Skew before correction at typical from held ramps through the common mode
+skew-seeds: $(VENV)/ready layout
+	$(call seed_figure,skew,skew_ps)
+
+# Skew before correction at typical from a full-scale tone, the image bench's first whole-circuit fit
+tone-skew: $(VENV)/ready layout
+	$(call seed_figure,tone_skew,skew_ps)

@@ -27,6 +27,16 @@ FIT_SAMPLES = 96
 FIT_STOP_NS = 119
 
 
+def tone_fit(folder, tag):
+    """Each channel's gain, offset, bandwidth and instant from a whole-circuit run at codes 32 and 32.
+
+    Its 96 samples hold no whole number of the tone's periods, and the fits carry the harmonics.
+    """
+    run = simulate("function.sp", folder / f"whole_{MIDDLE}", MIDDLE, tag=tag, tran=f".tran 20p {FIT_STOP_NS}n")
+    held = read_wrdata(run / "held.txt", COLUMNS)
+    return channel_model(samples(held, FIT_SAMPLES), read_wrdata(run / "track.txt", TRACK_COLUMNS), FREQUENCY, AMPLITUDE_V)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
@@ -39,10 +49,7 @@ def main():
     noise_v = front_end_noise((simulate("noise.sp", folder / "noise", tag=TAG) / "run.log").read_text(errors="replace"))
 
     # Fit each channel to a shorter whole-circuit run at codes 32 and 32
-    # Its 96 samples hold no whole number of the tone's periods, and the fits carry the harmonics.
-    first = simulate("function.sp", folder / f"whole_{MIDDLE}", MIDDLE, tag=TAG, tran=f".tran 20p {FIT_STOP_NS}n")
-    held = read_wrdata(first / "held.txt", COLUMNS)
-    channels = channel_model(samples(held, FIT_SAMPLES), read_wrdata(first / "track.txt", TRACK_COLUMNS), FREQUENCY, AMPLITUDE_V)
+    channels = tone_fit(folder, TAG)
     fitted = {**string, **cell, **channels}
     print(f"{TAG}: skew at codes 32 and 32 is {1e12 * channels['skew_s']:.4f} ps", flush=True)
 

@@ -9,12 +9,16 @@ XMP out in vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4            ; the track-start e
 * NMOS path is made strong rather than the load small. The switch is drawn as eight fingers that
 * share their drains, and the extracted netlist keeps each finger as a device with its own L
 * draw, which averages the draw that the slow input edge turns into skew.
-XMN out in tail vss sg13_lv_nmos w=16u l=0.2u ng=8            ; switch only
+XMN out in tail vss sg13_lv_nmos w=20u l=0.2u ng=10           ; switch only
 
 * tail paths
 * Both tail devices are drawn at L 1 um. Their L draw is then a fifth of that at 0.2 um and their
 * larger area cuts the Vth draw, which at the low gate drive of XMW dominates the skew.
-XMS tail vdd vss vss sg13_lv_nmos w=42u l=1u ng=6             ; fixed path, keeps the jitter under 60 fs at slow_cold and code 0 with the drawn wiring
-XMW tail vctrl vss vss sg13_lv_nmos w=40u l=1u ng=6           ; trimmed path, 6.2 ps of range at fast_hot with 2.4 ps above code 32
+XMS tail vdd vss vss sg13_lv_nmos w=54u l=1u ng=6             ; fixed path
+XMW tail vctrl vss vss sg13_lv_nmos w=50u l=1u ng=6           ; trimmed path
+
+* node charge
+* The starved node keeps its charge on a linear, well-matched capacitor rather than on gates.
+XCL out vss cap_cmim w=6.5u l=6.5u                             ; about 65 fF
 
 .ends delay_cell

@@ -63,7 +63,8 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock
 
-# One figure of a bench at typical over two mismatch draws for each seed, with its mean and sigma
+# One figure of a bench at typical over two mismatch draws for each seed, with its mean and sigma,
+# read from each draw's log (run.log of a deck, command.log of a command)
 # SEED_JOBS seeds run at a time, each with its two draws side by side.
 SEED_JOBS ?= 1
 define seed_figure
@@ -71,7 +72,7 @@ define seed_figure
 	@printf '%s\n' $(SEEDS) | xargs -P $(SEED_JOBS) -I SEED sh -c \
 	  'echo "seed SEED"; signoff sim $(CONFIG) $(1) --corner typical --samples 2 --seed SEED -j 2 --out build/$(1)/SEED > build/$(1)/SEED.log 2>&1 || { tail -5 build/$(1)/SEED.log; exit 255; }'
 	@for seed in $(SEEDS); do \
-	  for log in build/$(1)/$$seed/spec/$(1)/*_sample_*/run.log; do \
+	  for log in build/$(1)/$$seed/spec/$(1)/*_sample_*/$(3); do \
 	    value=$$(sed -n 's/^$(2) = //p' $$log); \
 	    [ -n "$$value" ] || { echo "no $(2) in $$log" >&2; exit 1; }; \
 	    echo "seed $$seed $$(basename $$(dirname $$log)) $(2) = $$value"; \
@@ -84,8 +85,8 @@ endef
 
 # Skew before correction at typical from held ramps through the common mode
 skew-seeds: $(VENV)/ready layout
-	$(call seed_figure,skew,skew_ps)
+	$(call seed_figure,skew,skew_ps,run.log)
 
 # Skew before correction at typical from a full-scale tone, the image bench's first whole-circuit fit
 tone-skew: $(VENV)/ready layout
-	$(call seed_figure,tone_skew,skew_ps)
+	$(call seed_figure,tone_skew,skew_ps,command.log)

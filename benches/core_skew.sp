@@ -18,11 +18,13 @@ RCKP ckp clkp 50
 RCKN ckn clkn 50
 
 * both delay lines from one control voltage
-* The level is the DAC's at code 32, 0.375 vdd plus 32 steps of 6.3 mV. The resistors stand for
-* the DAC tree's output resistance.
-VCTRL vc 0 {0.375*vdd+0.2016}
+* The level is the DAC's at code 32, 0.15 vdd plus 32 of 63 steps over 0.3 vdd. The resistors and
+* capacitors stand for the DAC tree's output resistance and its decoupling capacitor.
+VCTRL vc 0 {(0.15+0.3*32/63)*vdd}
 RCA vc vctrl_a 50k
 RCB vc vctrl_b 50k
+XCDA vctrl_a 0 cap_cmim w=32u l=32u
+XCDB vctrl_b 0 cap_cmim w=32u l=32u
 
 * differential ramps through the common mode, 1 ns period as in the skew deck
 VRAMP ramp 0 pulse(-0.15 0.15 0.21n 0.4n 0.1n 0.09n 1n)

@@ -7,12 +7,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from latskew.delayline import CODES, figures  # noqa: E402
+from latskew.delayline import CODES, MIDDLE, figures  # noqa: E402
 from latskew.simulation import simulate  # noqa: E402
 from latskew.sweep import edge_figures, read_vctrl, sweep  # noqa: E402
 
 TAG = "vdl"
-MIDDLE = 32
 
 
 def tap_voltages(folder, tag):

@@ -1,74 +1,74 @@
 * Delay-line DAC
 .subckt delay_dac code5 code4 code3 code2 code1 code0 vctrl vdd vss
-+ params: lbot=29.7u ltop=22.7u
++ params: lbot=13u ltop=48u
 
 * bias the string
-XRBOT tap0 vss vss rppd w=1u l={lbot} ; puts code 0 at 0.375 vdd, where the trimmed NMOS starts to conduct
-XRU1 tap0 tap1 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU2 tap1 tap2 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU3 tap2 tap3 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU4 tap3 tap4 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU5 tap4 tap5 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU6 tap5 tap6 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU7 tap6 tap7 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU8 tap7 tap8 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU9 tap8 tap9 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU10 tap9 tap10 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU11 tap10 tap11 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU12 tap11 tap12 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU13 tap12 tap13 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU14 tap13 tap14 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU15 tap14 tap15 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU16 tap15 tap16 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU17 tap16 tap17 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU18 tap17 tap18 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU19 tap18 tap19 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU20 tap19 tap20 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU21 tap20 tap21 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU22 tap21 tap22 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU23 tap22 tap23 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU24 tap23 tap24 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU25 tap24 tap25 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU26 tap25 tap26 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU27 tap26 tap27 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU28 tap27 tap28 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU29 tap28 tap29 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU30 tap29 tap30 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU31 tap30 tap31 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU32 tap31 tap32 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU33 tap32 tap33 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU34 tap33 tap34 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU35 tap34 tap35 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU36 tap35 tap36 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU37 tap36 tap37 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU38 tap37 tap38 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU39 tap38 tap39 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU40 tap39 tap40 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU41 tap40 tap41 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU42 tap41 tap42 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU43 tap42 tap43 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU44 tap43 tap44 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU45 tap44 tap45 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU46 tap45 tap46 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU47 tap46 tap47 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU48 tap47 tap48 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU49 tap48 tap49 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU50 tap49 tap50 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU51 tap50 tap51 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU52 tap51 tap52 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU53 tap52 tap53 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU54 tap53 tap54 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU55 tap54 tap55 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU56 tap55 tap56 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU57 tap56 tap57 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU58 tap57 tap58 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU59 tap58 tap59 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU60 tap59 tap60 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU61 tap60 tap61 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU62 tap61 tap62 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU63 tap62 tap63 vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRU64 tap63 top vss rppd w=4u l=1.41u ; 109 ohm, 6.3 mV step at 58 uA
-XRTOP top vdd vss rppd w=1u l={ltop} ; puts code 63 at 0.71 vdd, below where the delay saturates
+XRBOT tap0 vss vss rppd w=1u l={lbot} ; puts code 0 at 0.15 vdd, near the trimmed NMOS's threshold at every corner
+XRU1 tap0 tap1 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU2 tap1 tap2 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU3 tap2 tap3 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU4 tap3 tap4 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU5 tap4 tap5 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU6 tap5 tap6 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU7 tap6 tap7 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU8 tap7 tap8 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU9 tap8 tap9 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU10 tap9 tap10 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU11 tap10 tap11 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU12 tap11 tap12 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU13 tap12 tap13 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU14 tap13 tap14 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU15 tap14 tap15 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU16 tap15 tap16 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU17 tap16 tap17 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU18 tap17 tap18 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU19 tap18 tap19 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU20 tap19 tap20 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU21 tap20 tap21 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU22 tap21 tap22 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU23 tap22 tap23 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU24 tap23 tap24 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU25 tap24 tap25 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU26 tap25 tap26 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU27 tap26 tap27 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU28 tap27 tap28 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU29 tap28 tap29 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU30 tap29 tap30 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU31 tap30 tap31 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU32 tap31 tap32 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU33 tap32 tap33 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU34 tap33 tap34 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU35 tap34 tap35 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU36 tap35 tap36 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU37 tap36 tap37 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU38 tap37 tap38 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU39 tap38 tap39 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU40 tap39 tap40 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU41 tap40 tap41 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU42 tap41 tap42 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU43 tap42 tap43 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU44 tap43 tap44 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU45 tap44 tap45 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU46 tap45 tap46 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU47 tap46 tap47 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU48 tap47 tap48 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU49 tap48 tap49 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU50 tap49 tap50 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU51 tap50 tap51 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU52 tap51 tap52 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU53 tap52 tap53 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU54 tap53 tap54 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU55 tap54 tap55 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU56 tap55 tap56 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU57 tap56 tap57 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU58 tap57 tap58 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU59 tap58 tap59 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU60 tap59 tap60 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU61 tap60 tap61 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU62 tap61 tap62 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU63 tap62 tap63 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRU64 tap63 top vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
+XRTOP top vdd vss rppd w=1u l={ltop} ; puts code 63 at 0.45 vdd, 0.3 vdd above code 0
 
 * invert the code bits
 XMINVP0 code0_b code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; small, code bits are static
@@ -84,8 +84,7 @@ XMINVN4 code4_b code4 vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, code bits ar
 XMINVP5 code5_b code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; small, code bits are static
 XMINVN5 code5_b code5 vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, code bits are static
 
-* Taps 0 to 15 (below 0.53 V at slow_cold) pass through NMOS and taps 16 to 63 through
-* PMOS, so one type serves every branch below the root.
+* Every tap lies below 0.57 V, so NMOS pass devices with their gates at vdd serve every branch.
 * select within tap pairs
 XM1_0 sel1_0 code0_b tap0 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM1_1 sel1_0 code0 tap1 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
@@ -103,54 +102,54 @@ XM1_12 sel1_6 code0_b tap12 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at mos
 XM1_13 sel1_6 code0 tap13 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM1_14 sel1_7 code0_b tap14 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM1_15 sel1_7 code0 tap15 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
-XM1_16 sel1_8 code0 tap16 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_17 sel1_8 code0_b tap17 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_18 sel1_9 code0 tap18 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_19 sel1_9 code0_b tap19 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_20 sel1_10 code0 tap20 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_21 sel1_10 code0_b tap21 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_22 sel1_11 code0 tap22 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_23 sel1_11 code0_b tap23 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_24 sel1_12 code0 tap24 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_25 sel1_12 code0_b tap25 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_26 sel1_13 code0 tap26 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_27 sel1_13 code0_b tap27 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_28 sel1_14 code0 tap28 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_29 sel1_14 code0_b tap29 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_30 sel1_15 code0 tap30 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_31 sel1_15 code0_b tap31 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_32 sel1_16 code0 tap32 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_33 sel1_16 code0_b tap33 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_34 sel1_17 code0 tap34 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_35 sel1_17 code0_b tap35 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_36 sel1_18 code0 tap36 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_37 sel1_18 code0_b tap37 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_38 sel1_19 code0 tap38 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_39 sel1_19 code0_b tap39 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_40 sel1_20 code0 tap40 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_41 sel1_20 code0_b tap41 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_42 sel1_21 code0 tap42 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_43 sel1_21 code0_b tap43 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_44 sel1_22 code0 tap44 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_45 sel1_22 code0_b tap45 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_46 sel1_23 code0 tap46 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_47 sel1_23 code0_b tap47 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_48 sel1_24 code0 tap48 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_49 sel1_24 code0_b tap49 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_50 sel1_25 code0 tap50 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_51 sel1_25 code0_b tap51 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_52 sel1_26 code0 tap52 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_53 sel1_26 code0_b tap53 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_54 sel1_27 code0 tap54 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_55 sel1_27 code0_b tap55 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_56 sel1_28 code0 tap56 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_57 sel1_28 code0_b tap57 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_58 sel1_29 code0 tap58 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_59 sel1_29 code0_b tap59 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_60 sel1_30 code0 tap60 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_61 sel1_30 code0_b tap61 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_62 sel1_31 code0 tap62 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM1_63 sel1_31 code0_b tap63 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
+XM1_16 sel1_8 code0_b tap16 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_17 sel1_8 code0 tap17 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_18 sel1_9 code0_b tap18 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_19 sel1_9 code0 tap19 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_20 sel1_10 code0_b tap20 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_21 sel1_10 code0 tap21 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_22 sel1_11 code0_b tap22 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_23 sel1_11 code0 tap23 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_24 sel1_12 code0_b tap24 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_25 sel1_12 code0 tap25 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_26 sel1_13 code0_b tap26 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_27 sel1_13 code0 tap27 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_28 sel1_14 code0_b tap28 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_29 sel1_14 code0 tap29 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_30 sel1_15 code0_b tap30 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_31 sel1_15 code0 tap31 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_32 sel1_16 code0_b tap32 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_33 sel1_16 code0 tap33 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_34 sel1_17 code0_b tap34 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_35 sel1_17 code0 tap35 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_36 sel1_18 code0_b tap36 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_37 sel1_18 code0 tap37 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_38 sel1_19 code0_b tap38 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_39 sel1_19 code0 tap39 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_40 sel1_20 code0_b tap40 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_41 sel1_20 code0 tap41 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_42 sel1_21 code0_b tap42 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_43 sel1_21 code0 tap43 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_44 sel1_22 code0_b tap44 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_45 sel1_22 code0 tap45 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_46 sel1_23 code0_b tap46 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_47 sel1_23 code0 tap47 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_48 sel1_24 code0_b tap48 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_49 sel1_24 code0 tap49 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_50 sel1_25 code0_b tap50 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_51 sel1_25 code0 tap51 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_52 sel1_26 code0_b tap52 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_53 sel1_26 code0 tap53 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_54 sel1_27 code0_b tap54 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_55 sel1_27 code0 tap55 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_56 sel1_28 code0_b tap56 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_57 sel1_28 code0 tap57 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_58 sel1_29 code0_b tap58 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_59 sel1_29 code0 tap59 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_60 sel1_30 code0_b tap60 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_61 sel1_30 code0 tap61 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_62 sel1_31 code0_b tap62 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM1_63 sel1_31 code0 tap63 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 
 * select by code1
 XM2_0 sel2_0 code1_b sel1_0 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
@@ -161,71 +160,68 @@ XM2_4 sel2_2 code1_b sel1_4 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at mos
 XM2_5 sel2_2 code1 sel1_5 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM2_6 sel2_3 code1_b sel1_6 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM2_7 sel2_3 code1 sel1_7 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
-XM2_8 sel2_4 code1 sel1_8 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_9 sel2_4 code1_b sel1_9 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_10 sel2_5 code1 sel1_10 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_11 sel2_5 code1_b sel1_11 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_12 sel2_6 code1 sel1_12 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_13 sel2_6 code1_b sel1_13 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_14 sel2_7 code1 sel1_14 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_15 sel2_7 code1_b sel1_15 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_16 sel2_8 code1 sel1_16 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_17 sel2_8 code1_b sel1_17 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_18 sel2_9 code1 sel1_18 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_19 sel2_9 code1_b sel1_19 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_20 sel2_10 code1 sel1_20 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_21 sel2_10 code1_b sel1_21 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_22 sel2_11 code1 sel1_22 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_23 sel2_11 code1_b sel1_23 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_24 sel2_12 code1 sel1_24 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_25 sel2_12 code1_b sel1_25 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_26 sel2_13 code1 sel1_26 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_27 sel2_13 code1_b sel1_27 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_28 sel2_14 code1 sel1_28 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_29 sel2_14 code1_b sel1_29 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_30 sel2_15 code1 sel1_30 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM2_31 sel2_15 code1_b sel1_31 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
+XM2_8 sel2_4 code1_b sel1_8 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_9 sel2_4 code1 sel1_9 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_10 sel2_5 code1_b sel1_10 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_11 sel2_5 code1 sel1_11 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_12 sel2_6 code1_b sel1_12 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_13 sel2_6 code1 sel1_13 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_14 sel2_7 code1_b sel1_14 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_15 sel2_7 code1 sel1_15 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_16 sel2_8 code1_b sel1_16 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_17 sel2_8 code1 sel1_17 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_18 sel2_9 code1_b sel1_18 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_19 sel2_9 code1 sel1_19 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_20 sel2_10 code1_b sel1_20 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_21 sel2_10 code1 sel1_21 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_22 sel2_11 code1_b sel1_22 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_23 sel2_11 code1 sel1_23 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_24 sel2_12 code1_b sel1_24 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_25 sel2_12 code1 sel1_25 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_26 sel2_13 code1_b sel1_26 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_27 sel2_13 code1 sel1_27 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_28 sel2_14 code1_b sel1_28 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_29 sel2_14 code1 sel1_29 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_30 sel2_15 code1_b sel1_30 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM2_31 sel2_15 code1 sel1_31 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 
 * select by code2
 XM3_0 sel3_0 code2_b sel2_0 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM3_1 sel3_0 code2 sel2_1 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM3_2 sel3_1 code2_b sel2_2 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM3_3 sel3_1 code2 sel2_3 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
-XM3_4 sel3_2 code2 sel2_4 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_5 sel3_2 code2_b sel2_5 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_6 sel3_3 code2 sel2_6 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_7 sel3_3 code2_b sel2_7 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_8 sel3_4 code2 sel2_8 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_9 sel3_4 code2_b sel2_9 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_10 sel3_5 code2 sel2_10 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_11 sel3_5 code2_b sel2_11 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_12 sel3_6 code2 sel2_12 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_13 sel3_6 code2_b sel2_13 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_14 sel3_7 code2 sel2_14 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM3_15 sel3_7 code2_b sel2_15 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
+XM3_4 sel3_2 code2_b sel2_4 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_5 sel3_2 code2 sel2_5 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_6 sel3_3 code2_b sel2_6 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_7 sel3_3 code2 sel2_7 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_8 sel3_4 code2_b sel2_8 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_9 sel3_4 code2 sel2_9 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_10 sel3_5 code2_b sel2_10 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_11 sel3_5 code2 sel2_11 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_12 sel3_6 code2_b sel2_12 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_13 sel3_6 code2 sel2_13 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_14 sel3_7 code2_b sel2_14 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM3_15 sel3_7 code2 sel2_15 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 
 * select by code3
 XM4_0 sel4_0 code3_b sel3_0 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM4_1 sel4_0 code3 sel3_1 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
-XM4_2 sel4_1 code3 sel3_2 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM4_3 sel4_1 code3_b sel3_3 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM4_4 sel4_2 code3 sel3_4 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM4_5 sel4_2 code3_b sel3_5 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM4_6 sel4_3 code3 sel3_6 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM4_7 sel4_3 code3_b sel3_7 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
+XM4_2 sel4_1 code3_b sel3_2 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM4_3 sel4_1 code3 sel3_3 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM4_4 sel4_2 code3_b sel3_4 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM4_5 sel4_2 code3 sel3_5 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM4_6 sel4_3 code3_b sel3_6 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM4_7 sel4_3 code3 sel3_7 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 
 * select by code4
 XM5_0 sel5_0 code4_b sel4_0 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
-XM5_1 sel5_0 code4_b sel4_1 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM5_2 sel5_1 code4 sel4_2 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
-XM5_3 sel5_1 code4_b sel4_3 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
+XM5_1 sel5_0 code4 sel4_1 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM5_2 sel5_1 code4_b sel4_2 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM5_3 sel5_1 code4 sel4_3 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 
-* The lower half spans 0.43 to 0.61 V at slow_cold, where neither type alone passes every tap
-* well, so its root branch is a transmission gate.
 * select the half
-XM6_0N vctrl code5_b sel5_0 vss sg13_lv_nmos w=1u l=0.13u ; sized as the rest of the tree
-XM6_0P vctrl code5 sel5_0 vdd sg13_lv_pmos w=1u l=0.13u ; sized as the rest of the tree
-XM6_1 vctrl code5_b sel5_1 vdd sg13_lv_pmos w=1u l=0.13u ; on-resistance at most 150k at slow_cold
+XM6_0 vctrl code5_b sel5_0 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
+XM6_1 vctrl code5 sel5_1 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 
 * decouple vctrl
 XCDEC vctrl vss cap_cmim w=32u l=32u ; 1.54 pF, kT/C near 50 uV

@@ -3,6 +3,7 @@
 import math
 
 CODES = 64
+MIDDLE = 32
 
 
 def figures(delays):
@@ -16,6 +17,8 @@ def figures(delays):
     steps = [delays[code] - delays[code + 1] for code in range(CODES - 1)]
     return {
         "range_ps": (delays[0] - delays[-1]) * 1e12,
+        "range_below_ps": (delays[0] - delays[MIDDLE]) * 1e12,
+        "range_above_ps": (delays[MIDDLE] - delays[-1]) * 1e12,
         "step_min_fs": min(steps) * 1e15,
         "step_max_fs": max(steps) * 1e15,
     }

@@ -21,6 +21,8 @@ def test_figures_of_unequal_steps():
     for steps in (STEPS, STEPS[::-1]):
         result = figures(delays_from(steps))
         assert result["range_ps"] == pytest.approx(sum(steps) * 1e12)
+        assert result["range_below_ps"] == pytest.approx(sum(steps[:32]) * 1e12)
+        assert result["range_above_ps"] == pytest.approx(sum(steps[32:]) * 1e12)
         assert result["step_min_fs"] == pytest.approx(50)
         assert result["step_max_fs"] == pytest.approx(250)
 

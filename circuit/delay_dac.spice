@@ -1,9 +1,9 @@
 * Delay-line DAC
 .subckt delay_dac code5 code4 code3 code2 code1 code0 vctrl vdd vss
-+ params: lbot=13u ltop=48u
++ params: lbot=15.6u ltop=45.3u
 
 * bias the string
-XRBOT tap0 vss vss rppd w=1u l={lbot} ; puts code 0 at 0.15 vdd, near the trimmed NMOS's threshold at every corner
+XRBOT tap0 vss vss rppd w=1u l={lbot} ; puts code 0 at 0.18 vdd, near the trimmed NMOS's threshold at every corner
 XRU1 tap0 tap1 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
 XRU2 tap1 tap2 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
 XRU3 tap2 tap3 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
@@ -68,7 +68,7 @@ XRU61 tap60 tap61 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
 XRU62 tap61 tap62 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
 XRU63 tap62 tap63 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
 XRU64 tap63 top vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRTOP top vdd vss rppd w=1u l={ltop} ; puts code 63 at 0.45 vdd, 0.3 vdd above code 0
+XRTOP top vdd vss rppd w=1u l={ltop} ; puts code 63 at 0.48 vdd, 0.3 vdd above code 0
 
 * invert the code bits
 XMINVP0 code0_b code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; small, code bits are static
@@ -84,7 +84,7 @@ XMINVN4 code4_b code4 vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, code bits ar
 XMINVP5 code5_b code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; small, code bits are static
 XMINVN5 code5_b code5 vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, code bits are static
 
-* Every tap lies below 0.57 V, so NMOS pass devices with their gates at vdd serve every branch.
+* Every tap lies below 0.61 V, so NMOS pass devices with their gates at vdd serve every branch.
 * select within tap pairs
 XM1_0 sel1_0 code0_b tap0 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM1_1 sel1_0 code0 tap1 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold

@@ -190,8 +190,8 @@ proc switch_row {inst} {
 # beside them. Each switch's capacitors lie in the row below it, on the tracks of its drains.
 set rows [list \
     [concat XDA:XMP [array XDA:XMN] XDA:XMS XDA:XMW XDA:XCL [array XDRA:XMQP] XDRA:XMQN XDRA:XMRP XDRA:XMRN] \
-    [concat [array XDRA:XMPA] XDRA:XMNA XDRA:XMNB XDRA:XMP4 XDRA:XMN4 \
-        XDRA:XMP1 XDRA:XMN1 XDRA:XMPB XDRA:XMP3 XDRA:XMN3A XDRA:XMN3B XDRA:XMP2 XDRA:XMN2] \
+    [concat [array XDRA:XMPA] XDRA:XMNA XDRA:XMP4 XDRA:XMN4 \
+        XDRA:XMP3A XDRA:XMP3B XDRA:XMN3A XDRA:XMN3B] \
     [switch_row XSAP] \
     [list XSAP:XCB XCAP] \
     [switch_row XSAN] \

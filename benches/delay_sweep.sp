@@ -16,7 +16,7 @@ RCKN ckn clkn 50
 * differential ramp through the common mode in every period
 * 0.75 V/ns a side crosses 0.3 V at 1.34 ns plus every 2 ns and stays linear 0.2 ns either side,
 * which covers B's sampling instant at every corner and control voltage. It returns while B holds.
-* The offset sources add 10 mV to the difference in the period that calibrates the held slope.
+* The offset sources add 10 mV to the difference in the two periods that calibrate the held slope.
 VINP sigp offp pulse(0.15 0.45 1.14n 0.4n 0.1n 0.06n 2n)
 VINN sign offn pulse(0.45 0.15 1.14n 0.4n 0.1n 0.06n 2n)
 VOFFP offp 0 pwl(@OFFSET_P@)
@@ -26,7 +26,7 @@ RINN sign inn 25
 
 * channel B's control voltage, one level a period
 * The levels are DAC B's own tap voltages from its operating point. They are driven through 100 ohm
-* rather than the DAC's 39k to 575k, so that vctrl_b settles within a period, and DAC B's decoupling
+* rather than the DAC's 39k to 575k, so that vctrl_b settles while B holds, and DAC B's decoupling
 * capacitor holds vctrl_b against the starved edge's kick as it does in the DAC.
 VCONTROL control 0 pwl(@LEVELS@)
 RCONTROL control vctrl_b 100
@@ -66,12 +66,7 @@ XLBN outbn heldbn hold_b vdd 0 subadc_load
 .save v(vdd) v(clkn) v(sbp) v(sbn) v(xcore.xsbp_gate) v(xcore.xsap_gate)
 
 .control
-let ramp = 1.5e9
 let half = 0
-let held = 0
-let slope = 0
-let delay = 0
-let tcross = 0
 let start = 0
 let open_level = 0
 let close_level = 0
@@ -80,27 +75,21 @@ let nonoverlap_ps = 0
 let track_a_ps = 0
 let track_b_ps = 0
 
-* Run every period on a fixed 10 ps step, as the delay depends on where the steps fall
-* Runs stay under 100 ns, because past it every delay comes out 20 fs shorter with no change in the
-* circuit (a constant control voltage shows it), so longer sweeps are split.
+* Run on a 10 ps maximum step
+* Halving it moves every delay by about 210 fs alike, but the steps between codes by 1 fs at most.
+* latskew/sweep.py reads each instant from a quintic through the samples around its crossing,
+* because a straight line between samples moved the delays by up to 100 fs with the steps' place.
 tran 10p @STOP@
 let half = v(vdd)[0]/2
+print half
+
+* write what the instants are read from
+let clock = v(clkn)
+let gate = v(xcore.xsbp_gate)
 let difference = v(sbp) - v(sbn)
-
-* calibrate the held slope on the two calibration periods
-meas tran held_base find difference when v(xcore.xsbp_gate)=0.3 fall=@BASE@
-meas tran held_offset find difference when v(xcore.xsbp_gate)=0.3 fall=@OFFSET@
-let slope = ramp*(held_offset - held_base)/0.01
-print slope
-
-* time B in every measured period, from the clkn crossing to the instant that its held ramp gives
-foreach period @PERIODS@
-  meas tran clock_edge when v(clkn)=$&half fall=$period
-  meas tran held find difference when v(xcore.xsbp_gate)=0.3 fall=$period
-  let tcross = 1.34e-9 + 2e-9*($period - 1)
-  let delay = tcross + held/slope - clock_edge
-  print delay >> delays.txt
-end
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt clock gate difference
 
 * non-overlap and track time in the periods asked for
 * A switch opens when its gate falls to about its input plus vdd/2, taken at the positive

@@ -20,11 +20,16 @@ TAG = "vdl_model"
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    # Sweep B's delay up the cell's levels and down the taps in one run
+    # Sweep B's delay down the cell's levels and the taps together, so that every level follows a near one
+    # Each sample keeps a little of the step before it, and the cell's levels alone lie 36 mV apart.
     taps = tap_voltages(folder, TAG)
     levels = cell_levels(taps)
-    delays, _ = sweep([*levels, *taps[::-1]], taps[MIDDLE], folder / "sweep", tag=TAG)
-    cell_delays, transistors = delays[:len(levels)], delays[len(levels):][::-1]
+    order = sorted([(level, "cell", index) for index, level in enumerate(levels)] +
+                   [(tap, "tap", code) for code, tap in enumerate(taps)], reverse=True)
+    delays, _ = sweep([level for level, _, _ in order], taps[MIDDLE], folder / "sweep", tag=TAG)
+    found = {(kind, index): delay for (_, kind, index), delay in zip(order, delays)}
+    cell_delays = [found["cell", index] for index in range(len(levels))]
+    transistors = [found["tap", code] for code in range(CODES)]
 
     # Fit the model to the taps and to the cell's levels alone
     string = fit_taps(taps)

@@ -124,7 +124,18 @@ The sweep deck ran each of the 64 codes from its own operating point, about 10 s
 Steps in the periodic sweep
 ---------------------------
 
-Three artifacts of the periodic sweep moved single delays by tens of femtoseconds. After a jump of 0.4 V in vctrl, the next period's delay at slow_cold was 220 fs off, so each run now starts its list with a lead-in period at its first level, and the levels run up and down in small steps. A level change with its own corners moved the time steps of every later period, so the levels now change on the clock's own corners. And past 100 ns of a run every delay came out 20 fs shorter at once, with a constant control voltage too, so no run of the sweep reaches 100 ns, and longer lists are split into runs of at most 43 levels.
+Three artifacts of the periodic sweep moved single delays by tens of femtoseconds. After a jump of 0.4 V in vctrl, the next period's delay at slow_cold was 220 fs off, so each run now starts its list with a lead-in period at its first level, and the levels run up and down in small steps. A level change with its own corners moved the time steps of every later period, so the levels now change on the clock's own corners. And past 100 ns of a run every delay came out 20 fs shorter at once, with a constant control voltage too, so no run of the sweep reaches 100 ns, and longer lists were split into runs of at most 43 levels. The next entry found the cause of the last one, and the runs are no longer split.
+
+Sweep delays that moved with the time step
+------------------------------------------
+
+Halving the sweep's maximum time step from 10 ps to 5 ps moved the delays of the ``vdl_model`` bench's 76 levels by 154 to 259 fs at slow_cold (extracted core, the sweep as it was at commit 818aa57). The change was not the same for every code. It ran in straight pieces with kinks at codes 8, 27 and 40, and the step between two codes changed by up to 5.7 fs. ngspice's ``meas`` reads the held difference on a straight line between the 10 ps samples at the instant that B's gate falls through 0.3 V, while the gate still curves and the held node drifts by about 0.5 mV/ps. Both readings then depend on where the samples fall against the edge, which moves by 9.6 ps over the codes. The 20 fs drop past 100 ns was the same error: a 122 ns run at one control voltage, read as below, stays within 0.01 fs across 100 ns.
+
+Scratch runs of the same deck showed three smaller errors. Each held sample overshoots by part of its step from the sample before, about 1.6% of a step at the input and 3% of a step of the control voltage at slow_cold (below 0.2% at typical and fast_hot), through the follower and the sub-ADC input. The calibration's base period had not settled from the operating point (87 uV), and its offset period carried the same overshoot. vctrl_b still carried about 1% of its step when the starved edge began. Together these made the twelve cell levels, which the ``vdl_model`` bench took upward in 36 mV steps, read 10 to 22 fs shorter than the taps beside them.
+
+The sweep now writes the clock, B's gate and the held difference, and latskew/sweep.py reads each crossing and each held value from a quintic through the six samples around it. On a 2 ps run resampled to 10 ps, a cubic still missed by up to 8 fs and a quintic by 1.9 fs. Each run has three warm-up periods, the base period, two offset periods of which the second is read, two more periods at the calibration level and two lead-in periods at the first level. The first lead-in measures the overshoot on its step of the control voltage, and it is taken out of every level's sample. vctrl_b moves while the ramp returns in the period before, 1.3 ns ahead of the starved edge, and the ``vdl_model`` bench takes the cell levels and the taps in one falling order. A sweep is one run again, of 87 periods for that bench where it was 88 in two runs.
+
+The same halving at slow_cold now moves every delay by 209 to 223 fs. The part common to all codes is 213 fs, the rest changes smoothly by 14 fs from code 0 to code 63, the step between two codes changes by at most 1.0 fs and the range by 13.5 fs of 9.59 ps. The cell levels agree with the taps beside them within 0.1 fs (``vdl_model`` bench, slow_cold, extracted core, and a copy of its deck at 5 ps). So the delays do not stay within 3 fs when the step is halved, only the steps between codes do. The common part is the integration error of the clock path's edges at 10 ps, in which the gate's crossing alone moves by 660 fs. Every figure of the sweep uses the delays as differences between codes, where it cancels, and the model's worst error moved by 0.7 fs. A 5 ps step took 1.3 to 1.7 times the CPU time in two pairs of runs, which CI cannot carry, so the sweep stays at 10 ps.
 
 Model delay at slow_cold (open)
 -------------------------------

@@ -146,7 +146,7 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 | function | deck and post script | one 256-sample run of 488.28125 MHz at 0.5 Vppd, nominal devices, both codes 32: sndr_db, image_dbc, fs2_dbc, sfdr_a_dbc, sfdr_b_dbc, skew_ps, gain_mismatch_pct, offset_difference_mv, and the residual of each channel's sine fit over the first and the last quarter of the record |
 | image | command (benches/image.py) | for each corner and mismatch draw: DAC B's vctrl at every code, the delay cell at twelve control voltages (sweep deck) and the front end's noise (benches/noise.sp); a 96-sample whole-circuit run at codes 32 and 32 that gives each channel's gain, offset, bandwidth and skew; the model's loop from code 32 for 128 updates of 4096 triplets with the detector RTL in Icarus; and a 256-sample whole-circuit run at the loop's last code: image_dbc, sfdr_a_dbc, sfdr_b_dbc, sndr_db, fs2_dbc, skew_before_ps, skew_after_ps (the residual skew), gain_mismatch_pct, offset_difference_mv, noise_lsb, the residual quarters and code |
 | vdl | command (benches/vdl.py) | DAC B's vctrl at every code from its operating point, then the sweep deck (benches/delay_sweep.sp) at those voltages: range_ps, step_min_fs, step_max_fs, and the smallest nonoverlap_ps, track_a_ps and track_b_ps at codes 0 and 63 |
-| vdl_model | command (benches/vdl_model.py) | the sweep deck at twelve control voltages and at every code's vctrl in one sweep; the model's delay line fitted to the twelve and run in Icarus at every code: error_max_fs, error_worst_code, the fit's own error and the fitted parameters |
+| vdl_model | command (benches/vdl_model.py) | the sweep deck at twelve control voltages and at every code's vctrl in one falling sweep; the model's delay line fitted to the twelve and run in Icarus at every code: error_max_fs, error_worst_code, the fit's own error and the fitted parameters |
 | detector | command (benches/detector.py), no corner | the detector RTL around the model in Icarus, over the cases in tests/cases/detector.txt, and the reset test (benches/detector_reset.sv): failures, listed_misses, unknown_outputs |
 | flow | command (flow/flow.py), no corner | the detector through the stock OpenROAD flow at 125 MHz, then one timing session a corner on the routed design with its extracted parasitics and a 5% derate: route_violations, setup and hold slack at the slow and fast corners |
 | skew | deck | the skew of channel B against A from held ramps, with A at code 32 and B at code_b (32, or 63 for the trim_reach row): skew_ps |
@@ -156,7 +156,7 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 | power | deck | average vdd current over four whole clock periods with a full-scale tone: power_mw |
 | headroom | deck | DC transfer of one follower side from 0.175 to 0.425 V: vds_min_v (the current source's smallest source-drain voltage), current_drop_pct, gain_error_pct |
 
-The sweep deck times channel B from what its held samples see rather than from a gate crossing, once every clock period in one transient. In every period a differential ramp of 0.75 V/ns a side crosses the common mode near B's sampling edge, and the difference on B's Cs is read as B's gate falls through the common mode, where the switch is off and the follower has not yet pulled the held node after it. The instant is the ramp's crossing plus that difference over the held slope, which a period with 10 mV added to the input calibrates at each corner. The delay runs from the clkn crossing at vdd/2 to that instant, so it includes the whole clock path. vctrl_b steps from one level to the next as clkn rises, a nanosecond before the sample, through 100 ohm and a copy of DAC B's 1.54 pF decoupling capacitor, and each level is DAC B's own vctrl at a code from its operating point, so the tree's order is in every sweep. Each run starts with two periods of warm-up, the two calibration periods and a lead-in at its first level, and stays under 100 ns (see doc/failures.rst). The skew deck does the same for both channels with a ramp that repeats every nanosecond, rising in one run and falling in another so that the channels' offsets cancel, and times each channel on its fifth sample. The non-overlap runs from the opening gate falling through 0.425 V plus vdd/2 to the closing gate rising through 0.175 V plus vdd/2, because near Nyquist the closing switch's lower terminal holds the opposite full-scale sample. Track time runs from a gate's rise to its fall through 0.3 V plus vdd/2.
+The sweep deck times channel B from what its held samples see rather than from a gate crossing, once every clock period in one transient. In every period a differential ramp of 0.75 V/ns a side crosses the common mode near B's sampling edge, and the difference on B's Cs is read as B's gate falls through the common mode, where the switch is off and the follower has not yet pulled the held node after it. The instant is the ramp's crossing plus that difference over the held slope, which two periods with 10 mV added to the input calibrate at each corner. The delay runs from the clkn crossing at vdd/2 to that instant, so it includes the whole clock path. latskew/sweep.py reads every crossing and held value from a quintic through the six samples around it, because a straight line between the 10 ps samples moved the delays with the place of the steps. vctrl_b moves to each level while the ramp returns in the period before, 1.3 ns ahead of the starved edge, through 100 ohm and a copy of DAC B's 1.54 pF decoupling capacitor, and each level is DAC B's own vctrl at a code from its operating point, so the tree's order is in every sweep. Each held sample overshoots by about 3% of its step from the sample before (slow_cold), through the follower and the sub-ADC input. A run therefore starts with three periods of warm-up, the base period, the two offset periods, two more at the calibration level and two lead-ins at its first level, and the first lead-in measures the overshoot that is taken out of every level. The skew deck does the same for both channels with a ramp that repeats every nanosecond, rising in one run and falling in another so that the channels' offsets cancel, and times each channel on its fifth sample. The non-overlap runs from the opening gate falling through 0.425 V plus vdd/2 to the closing gate rising through 0.175 V plus vdd/2, because near Nyquist the closing switch's lower terminal holds the opposite full-scale sample. Track time runs from a gate's rise to its fall through 0.3 V plus vdd/2.
 
 The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It is the rms noise at the delay cell output with the input held at the trip point, over the slew of the starved edge at the same level.
 
@@ -164,7 +164,7 @@ Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` dra
 
 ## Simulation settings and time
 
-Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The sweep and skew decks run at a 10 ps maximum step, because at 20 ps their held differences moved by about a millivolt.
+Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The sweep and skew decks run at a 10 ps maximum step, because at 20 ps their held differences moved by about a millivolt. Halving the sweep's step to 5 ps moves every delay by about 210 fs, the integration error of the clock path's edges, but the steps between codes by at most 1 fs (doc/failures.rst). Every figure of the sweep is a difference between codes, and a 5 ps step would take 1.7 times the CPU time.
 
 A run's time follows its transistor count. With the extracted core the front end has 811 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 74 schematic instances become 326 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck runs one clock period a level after a single operating point, about 5 core-minutes for the 64 codes of a corner, where a run from each code's operating point took about 10 s a code. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
 

@@ -5,11 +5,12 @@
 module delay_line_bench #(
     parameter real TAP_LOW_V = 0.4492,
     parameter real TAP_STEP_V = 6.351e-3,
-    parameter real FIXED_S = 233.0e-12,
-    parameter real STARVED_S = 43.18e-12,
-    parameter real TRIM_GAIN = 3.224,
-    parameter real THRESHOLD_V = 0.3339,
-    parameter real SLOPE_V = 0.5
+    parameter real FIXED_S = 225.39e-12,
+    parameter real STARVED_S = 26.04e-12,
+    parameter real TRIM_PER_V = 1.6416,
+    parameter real THRESHOLD_V = 0.3250,
+    parameter real SLOPE_FACTOR = 1.3,
+    parameter real THERMAL_V = 25.86e-3
 );
 
     logic clock_in = 1'b1;
@@ -18,7 +19,7 @@ module delay_line_bench #(
     real vctrl_v, delay_s, edge_ns;
 
     delay_line #(.TAP_LOW_V(TAP_LOW_V), .TAP_STEP_V(TAP_STEP_V), .FIXED_S(FIXED_S), .STARVED_S(STARVED_S),
-                 .TRIM_GAIN(TRIM_GAIN), .THRESHOLD_V(THRESHOLD_V), .SLOPE_V(SLOPE_V))
+                 .TRIM_PER_V(TRIM_PER_V), .THRESHOLD_V(THRESHOLD_V), .SLOPE_FACTOR(SLOPE_FACTOR), .THERMAL_V(THERMAL_V))
         line (.clock_in(clock_in), .code(code), .clock_out(clock_out), .vctrl_v(vctrl_v), .delay_s(delay_s));
 
     // Time one falling edge a code through the line

@@ -16,11 +16,12 @@ module detector_bench #(
     parameter real INSTANT_B_S = 0.0,
     parameter real TAP_LOW_V = 0.4492,
     parameter real TAP_STEP_V = 6.351e-3,
-    parameter real FIXED_S = 233.0e-12,
-    parameter real STARVED_S = 43.18e-12,
-    parameter real TRIM_GAIN = 3.224,
-    parameter real THRESHOLD_V = 0.3339,
-    parameter real SLOPE_V = 0.5,
+    parameter real FIXED_S = 225.39e-12,
+    parameter real STARVED_S = 26.04e-12,
+    parameter real TRIM_PER_V = 1.6416,
+    parameter real THRESHOLD_V = 0.3250,
+    parameter real SLOPE_FACTOR = 1.3,
+    parameter real THERMAL_V = 25.86e-3,
     parameter real LSB_V = 1.05 * 0.5 * 0.82 / 256.0,
     parameter real NOISE_LSB = 0.5,
     parameter integer SEED = 1,
@@ -61,7 +62,8 @@ module detector_bench #(
         .AMPLITUDE_V(AMPLITUDE_V), .FREQUENCY_HZ(FREQUENCY_HZ), .PHASE_RAD(PHASE_RAD), .GAIN_A(GAIN_A), .GAIN_B(GAIN_B),
         .OFFSET_A_V(OFFSET_A_V), .OFFSET_B_V(OFFSET_B_V), .BANDWIDTH_A_HZ(BANDWIDTH_A_HZ), .BANDWIDTH_B_HZ(BANDWIDTH_B_HZ), .INSTANT_A_S(INSTANT_A_S),
         .INSTANT_B_S(INSTANT_B_S), .TAP_LOW_V(TAP_LOW_V), .TAP_STEP_V(TAP_STEP_V), .FIXED_S(FIXED_S), .STARVED_S(STARVED_S),
-        .TRIM_GAIN(TRIM_GAIN), .THRESHOLD_V(THRESHOLD_V), .SLOPE_V(SLOPE_V), .LSB_V(LSB_V), .NOISE_LSB(NOISE_LSB),
+        .TRIM_PER_V(TRIM_PER_V), .THRESHOLD_V(THRESHOLD_V), .SLOPE_FACTOR(SLOPE_FACTOR), .THERMAL_V(THERMAL_V),
+        .LSB_V(LSB_V), .NOISE_LSB(NOISE_LSB),
         .SEED(SEED), .CODE_A(CODE_A)
     )
         front_end (.code_b(code_b), .clk(clk), .even_first(even_first), .odd(odd), .even_next(even_next),
@@ -72,7 +74,7 @@ module detector_bench #(
 
     // Spare delay line for the skew table, off the clock
     delay_line #(.TAP_LOW_V(TAP_LOW_V), .TAP_STEP_V(TAP_STEP_V), .FIXED_S(FIXED_S), .STARVED_S(STARVED_S),
-                 .TRIM_GAIN(TRIM_GAIN), .THRESHOLD_V(THRESHOLD_V), .SLOPE_V(SLOPE_V))
+                 .TRIM_PER_V(TRIM_PER_V), .THRESHOLD_V(THRESHOLD_V), .SLOPE_FACTOR(SLOPE_FACTOR), .THERMAL_V(THERMAL_V))
         line_table (.clock_in(1'b0), .code(table_code), .clock_out(), .vctrl_v(table_vctrl), .delay_s(table_delay));
 
     // Print channel B's skew at every code, positive when B samples late

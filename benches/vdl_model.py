@@ -19,6 +19,7 @@ TAG = "vdl_model"
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
 
     # Sweep B's delay down the cell's levels and the taps together, so that every level follows a near one
     # Each sample keeps a little of the step before it, and the cell's levels alone lie 36 mV apart.
@@ -33,7 +34,7 @@ def main():
 
     # Fit the model to the taps and to the cell's levels alone
     string = fit_taps(taps)
-    cell = fit_cell(levels, cell_delays)
+    cell = fit_cell(levels, cell_delays, temperature)
     print(f"{TAG}: taps {string['tap_low_v']:.5f} V plus {1e3 * string['tap_step_v']:.4f} mV a code, "
           f"largest deviation {1e3 * string['tap_error_v']:.3f} mV; cell fit within {1e15 * cell['fit_error_s']:.2f} fs", flush=True)
 
@@ -54,9 +55,10 @@ def main():
     print(f"tap_step_mv = {1e3 * string['tap_step_v']:.6g}")
     print(f"fixed_ps = {1e12 * cell['fixed_s']:.6g}")
     print(f"starved_ps = {1e12 * cell['starved_s']:.6g}")
-    print(f"trim_gain = {cell['trim_gain']:.6g}")
+    print(f"trim_per_v = {cell['trim_per_v']:.6g}")
     print(f"threshold_v = {cell['threshold_v']:.6g}")
-    print(f"slope_v = {cell['slope_v']:.6g}")
+    print(f"slope_factor = {cell['slope_factor']:.6g}")
+    print(f"thermal_mv = {1e3 * cell['thermal_v']:.6g}")
 
 
 if __name__ == "__main__":

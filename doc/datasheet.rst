@@ -162,11 +162,11 @@ Every figure comes from the clean-clone CI run at commit e918891 (``signoff run 
      - met
    * - Model delay against transistors, worst code (fs)
      - within 20
-     - 13.0
-     - 37.1
-     - 7.6
-     - model against extracted core
-     - open at slow_cold
+     - 7.7
+     - 9.2
+     - 3.0
+     - model against extracted core, ``signoff sim`` after the sweep's change
+     - met
    * - Detector bench, failed checks
      - 0
      - 0 (7 listed misses)
@@ -239,9 +239,9 @@ doc/model_records.txt holds the records behind the last two plots (``make record
 Model
 -----
 
-The real-number model in model/ carries the channels, the delay lines, the sub-ADCs and the detector RTL itself. Its parameters come from block simulations at each corner. The delay line takes DAC B's vctrl at every code (the codes lie on a line to within about 1 uV at every corner) and the delay cell's edge against vctrl at twelve control voltages, fitted with delay = t_fixed + t_starved / (1 + g ln^2(1 + exp((vctrl - V_T)/s))). Each channel's gain, offset, bandwidth and sampling instant come from a 96-sample whole-circuit run at codes 32 and 32. The sub-ADC adds 0.5 LSB rms of its own noise and the front end's output noise, which is an estimate from .noise of one follower behind its sampling capacitor (about 150 uV a side at typical). Its full scale is 5% above the held full scale, so a full-scale tone does not clip.
+The real-number model in model/ carries the channels, the delay lines, the sub-ADCs and the detector RTL itself. Its parameters come from block simulations at each corner. The delay line takes DAC B's vctrl at every code (the codes lie on a line to within about 1 uV at every corner) and the delay cell's edge against vctrl at twelve control voltages, fitted with delay = t_fixed + t_starved / (1 + k G(vctrl)), where G(vctrl) = 2 n U_T ln(1 + exp((vctrl - V_T) / (2 n U_T))). The starved edge goes as 1 / (G_S + G_W), the fixed and trimmed tail conductances, G is the trimmed device's conductance over its beta and k that beta over G_S. V_T includes the tail's own voltage during the edge, U_T is kT/q at the corner's temperature, and the slope factor n is held at 1.3, which an EKV fit of the trimmed device's DC conductance gives at every corner (1.27 to 1.44). Each channel's gain, offset, bandwidth and sampling instant come from a 96-sample whole-circuit run at codes 32 and 32. The sub-ADC adds 0.5 LSB rms of its own noise and the front end's output noise, which is an estimate from .noise of one follower behind its sampling capacitor (about 150 uV a side at typical). Its full scale is 5% above the held full scale, so a full-scale tone does not clip.
 
-The fitted delay lines of the CI run's ``vdl_model`` bench:
+The fitted delay lines of the ``vdl_model`` bench (``signoff sim`` at each corner, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -259,28 +259,32 @@ The fitted delay lines of the CI run's ``vdl_model`` bench:
      - 5.996
      - 6.682
    * - t_fixed (ps)
-     - 232.44
-     - 280.60
-     - 208.29
+     - 226.44
+     - 270.96
+     - 202.65
    * - t_starved (ps)
-     - 34.78
-     - 22.37
-     - 46.77
-   * - g
-     - 0.696
-     - 0.0243
-     - 1.484
+     - 25.18
+     - 30.34
+     - 24.72
+   * - k (1/V)
+     - 1.783
+     - 1.793
+     - 1.655
    * - V_T (V)
-     - 0.044
-     - 0.181
-     - -0.039
-   * - s (V)
-     - 0.351
-     - 0.069
-     - 0.500
+     - 0.333
+     - 0.371
+     - 0.267
+   * - U_T (mV)
+     - 25.86
+     - 23.54
+     - 32.16
    * - Fit error at its own points (fs)
-     - 1.2
-     - 26.6
-     - 2.8
+     - 7.6
+     - 9.3
+     - 3.0
+   * - Worst code against the transistors (fs)
+     - 7.7
+     - 9.2
+     - 3.0
 
-The delays are measured from the clkn crossing at vdd/2 to the instant that channel B's held samples see, in a sweep that times one clock period a level. At slow_cold the delay's slope against vctrl bends more sharply than the equation can follow near 0.58 V, so the model misses the transistors by up to 37.1 fs there, against 20 fs. On a 5 ps time step rather than 10 ps the same fit came within 17.1 fs over codes 33 to 63, so part of the miss is the sweep's own time step. README.md and doc/failures.rst give the attempts.
+The delays are measured from the clkn crossing at vdd/2 to the instant that channel B's held samples see, in a sweep that times one clock period a level. The tail devices alone, run at DC with 0.1 V on the tail, follow the same G with n at 1.3 within 6% from 0.4 to 0.9 V, with a threshold of 0.39, 0.33 and 0.22 V and a beta over G_S of 1.42, 1.23 and 1.03 per volt at slow_cold, typical and fast_hot. The fitted thresholds lie within 45 mV of those, and k within a factor of 1.7. With n fitted as well, the delay asked for a knee one and a half to four times wider and ran n to its bound at fast_hot, so n is held. doc/failures.rst gives the attempts.

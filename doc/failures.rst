@@ -137,10 +137,16 @@ The sweep now writes the clock, B's gate and the held difference, and latskew/sw
 
 The same halving at slow_cold now moves every delay by 209 to 223 fs. The part common to all codes is 213 fs, the rest changes smoothly by 14 fs from code 0 to code 63, the step between two codes changes by at most 1.0 fs and the range by 13.5 fs of 9.59 ps. The cell levels agree with the taps beside them within 0.1 fs (``vdl_model`` bench, slow_cold, extracted core, and a copy of its deck at 5 ps). So the delays do not stay within 3 fs when the step is halved, only the steps between codes do. The common part is the integration error of the clock path's edges at 10 ps, in which the gate's crossing alone moves by 660 fs. Every figure of the sweep uses the delays as differences between codes, where it cancels, and the model's worst error moved by 0.7 fs. A 5 ps step took 1.3 to 1.7 times the CPU time in two pairs of runs, which CI cannot carry, so the sweep stays at 10 ps.
 
-Model delay at slow_cold (open)
--------------------------------
+Model delay at slow_cold
+------------------------
 
-The model's delay line is the string's taps on a line and a starved edge, delay = t_fixed + t_starved / (1 + g ln^2(1 + exp((v - V_T)/s))), fitted at twelve control voltages over the taps' span. At typical and fast_hot it meets the transistors within 13.1 and 8.0 fs at every code, but at slow_cold the delay's slope against vctrl bends sharply near 0.58 V, and the fit leaves 26.6 fs at its own points and 37.2 fs at code 10 (``vdl_model`` bench, extracted). Four attempts are recorded. The first sweep jumped 0.4 V into code 0 and gave 219 fs. With a lead-in period and small steps it gave 43 fs, with the level changes on the clock's corners 34 fs, and with the runs split before 100 ns 37.2 fs. A sixth parameter (a free exponent for the overdrive) brought the fit to 13.4 fs at its points but still 35 fs at the taps (scratch fit to the second sweep's delays). The row stays open in signoff/pending.
+The model's delay line is the string's taps on a line and a starved edge fitted at twelve control voltages over the taps' span. Its first equation, delay = t_fixed + t_starved / (1 + g ln^2(1 + exp((v - V_T)/s))), met the transistors within 13.0 fs at typical and 7.6 fs at fast_hot but missed by 37.1 fs at slow_cold (``vdl_model`` bench, extracted core), and its fitted threshold came out at -0.04, 0.04 and 0.18 V with s on its 0.5 V bound at fast_hot. Four attempts on the sweep's order and level changes gave 219, 43, 34 and 37.2 fs at slow_cold, and a sixth parameter for the overdrive's exponent 35 fs. Those sweeps still carried the reading error and the overshoot of the previous entry. The attempts since then were run with ``signoff sim`` of the ``vdl_model`` bench on the extracted core:
+
+1. The repaired sweep with the first equation gave 8.9 fs at slow_cold, with the threshold still at 0.18 V. At typical only the sweep of that run finished, and fast_hot was not run.
+2. The equation was rewritten from the cell. The fixed and trimmed tail devices degenerate the input device, so the starved part goes as 1 / (G_S + G_W), with G_W = beta 2 n U_T ln(1 + exp((vctrl - V_T) / (2 n U_T))) and U_T = kT/q at the corner's temperature. With t_fixed, t_starved, k = beta / G_S, V_T and n all fitted, it gave 0.6 fs at fast_hot, and scratch fits to the two sweeps of the first attempt left 2.7 fs at slow_cold and 1.7 fs at typical. But n came out at 1.9, 3.3 and 4.9 against a bound of 5, and k at 2.3 to 7.0 per volt, because above the knee the delay cannot tell n from V_T and k.
+3. n is now held at 1.3, from an EKV fit of the tail devices' DC conductance (1.27 to 1.44 over the corners), and the other four parameters are fitted. The worst code is 9.2 fs at slow_cold, 7.7 fs at typical and 3.0 fs at fast_hot. V_T comes out at 0.371, 0.333 and 0.267 V, within 45 mV of the trimmed device's own threshold in the same equation with 0.1 V on the tail, and k at 1.79, 1.78 and 1.66 per volt, within a factor of 1.7 of the device's beta over G_S.
+
+The equation is refitted at every run, so it follows a redrawn cell as long as the starved edge still goes as 1 / (G_S + G_W) of its tail.
 
 Detector timing at the slow corner
 ----------------------------------

@@ -1,6 +1,7 @@
 # Parameters of the real-number model from block simulations
 
 import math
+import os
 import re
 
 import numpy as np
@@ -31,42 +32,85 @@ def fit_taps(taps):
     return {"tap_low_v": low, "tap_step_v": step, "tap_error_v": float(np.max(np.abs(taps - low - step * codes)))}
 
 
-def cell_delay(vctrl, fixed_s, starved_s, trim_gain, threshold_v, slope_v):
-    """Delay of the clock path against vctrl: a fixed part plus the starved edge's charge over its current."""
-    overdrive = np.logaddexp(0.0, (np.asarray(vctrl, dtype=float) - threshold_v) / slope_v)
-    return fixed_s + starved_s / (1.0 + trim_gain * overdrive**2)
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+ZERO_CELSIUS = 273.15
 
 
-CELL_NAMES = ("fixed_s", "starved_s", "trim_gain", "threshold_v", "slope_v")
+def thermal_voltage(temperature_c):
+    """kT/q in volts at a temperature in degrees Celsius."""
+    try:
+        temperature_c = float(temperature_c)
+    except (TypeError, ValueError):
+        raise ValueError(f"{temperature_c!r} is not a temperature") from None
+    if not -60.0 <= temperature_c <= 200.0:
+        raise ValueError(f"{temperature_c} C is not a temperature the kit covers")
+    return BOLTZMANN_OVER_CHARGE * (temperature_c + ZERO_CELSIUS)
 
 
-def fit_cell(vctrl, delays):
-    """Parameters of cell_delay that fit delays measured at several control voltages."""
+def trim_conductance(vctrl, threshold_v, slope_factor, thermal_v):
+    """The trimmed device's conductance over its beta, in volts: vctrl - V_T in strong inversion, exponential below."""
+    knee = 2.0 * slope_factor * thermal_v
+    return knee * np.logaddexp(0.0, (np.asarray(vctrl, dtype=float) - threshold_v) / knee)
+
+
+def cell_delay(vctrl, fixed_s, starved_s, trim_per_v, threshold_v, slope_factor, thermal_v):
+    """Delay of the clock path against vctrl: a fixed part plus the starved edge, which goes as 1 / (G_S + G_W).
+
+    trim_per_v is the trimmed device's beta over the fixed device's conductance, and threshold_v
+    includes the tail's own voltage during the edge.
+    """
+    return fixed_s + starved_s / (1.0 + trim_per_v * trim_conductance(vctrl, threshold_v, slope_factor, thermal_v))
+
+
+CELL_NAMES = ("fixed_s", "starved_s", "trim_per_v", "threshold_v")
+CELL_BOUNDS = {"trim_per_v": (1e-3, 100.0), "threshold_v": (-0.5, 1.5)}
+
+# Slope factor of the sg13_lv NMOS at L 1 um, from an EKV fit of the tail devices alone at DC (1.27 to 1.44
+# over the three corners). It is held rather than fitted, because above the knee the delay cannot
+# tell it from the threshold and the trim, and a free fit ran it to its bound at fast_hot.
+SLOPE_FACTOR = 1.3
+
+
+def fit_cell(vctrl, delays, temperature_c=None):
+    """Parameters of cell_delay that fit delays measured at several control voltages at one temperature.
+
+    Without a temperature the corner's own is taken from SIGNOFF_TEMP, as sign-off sets it for a bench.
+    """
+    if temperature_c is None:
+        if not os.environ.get("SIGNOFF_TEMP"):
+            raise ValueError("no temperature given and SIGNOFF_TEMP is not set")
+        temperature_c = os.environ["SIGNOFF_TEMP"]
     vctrl = np.asarray(vctrl, dtype=float)
     delays = np.asarray(delays, dtype=float)
-    if len(vctrl) != len(delays) or len(vctrl) < len(CELL_NAMES) + 2:
+    if vctrl.ndim != 1 or vctrl.shape != delays.shape or len(vctrl) < len(CELL_NAMES) + 2:
         raise ValueError(f"need at least {len(CELL_NAMES) + 2} control voltages with one delay each")
     if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(delays))):
         raise ValueError("control voltages or delays are not finite")
-    if np.any(np.diff(delays[np.argsort(vctrl)]) >= 0):
+    order = np.argsort(vctrl)
+    if np.any(np.diff(vctrl[order]) <= 0) or np.any(np.diff(delays[order]) >= 0):
         raise ValueError("the delay does not fall as vctrl rises")
+    thermal_v = thermal_voltage(temperature_c)
 
-    # Fit in picoseconds and volts, from a start that puts the knee at the lowest voltage
-    span = delays.max() - delays.min()
-    start = (delays.min() * 1e12 - 0.2 * span * 1e12, 2.0 * span * 1e12, 1.0, vctrl.min(), 0.05)
-    lower = (0.0, 0.0, 1e-6, vctrl.min() - 0.5, 0.005)
-    upper = (np.inf, np.inf, 1e6, vctrl.max() + 0.5, 0.5)
+    # Fit in picoseconds and volts from several thresholds, and keep the best
+    span = (delays.max() - delays.min()) * 1e12
+    lower = (0.0, 0.0, *(CELL_BOUNDS[name][0] for name in CELL_NAMES[2:]))
+    upper = (np.inf, np.inf, *(CELL_BOUNDS[name][1] for name in CELL_NAMES[2:]))
 
     def residual(values):
-        fixed, starved, gain, threshold, slope = values
-        return cell_delay(vctrl, fixed * 1e-12, starved * 1e-12, gain, threshold, slope) * 1e12 - delays * 1e12
+        fixed, starved, trim, threshold = values
+        return (cell_delay(vctrl, fixed * 1e-12, starved * 1e-12, trim, threshold, SLOPE_FACTOR, thermal_v) - delays) * 1e12
 
-    found = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=20000, xtol=1e-14, ftol=1e-14)
-    if not found.success:
-        raise ValueError(f"the delay fit did not converge ({found.message})")
-    fixed, starved, gain, threshold, slope = found.x
-    return {"fixed_s": fixed * 1e-12, "starved_s": starved * 1e-12, "trim_gain": gain, "threshold_v": threshold,
-            "slope_v": slope, "fit_error_s": float(np.max(np.abs(found.fun))) * 1e-12}
+    best = None
+    for threshold in np.linspace(vctrl.min() - 0.4, vctrl.min(), 5):
+        start = (delays.min() * 1e12 - span, 3.0 * span, 2.0, threshold)
+        found = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=20000, xtol=1e-14, ftol=1e-14)
+        if found.success and (best is None or found.cost < best.cost):
+            best = found
+    if best is None:
+        raise ValueError("the delay fit did not converge from any start")
+    fixed, starved, trim, threshold = best.x
+    return {"fixed_s": fixed * 1e-12, "starved_s": starved * 1e-12, "trim_per_v": trim, "threshold_v": threshold,
+            "slope_factor": SLOPE_FACTOR, "thermal_v": thermal_v, "fit_error_s": float(np.max(np.abs(best.fun))) * 1e-12}
 
 
 def late_track(time, gate, start=20e-9, settle=0.25e-9, margin=0.02e-9):
@@ -105,7 +149,8 @@ def bandwidth_from_track(time, capacitor, source, gate, frequency):
 
 
 LINE_PARAMETERS = {"TAP_LOW_V": "tap_low_v", "TAP_STEP_V": "tap_step_v", "FIXED_S": "fixed_s", "STARVED_S": "starved_s",
-                   "TRIM_GAIN": "trim_gain", "THRESHOLD_V": "threshold_v", "SLOPE_V": "slope_v"}
+                   "TRIM_PER_V": "trim_per_v", "THRESHOLD_V": "threshold_v", "SLOPE_FACTOR": "slope_factor",
+                   "THERMAL_V": "thermal_v"}
 
 
 def delay_model(fitted, folder, tag="model"):

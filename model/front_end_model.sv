@@ -16,11 +16,12 @@ module front_end_model #(
     parameter real INSTANT_B_S = 0.0,
     parameter real TAP_LOW_V = 0.4492,
     parameter real TAP_STEP_V = 6.351e-3,
-    parameter real FIXED_S = 233.0e-12,
-    parameter real STARVED_S = 43.18e-12,
-    parameter real TRIM_GAIN = 3.224,
-    parameter real THRESHOLD_V = 0.3339,
-    parameter real SLOPE_V = 0.5,
+    parameter real FIXED_S = 225.39e-12,
+    parameter real STARVED_S = 26.04e-12,
+    parameter real TRIM_PER_V = 1.6416,
+    parameter real THRESHOLD_V = 0.3250,
+    parameter real SLOPE_FACTOR = 1.3,
+    parameter real THERMAL_V = 25.86e-3,
     parameter real LSB_V = 1.05 * 0.5 * 0.82 / 256.0,
     parameter real NOISE_LSB = 0.5,
     parameter integer SEED = 1,
@@ -55,10 +56,10 @@ module front_end_model #(
 
     // Channel A at its fixed code, B at the detector's code
     delay_line #(.TAP_LOW_V(TAP_LOW_V), .TAP_STEP_V(TAP_STEP_V), .FIXED_S(FIXED_S), .STARVED_S(STARVED_S),
-                 .TRIM_GAIN(TRIM_GAIN), .THRESHOLD_V(THRESHOLD_V), .SLOPE_V(SLOPE_V))
+                 .TRIM_PER_V(TRIM_PER_V), .THRESHOLD_V(THRESHOLD_V), .SLOPE_FACTOR(SLOPE_FACTOR), .THERMAL_V(THERMAL_V))
         line_a (.clock_in(clkp), .code(CODE_A), .clock_out(sample_a), .vctrl_v(vctrl_a), .delay_s(delay_a));
     delay_line #(.TAP_LOW_V(TAP_LOW_V), .TAP_STEP_V(TAP_STEP_V), .FIXED_S(FIXED_S), .STARVED_S(STARVED_S),
-                 .TRIM_GAIN(TRIM_GAIN), .THRESHOLD_V(THRESHOLD_V), .SLOPE_V(SLOPE_V))
+                 .TRIM_PER_V(TRIM_PER_V), .THRESHOLD_V(THRESHOLD_V), .SLOPE_FACTOR(SLOPE_FACTOR), .THERMAL_V(THERMAL_V))
         line_b (.clock_in(clkn), .code(code_b), .clock_out(sample_b), .vctrl_v(vctrl_b), .delay_s(delay_b));
 
     ti_channel #(.GAIN(GAIN_A), .OFFSET_V(OFFSET_A_V), .BANDWIDTH_HZ(BANDWIDTH_A_HZ), .INSTANT_S(INSTANT_A_S))

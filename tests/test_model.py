@@ -7,11 +7,13 @@ import pytest
 
 from latskew.sinefit import fit_sine
 
-from latskew.model import (bandwidth_from_track, cell_delay, channel_model, fit_cell, fit_taps, front_end_noise,
-                           late_track, loop_parameters, run_loop, run_loop_record)
+from latskew.model import (CELL_NAMES, SLOPE_FACTOR, bandwidth_from_track, cell_delay, channel_model, delay_model, fit_cell, fit_taps,
+                           front_end_noise, late_track, loop_parameters, run_loop, thermal_voltage, trim_conductance)
 
 FREQUENCY = 488.28125e6
-CELL = {"fixed_s": 150e-12, "starved_s": 40e-12, "trim_gain": 3.0, "threshold_v": 0.5, "slope_v": 0.06}
+COLD = 0.0
+CELL = {"fixed_s": 270e-12, "starved_s": 30e-12, "trim_per_v": 1.8, "threshold_v": 0.37, "slope_factor": SLOPE_FACTOR,
+        "thermal_v": thermal_voltage(COLD)}
 
 
 def test_taps_on_a_line_and_off_it():
@@ -36,18 +38,69 @@ def test_taps_that_fall_or_are_missing_fail():
         fit_taps(0.45 + 6.3e-3 * np.arange(63))
 
 
-def test_cell_fit_recovers_the_delay():
-    vctrl = np.linspace(0.40, 0.90, 12)
-    delays = cell_delay(vctrl, **CELL)
-    found = fit_cell(vctrl, delays)
-    assert found["fit_error_s"] < 0.01e-15
-    between = np.linspace(0.41, 0.89, 50)
-    fitted = cell_delay(between, *(found[name] for name in CELL))
-    assert np.max(np.abs(fitted - cell_delay(between, **CELL))) < 0.1e-15
+def test_thermal_voltage_at_known_temperatures():
+    assert thermal_voltage(27.0) == pytest.approx(25.85e-3, rel=1e-3)
+    assert thermal_voltage(100.0) / thermal_voltage(0.0) == pytest.approx(373.15 / 273.15)
+    for wrong in (-300.0, 1000.0, "warm"):
+        with pytest.raises(ValueError):
+            thermal_voltage(wrong)
 
-    # The same points in reverse order give the same fit
-    again = fit_cell(vctrl[::-1], delays[::-1])
-    assert again["starved_s"] == pytest.approx(found["starved_s"], rel=1e-6)
+
+def test_trim_conductance_in_strong_and_weak_inversion():
+    thermal = thermal_voltage(COLD)
+    knee = 2 * 1.3 * thermal
+    assert trim_conductance(0.70, 0.35, 1.3, thermal) == pytest.approx(0.35, rel=1e-3)
+    assert trim_conductance(0.35 - 0.5, 0.35, 1.3, thermal) == pytest.approx(knee * math.exp(-0.5 / knee), rel=1e-3)
+    assert trim_conductance(0.35, 0.35, 1.3, thermal) == pytest.approx(knee * math.log(2))
+
+
+def test_cell_fit_recovers_known_parameters():
+    vctrl = np.linspace(0.418, 0.816, 12)
+    found = fit_cell(vctrl, cell_delay(vctrl, **CELL), COLD)
+    assert found["fit_error_s"] < 0.01e-15
+    assert found["thermal_v"] == pytest.approx(CELL["thermal_v"])
+    for name in CELL_NAMES:
+        assert found[name] == pytest.approx(CELL[name], rel=1e-3), name
+
+
+def test_cell_fit_reads_the_knee_at_its_own_temperature():
+    vctrl = np.linspace(0.418, 0.816, 12)
+    hot = {**CELL, "thermal_v": thermal_voltage(100.0)}
+    found = fit_cell(vctrl, cell_delay(vctrl, **hot), 100.0)
+    assert found["fit_error_s"] < 0.01e-15
+    for name in CELL_NAMES:
+        assert found[name] == pytest.approx(hot[name], rel=1e-3), name
+
+    # Near the threshold the two temperatures' curves differ by far more than the fit's error
+    assert abs(cell_delay(0.40, **hot) - cell_delay(0.40, **CELL)) > 50e-15
+    assert fit_cell(vctrl, cell_delay(vctrl, **hot), COLD)["fit_error_s"] > 0.5e-15
+
+
+def test_cell_fit_takes_the_corner_temperature_or_fails(monkeypatch):
+    vctrl = np.linspace(0.418, 0.816, 12)
+    hot = {**CELL, "thermal_v": thermal_voltage(100.0)}
+    monkeypatch.setenv("SIGNOFF_TEMP", "100")
+    assert fit_cell(vctrl, cell_delay(vctrl, **hot))["thermal_v"] == pytest.approx(hot["thermal_v"])
+    for wrong in ("", "hot"):
+        monkeypatch.setenv("SIGNOFF_TEMP", wrong)
+        with pytest.raises(ValueError):
+            fit_cell(vctrl, cell_delay(vctrl, **hot))
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(ValueError):
+        fit_cell(vctrl, cell_delay(vctrl, **hot))
+
+
+def test_cell_fit_takes_unequal_points_in_either_order():
+    vctrl = np.array([0.42, 0.45, 0.50, 0.52, 0.58, 0.61, 0.66, 0.70, 0.73, 0.78, 0.80, 0.82])
+    delays = cell_delay(vctrl, **CELL) + 1e-15 * np.array([1.0, -2.0, 0.5, 3.0, -1.0, 0.0, 2.0, -3.0, 1.5, -0.5, 2.5, -2.0])
+    forward = fit_cell(vctrl, delays, COLD)
+    backward = fit_cell(vctrl[::-1], delays[::-1], COLD)
+    shuffled = np.array([5, 0, 11, 3, 8, 1, 10, 6, 2, 9, 4, 7])
+    mixed = fit_cell(vctrl[shuffled], delays[shuffled], COLD)
+    for name in (*CELL_NAMES, "fit_error_s"):
+        assert backward[name] == pytest.approx(forward[name], rel=1e-4), name
+        assert mixed[name] == pytest.approx(forward[name], rel=1e-4), name
+    assert 2e-15 < forward["fit_error_s"] < 4e-15
 
 
 def test_cell_delay_falls_with_vctrl():
@@ -56,12 +109,23 @@ def test_cell_delay_falls_with_vctrl():
     assert delays[0] < CELL["fixed_s"] + CELL["starved_s"]
 
 
-def test_cell_fit_refuses_a_rising_delay_or_too_few_points():
-    vctrl = np.linspace(0.40, 0.90, 12)
-    with pytest.raises(ValueError):
-        fit_cell(vctrl, cell_delay(vctrl, **CELL)[::-1])
-    with pytest.raises(ValueError):
-        fit_cell(vctrl[:5], cell_delay(vctrl[:5], **CELL))
+def test_cell_fit_refuses_garbled_or_missing_input():
+    vctrl = np.linspace(0.418, 0.816, 12)
+    delays = cell_delay(vctrl, **CELL)
+    bad = [(vctrl, delays[::-1], COLD), (vctrl[:5], delays[:5], COLD), (vctrl, delays[:11], COLD),
+           (vctrl, np.where(np.arange(12) == 4, np.nan, delays), COLD), (np.full(12, 0.6), delays, COLD),
+           (vctrl, delays, float("nan")), ([], [], COLD)]
+    for arguments in bad:
+        with pytest.raises(ValueError):
+            fit_cell(*arguments)
+
+
+def test_delay_line_model_follows_the_fitted_equation(tmp_path):
+    fitted = {**CELL, "tap_low_v": 0.42817, "tap_step_v": 5.9955e-3}
+    model = delay_model(fitted, tmp_path / "line")
+    vctrl = fitted["tap_low_v"] + fitted["tap_step_v"] * np.arange(64)
+    expected = cell_delay(vctrl, **CELL)
+    assert max(abs(model[code] - expected[code]) for code in range(64)) < 0.6e-15
 
 
 def track_record(bandwidth, lag_from_source=True, period=2e-9, count=64):

@@ -18,6 +18,8 @@ iref -> bias -> vbp (four follower current sources)
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit e918891): `signoff run signoff/latskew.toml` at the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws, and `signoff run signoff/ti_core.toml`. In every transistor run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads and the kit's junction areas. Sign-off's own table calls these rows "met on the schematic" because of those blocks. The model's figures come from the real-number model in Icarus, and the detector's from its RTL.
 
+The sweep deck changed after that run (doc/failures.rst, "Sweep delays that moved with the time step"), so the model row comes from `signoff sim` of the ``vdl_model`` bench at each corner on the same extracted core. The ``vdl`` rows move by a few femtoseconds with it: a `signoff sim` of the ``vdl`` bench at slow_cold gives a range of 9.59 ps and steps of 102.4 to 189.3 fs.
+
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
 | Image after correction, every corner, two draws | at most -55 dBc | -79.0 to -64.3 dBc, worst at slow_cold draw 2 | extracted core at the model loop's code | met |
@@ -30,7 +32,7 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit e
 | Largest delay step | at most 300 fs | 189.3 fs (slow_cold) | extracted core | met |
 | Delay-line jitter, estimate from .noise, codes 0, 32, 63 | at most 60 fs | 45.7 to 58.9 fs, worst at slow_cold | extracted core | met |
 | Power at typical | at most 12 mW | 9.01 mW | extracted core | met |
-| Model delay against transistors, every code | within 20 fs | 13.0 fs (typical), 7.6 fs (fast_hot), 37.1 fs (slow_cold) | model against extracted core | open at slow_cold |
+| Model delay against transistors, every code | within 20 fs | 7.7 fs (typical), 3.0 fs (fast_hot), 9.2 fs (slow_cold) | model against extracted core, `signoff sim` after the sweep's change | met |
 | Detector bench, failed checks | 0 | 0, with 7 listed misses | RTL and model | met |
 | Detector reset test in Icarus, unknown output bits | 0 | 0 | RTL | met |
 | Detector flow: routing violations | 0 | 0 | stock OpenROAD flow | met |
@@ -106,13 +108,11 @@ rtl/skew_detector.sv runs on a 125 MHz clock. On each clock it takes a triplet o
 
 ## Real-number model
 
-model/ holds one SystemVerilog module a file. ti_channel holds the input tone through a first-order bandwidth with its gain and offset at its sampling instant. delay_line delays both edges of its clock by t_fixed + t_starved / (1 + g ln^2(1 + exp((vctrl - V_T)/s))), with vctrl = v_low + code v_step from the DAC's taps, the starved edge's charge over the fixed and trimmed devices' current. sub_adc quantizes to 8 bits with Gaussian noise from a fixed seed: 0.5 LSB rms of its own and the front end's noise from benches/noise.sp, which is an estimate from .noise of one follower behind its sampling capacitor. skew_loop wires two channels, two delay lines and two sub-ADCs to the detector RTL, starts at code 32 and prints the code after every update.
+model/ holds one SystemVerilog module a file. ti_channel holds the input tone through a first-order bandwidth with its gain and offset at its sampling instant. delay_line delays both edges of its clock by t_fixed + t_starved / (1 + k G(vctrl)), with vctrl = v_low + code v_step from the DAC's taps. The starved edge goes as 1 / (G_S + G_W), the fixed and the trimmed tail conductances, and G(vctrl) = 2 n U_T ln(1 + exp((vctrl - V_T) / (2 n U_T))) is the trimmed device's conductance over its beta: vctrl - V_T in strong inversion and exponential below it. k is that beta over G_S, V_T includes the tail's own voltage during the edge, U_T is kT/q at the corner's temperature, and the slope factor n is held at 1.3, from an EKV fit of the trimmed device's DC conductance. sub_adc quantizes to 8 bits with Gaussian noise from a fixed seed: 0.5 LSB rms of its own and the front end's noise from benches/noise.sp, which is an estimate from .noise of one follower behind its sampling capacitor. skew_loop wires two channels, two delay lines and two sub-ADCs to the detector RTL, starts at code 32 and prints the code after every update.
 
 The image bench fits the model at each corner and draw. The delay line comes from DAC B's vctrl at every code and the delay cell at twelve control voltages over their span. Each channel's gain, offset and skew come from a 96-sample whole-circuit run at codes 32 and 32, fitted with the tone's harmonics up to the fifth so that a record with no whole number of periods serves. Each channel's bandwidth comes from the phase by which its Cs lags the input pins while its switch is on, and it only splits the fitted phase between bandwidth and instant, so the model's phase difference at the tone is the measured one.
 
 ## Known limits
-
-The model's delay line misses the transistors' by up to 37.2 fs at slow_cold against the specification's 20 fs, while it holds 13.1 fs at typical and 8.0 fs at fast_hot (``vdl_model`` bench, extracted core). The five-parameter starved-edge equation leaves 26.6 fs at its own fitting points at slow_cold, where the sweep's 10 ps time step also moves single delays by tens of femtoseconds: on a 5 ps step the same fit came within 17.1 fs over codes 33 to 63, at twice the sweep's time. The row stays open after four recorded attempts (doc/failures.rst).
 
 The detector's bench lists seven of its thirteen cases as misses, each printed with its reason: the loop's decision noise of about 300 fs lets the code wander up to three codes from the zero-skew code, its mean settles 1.2 to 1.5 codes low for channel B late by 1 and 1.5 ps, and without noise the coherent tone's quantization leaves dead bands several codes wide. The loop's code after its last update is used as it stands, and `make records` shows its wander over 512 updates.
 

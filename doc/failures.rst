@@ -124,12 +124,29 @@ The sweep deck ran each of the 64 codes from its own operating point, about 10 s
 Steps in the periodic sweep
 ---------------------------
 
-Three artifacts of the periodic sweep moved single delays by tens of femtoseconds. After a jump of 0.4 V in vctrl, the next period's delay at slow_cold was 220 fs off, so each run now starts its list with a lead-in period at its first level, and the levels run up and down in small steps. A level change with its own corners moved the time steps of every later period, so the levels now change on the clock's own corners. And past 100 ns of a run every delay came out 20 fs shorter at once, with a constant control voltage too, so no run of the sweep reaches 100 ns, and longer lists are split into runs of at most 43 levels.
+Three artifacts of the periodic sweep moved single delays by tens of femtoseconds. After a jump of 0.4 V in vctrl, the next period's delay at slow_cold was 220 fs off, so each run now starts its list with a lead-in period at its first level, and the levels run up and down in small steps. A level change with its own corners moved the time steps of every later period, so the levels now change on the clock's own corners. And past 100 ns of a run every delay came out 20 fs shorter at once, with a constant control voltage too, so no run of the sweep reaches 100 ns, and longer lists were split into runs of at most 43 levels. The next entry found the cause of the last one, and the runs are no longer split.
 
-Model delay at slow_cold (open)
--------------------------------
+Sweep delays that moved with the time step
+------------------------------------------
 
-The model's delay line is the string's taps on a line and a starved edge, delay = t_fixed + t_starved / (1 + g ln^2(1 + exp((v - V_T)/s))), fitted at twelve control voltages over the taps' span. At typical and fast_hot it meets the transistors within 13.1 and 8.0 fs at every code, but at slow_cold the delay's slope against vctrl bends sharply near 0.58 V, and the fit leaves 26.6 fs at its own points and 37.2 fs at code 10 (``vdl_model`` bench, extracted). Four attempts are recorded. The first sweep jumped 0.4 V into code 0 and gave 219 fs. With a lead-in period and small steps it gave 43 fs, with the level changes on the clock's corners 34 fs, and with the runs split before 100 ns 37.2 fs. A sixth parameter (a free exponent for the overdrive) brought the fit to 13.4 fs at its points but still 35 fs at the taps (scratch fit to the second sweep's delays). The row stays open in signoff/pending.
+Halving the sweep's maximum time step from 10 ps to 5 ps moved the delays of the ``vdl_model`` bench's 76 levels by 154 to 259 fs at slow_cold (extracted core, the sweep as it was at commit 818aa57). The change was not the same for every code. It ran in straight pieces with kinks at codes 8, 27 and 40, and the step between two codes changed by up to 5.7 fs. ngspice's ``meas`` reads the held difference on a straight line between the 10 ps samples at the instant that B's gate falls through 0.3 V, while the gate still curves and the held node drifts by about 0.5 mV/ps. Both readings then depend on where the samples fall against the edge, which moves by 9.6 ps over the codes. The 20 fs drop past 100 ns was the same error: a 122 ns run at one control voltage, read as below, stays within 0.01 fs across 100 ns.
+
+Scratch runs of the same deck showed three smaller errors. Each held sample overshoots by part of its step from the sample before, about 1.6% of a step at the input and 3% of a step of the control voltage at slow_cold (below 0.2% at typical and fast_hot), through the follower and the sub-ADC input. The calibration's base period had not settled from the operating point (87 uV), and its offset period carried the same overshoot. vctrl_b still carried about 1% of its step when the starved edge began. Together these made the twelve cell levels, which the ``vdl_model`` bench took upward in 36 mV steps, read 10 to 22 fs shorter than the taps beside them.
+
+The sweep now writes the clock, B's gate and the held difference, and latskew/sweep.py reads each crossing and each held value from a quintic through the six samples around it. On a 2 ps run resampled to 10 ps, a cubic still missed by up to 8 fs and a quintic by 1.9 fs. Each run has three warm-up periods, the base period, two offset periods of which the second is read, two more periods at the calibration level and two lead-in periods at the first level. The first lead-in measures the overshoot on its step of the control voltage, and it is taken out of every level's sample. vctrl_b moves while the ramp returns in the period before, 1.3 ns ahead of the starved edge, and the ``vdl_model`` bench takes the cell levels and the taps in one falling order. A sweep is one run again, of 87 periods for that bench where it was 88 in two runs.
+
+The same halving at slow_cold now moves every delay by 209 to 223 fs. The part common to all codes is 213 fs, the rest changes smoothly by 14 fs from code 0 to code 63, the step between two codes changes by at most 1.0 fs and the range by 13.5 fs of 9.59 ps. The cell levels agree with the taps beside them within 0.1 fs (``vdl_model`` bench, slow_cold, extracted core, and a copy of its deck at 5 ps). So the delays do not stay within 3 fs when the step is halved, only the steps between codes do. The common part is the integration error of the clock path's edges at 10 ps, in which the gate's crossing alone moves by 660 fs. Every figure of the sweep uses the delays as differences between codes, where it cancels, and the model's worst error moved by 0.7 fs. A 5 ps step took 1.3 to 1.7 times the CPU time in two pairs of runs, which CI cannot carry, so the sweep stays at 10 ps.
+
+Model delay at slow_cold
+------------------------
+
+The model's delay line is the string's taps on a line and a starved edge fitted at twelve control voltages over the taps' span. Its first equation, delay = t_fixed + t_starved / (1 + g ln^2(1 + exp((v - V_T)/s))), met the transistors within 13.0 fs at typical and 7.6 fs at fast_hot but missed by 37.1 fs at slow_cold (``vdl_model`` bench, extracted core), and its fitted threshold came out at -0.04, 0.04 and 0.18 V with s on its 0.5 V bound at fast_hot. Four attempts on the sweep's order and level changes gave 219, 43, 34 and 37.2 fs at slow_cold, and a sixth parameter for the overdrive's exponent 35 fs. Those sweeps still carried the reading error and the overshoot of the previous entry. The attempts since then were run with ``signoff sim`` of the ``vdl_model`` bench on the extracted core:
+
+1. The repaired sweep with the first equation gave 8.9 fs at slow_cold, with the threshold still at 0.18 V. At typical only the sweep of that run finished, and fast_hot was not run.
+2. The equation was rewritten from the cell. The fixed and trimmed tail devices degenerate the input device, so the starved part goes as 1 / (G_S + G_W), with G_W = beta 2 n U_T ln(1 + exp((vctrl - V_T) / (2 n U_T))) and U_T = kT/q at the corner's temperature. With t_fixed, t_starved, k = beta / G_S, V_T and n all fitted, it gave 0.6 fs at fast_hot, and scratch fits to the two sweeps of the first attempt left 2.7 fs at slow_cold and 1.7 fs at typical. But n came out at 1.9, 3.3 and 4.9 against a bound of 5, and k at 2.3 to 7.0 per volt, because above the knee the delay cannot tell n from V_T and k.
+3. n is now held at 1.3, from an EKV fit of the tail devices' DC conductance (1.27 to 1.44 over the corners), and the other four parameters are fitted. The worst code is 9.2 fs at slow_cold, 7.7 fs at typical and 3.0 fs at fast_hot. V_T comes out at 0.371, 0.333 and 0.267 V, within 45 mV of the trimmed device's own threshold in the same equation with 0.1 V on the tail, and k at 1.79, 1.78 and 1.66 per volt, within a factor of 1.7 of the device's beta over G_S.
+
+The equation is refitted at every run, so it follows a redrawn cell as long as the starved edge still goes as 1 / (G_S + G_W) of its tail.
 
 Detector timing at the slow corner
 ----------------------------------

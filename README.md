@@ -18,6 +18,8 @@ iref -> bias -> vbp (four follower current sources)
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit e918891): `signoff run signoff/latskew.toml` at the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws, and `signoff run signoff/ti_core.toml`. In every transistor run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads and the kit's junction areas. Sign-off's own table calls these rows "met on the schematic" because of those blocks. The model's figures come from the real-number model in Icarus, and the detector's from its RTL.
 
+The sweep deck changed after that run (doc/failures.rst, "Sweep delays that moved with the time step"), so the model row comes from `signoff sim` of the ``vdl_model`` bench at each corner on the same extracted core. The ``vdl`` rows move by a few femtoseconds with it: a `signoff sim` of the ``vdl`` bench at slow_cold gives a range of 9.59 ps and steps of 102.4 to 189.3 fs.
+
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
 | Image after correction, every corner, two draws | at most -55 dBc | -79.0 to -64.3 dBc, worst at slow_cold draw 2 | extracted core at the model loop's code | met |
@@ -30,7 +32,7 @@ Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit e
 | Largest delay step | at most 300 fs | 189.3 fs (slow_cold) | extracted core | met |
 | Delay-line jitter, estimate from .noise, codes 0, 32, 63 | at most 60 fs | 45.7 to 58.9 fs, worst at slow_cold | extracted core | met |
 | Power at typical | at most 12 mW | 9.01 mW | extracted core | met |
-| Model delay against transistors, every code | within 20 fs | 13.0 fs (typical), 7.6 fs (fast_hot), 37.1 fs (slow_cold) | model against extracted core | open at slow_cold |
+| Model delay against transistors, every code | within 20 fs | 7.7 fs (typical), 3.0 fs (fast_hot), 9.2 fs (slow_cold) | model against extracted core, `signoff sim` after the sweep's change | met |
 | Detector bench, failed checks | 0 | 0, with 7 listed misses | RTL and model | met |
 | Detector reset test in Icarus, unknown output bits | 0 | 0 | RTL | met |
 | Detector flow: routing violations | 0 | 0 | stock OpenROAD flow | met |
@@ -106,13 +108,11 @@ rtl/skew_detector.sv runs on a 125 MHz clock. On each clock it takes a triplet o
 
 ## Real-number model
 
-model/ holds one SystemVerilog module a file. ti_channel holds the input tone through a first-order bandwidth with its gain and offset at its sampling instant. delay_line delays both edges of its clock by t_fixed + t_starved / (1 + g ln^2(1 + exp((vctrl - V_T)/s))), with vctrl = v_low + code v_step from the DAC's taps, the starved edge's charge over the fixed and trimmed devices' current. sub_adc quantizes to 8 bits with Gaussian noise from a fixed seed: 0.5 LSB rms of its own and the front end's noise from benches/noise.sp, which is an estimate from .noise of one follower behind its sampling capacitor. skew_loop wires two channels, two delay lines and two sub-ADCs to the detector RTL, starts at code 32 and prints the code after every update.
+model/ holds one SystemVerilog module a file. ti_channel holds the input tone through a first-order bandwidth with its gain and offset at its sampling instant. delay_line delays both edges of its clock by t_fixed + t_starved / (1 + k G(vctrl)), with vctrl = v_low + code v_step from the DAC's taps. The starved edge goes as 1 / (G_S + G_W), the fixed and the trimmed tail conductances, and G(vctrl) = 2 n U_T ln(1 + exp((vctrl - V_T) / (2 n U_T))) is the trimmed device's conductance over its beta: vctrl - V_T in strong inversion and exponential below it. k is that beta over G_S, V_T includes the tail's own voltage during the edge, U_T is kT/q at the corner's temperature, and the slope factor n is held at 1.3, from an EKV fit of the trimmed device's DC conductance. sub_adc quantizes to 8 bits with Gaussian noise from a fixed seed: 0.5 LSB rms of its own and the front end's noise from benches/noise.sp, which is an estimate from .noise of one follower behind its sampling capacitor. skew_loop wires two channels, two delay lines and two sub-ADCs to the detector RTL, starts at code 32 and prints the code after every update.
 
 The image bench fits the model at each corner and draw. The delay line comes from DAC B's vctrl at every code and the delay cell at twelve control voltages over their span. Each channel's gain, offset and skew come from a 96-sample whole-circuit run at codes 32 and 32, fitted with the tone's harmonics up to the fifth so that a record with no whole number of periods serves. Each channel's bandwidth comes from the phase by which its Cs lags the input pins while its switch is on, and it only splits the fitted phase between bandwidth and instant, so the model's phase difference at the tone is the measured one.
 
 ## Known limits
-
-The model's delay line misses the transistors' by up to 37.2 fs at slow_cold against the specification's 20 fs, while it holds 13.1 fs at typical and 8.0 fs at fast_hot (``vdl_model`` bench, extracted core). The five-parameter starved-edge equation leaves 26.6 fs at its own fitting points at slow_cold, where the sweep's 10 ps time step also moves single delays by tens of femtoseconds: on a 5 ps step the same fit came within 17.1 fs over codes 33 to 63, at twice the sweep's time. The row stays open after four recorded attempts (doc/failures.rst).
 
 The detector's bench lists seven of its thirteen cases as misses, each printed with its reason: the loop's decision noise of about 300 fs lets the code wander up to three codes from the zero-skew code, its mean settles 1.2 to 1.5 codes low for channel B late by 1 and 1.5 ps, and without noise the coherent tone's quantization leaves dead bands several codes wide. The loop's code after its last update is used as it stands, and `make records` shows its wander over 512 updates.
 
@@ -146,7 +146,7 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 | function | deck and post script | one 256-sample run of 488.28125 MHz at 0.5 Vppd, nominal devices, both codes 32: sndr_db, image_dbc, fs2_dbc, sfdr_a_dbc, sfdr_b_dbc, skew_ps, gain_mismatch_pct, offset_difference_mv, and the residual of each channel's sine fit over the first and the last quarter of the record |
 | image | command (benches/image.py) | for each corner and mismatch draw: DAC B's vctrl at every code, the delay cell at twelve control voltages (sweep deck) and the front end's noise (benches/noise.sp); a 96-sample whole-circuit run at codes 32 and 32 that gives each channel's gain, offset, bandwidth and skew; the model's loop from code 32 for 128 updates of 4096 triplets with the detector RTL in Icarus; and a 256-sample whole-circuit run at the loop's last code: image_dbc, sfdr_a_dbc, sfdr_b_dbc, sndr_db, fs2_dbc, skew_before_ps, skew_after_ps (the residual skew), gain_mismatch_pct, offset_difference_mv, noise_lsb, the residual quarters and code |
 | vdl | command (benches/vdl.py) | DAC B's vctrl at every code from its operating point, then the sweep deck (benches/delay_sweep.sp) at those voltages: range_ps, step_min_fs, step_max_fs, and the smallest nonoverlap_ps, track_a_ps and track_b_ps at codes 0 and 63 |
-| vdl_model | command (benches/vdl_model.py) | the sweep deck at twelve control voltages and at every code's vctrl in one sweep; the model's delay line fitted to the twelve and run in Icarus at every code: error_max_fs, error_worst_code, the fit's own error and the fitted parameters |
+| vdl_model | command (benches/vdl_model.py) | the sweep deck at twelve control voltages and at every code's vctrl in one falling sweep; the model's delay line fitted to the twelve and run in Icarus at every code: error_max_fs, error_worst_code, the fit's own error and the fitted parameters |
 | detector | command (benches/detector.py), no corner | the detector RTL around the model in Icarus, over the cases in tests/cases/detector.txt, and the reset test (benches/detector_reset.sv): failures, listed_misses, unknown_outputs |
 | flow | command (flow/flow.py), no corner | the detector through the stock OpenROAD flow at 125 MHz, then one timing session a corner on the routed design with its extracted parasitics and a 5% derate: route_violations, setup and hold slack at the slow and fast corners |
 | skew | deck | the skew of channel B against A from held ramps, with A at code 32 and B at code_b (32, or 63 for the trim_reach row): skew_ps |
@@ -156,7 +156,7 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 | power | deck | average vdd current over four whole clock periods with a full-scale tone: power_mw |
 | headroom | deck | DC transfer of one follower side from 0.175 to 0.425 V: vds_min_v (the current source's smallest source-drain voltage), current_drop_pct, gain_error_pct |
 
-The sweep deck times channel B from what its held samples see rather than from a gate crossing, once every clock period in one transient. In every period a differential ramp of 0.75 V/ns a side crosses the common mode near B's sampling edge, and the difference on B's Cs is read as B's gate falls through the common mode, where the switch is off and the follower has not yet pulled the held node after it. The instant is the ramp's crossing plus that difference over the held slope, which a period with 10 mV added to the input calibrates at each corner. The delay runs from the clkn crossing at vdd/2 to that instant, so it includes the whole clock path. vctrl_b steps from one level to the next as clkn rises, a nanosecond before the sample, through 100 ohm and a copy of DAC B's 1.54 pF decoupling capacitor, and each level is DAC B's own vctrl at a code from its operating point, so the tree's order is in every sweep. Each run starts with two periods of warm-up, the two calibration periods and a lead-in at its first level, and stays under 100 ns (see doc/failures.rst). The skew deck does the same for both channels with a ramp that repeats every nanosecond, rising in one run and falling in another so that the channels' offsets cancel, and times each channel on its fifth sample. The non-overlap runs from the opening gate falling through 0.425 V plus vdd/2 to the closing gate rising through 0.175 V plus vdd/2, because near Nyquist the closing switch's lower terminal holds the opposite full-scale sample. Track time runs from a gate's rise to its fall through 0.3 V plus vdd/2.
+The sweep deck times channel B from what its held samples see rather than from a gate crossing, once every clock period in one transient. In every period a differential ramp of 0.75 V/ns a side crosses the common mode near B's sampling edge, and the difference on B's Cs is read as B's gate falls through the common mode, where the switch is off and the follower has not yet pulled the held node after it. The instant is the ramp's crossing plus that difference over the held slope, which two periods with 10 mV added to the input calibrate at each corner. The delay runs from the clkn crossing at vdd/2 to that instant, so it includes the whole clock path. latskew/sweep.py reads every crossing and held value from a quintic through the six samples around it, because a straight line between the 10 ps samples moved the delays with the place of the steps. vctrl_b moves to each level while the ramp returns in the period before, 1.3 ns ahead of the starved edge, through 100 ohm and a copy of DAC B's 1.54 pF decoupling capacitor, and each level is DAC B's own vctrl at a code from its operating point, so the tree's order is in every sweep. Each held sample overshoots by about 3% of its step from the sample before (slow_cold), through the follower and the sub-ADC input. A run therefore starts with three periods of warm-up, the base period, the two offset periods, two more at the calibration level and two lead-ins at its first level, and the first lead-in measures the overshoot that is taken out of every level. The skew deck does the same for both channels with a ramp that repeats every nanosecond, rising in one run and falling in another so that the channels' offsets cancel, and times each channel on its fifth sample. The non-overlap runs from the opening gate falling through 0.425 V plus vdd/2 to the closing gate rising through 0.175 V plus vdd/2, because near Nyquist the closing switch's lower terminal holds the opposite full-scale sample. Track time runs from a gate's rise to its fall through 0.3 V plus vdd/2.
 
 The jitter figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. It is the rms noise at the delay cell output with the input held at the trip point, over the slew of the starved edge at the same level.
 
@@ -164,7 +164,7 @@ Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` dra
 
 ## Simulation settings and time
 
-Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The sweep and skew decks run at a 10 ps maximum step, because at 20 ps their held differences moved by about a millivolt.
+Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The sweep and skew decks run at a 10 ps maximum step, because at 20 ps their held differences moved by about a millivolt. Halving the sweep's step to 5 ps moves every delay by about 210 fs, the integration error of the clock path's edges, but the steps between codes by at most 1 fs (doc/failures.rst). Every figure of the sweep is a difference between codes, and a 5 ps step would take 1.7 times the CPU time.
 
 A run's time follows its transistor count. With the extracted core the front end has 811 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 74 schematic instances become 326 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck runs one clock period a level after a single operating point, about 5 core-minutes for the 64 codes of a corner, where a run from each code's operating point took about 10 s a code. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
 

@@ -75,11 +75,12 @@ let nonoverlap_ps = 0
 let track_a_ps = 0
 let track_b_ps = 0
 
-* Run on a 10 ps maximum step
-* Halving it moves every delay by about 210 fs alike, but the steps between codes by 1 fs at most.
-* latskew/sweep.py reads each instant from a quintic through the samples around its crossing,
+* Run on a 5 ps maximum step
+* The sharp edges after the starved one let the simulator's own step choice flip by about 1 ps
+* against B's edge at a few levels, and on a 10 ps step that moved single delays by up to 80 fs and
+* gave a negative step at fast devices, 1.26 V and 0 C. latskew/sweep.py reads each instant from a quintic through the samples around its crossing,
 * because a straight line between samples moved the delays by up to 100 fs with the steps' place.
-tran 10p @STOP@
+tran 5p @STOP@
 let half = v(vdd)[0]/2
 print half
 

@@ -75,12 +75,13 @@ let nonoverlap_ps = 0
 let track_a_ps = 0
 let track_b_ps = 0
 
-* Run on a 5 ps maximum step
-* The sharp edges after the starved one let the simulator's own step choice flip by about 1 ps
-* against B's edge at a few levels, and on a 10 ps step that moved single delays by up to 80 fs and
-* gave a negative step at fast devices, 1.26 V and 0 C. latskew/sweep.py reads each instant from a quintic through the samples around its crossing,
-* because a straight line between samples moved the delays by up to 100 fs with the steps' place.
-tran 5p @STOP@
+* Run on the step that the caller gives
+* The vdl and vdl_model benches take 5 ps. On a 10 ps step the simulator's own choice of steps
+* slid by about 1 ps against B's edge at a few levels, which moved single delays by up to 80 fs and
+* gave a negative step at fast devices, 1.26 V and 0 C. latskew/sweep.py reads each instant from a
+* quintic through the samples around its crossing, because a straight line between samples moved
+* the delays by up to 100 fs with the steps' place.
+tran @STEP@ @STOP@
 let half = v(vdd)[0]/2
 print half
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from latskew.held import COLUMNS, FREQUENCY, PRINTED, figures, samples  # noqa: E402
 from latskew.model import cell_levels, channel_model, fit_cell, fit_taps, front_end_noise, loop_parameters, run_loop  # noqa: E402
 from latskew.simulation import simulate  # noqa: E402
-from latskew.sweep import sweep  # noqa: E402
+from latskew.sweep import COARSE_STEP, sweep  # noqa: E402
 from latskew.waveform import read_wrdata  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -45,7 +45,9 @@ def main():
     taps = tap_voltages(folder, TAG)
     string = fit_taps(taps)
     levels = cell_levels(taps)
-    cell = fit_cell(levels, sweep(levels, taps[MIDDLE], folder / "cell", tag=TAG)[0])
+    # The coarser step serves here: its scatter of a few tens of femtoseconds at single levels
+    # hardly moves a smooth equation fitted to twelve of them
+    cell = fit_cell(levels, sweep(levels, taps[MIDDLE], folder / "cell", tag=TAG, step=COARSE_STEP)[0])
     noise_v = front_end_noise((simulate("noise.sp", folder / "noise", tag=TAG) / "run.log").read_text(errors="replace"))
 
     # Fit each channel to a shorter whole-circuit run at codes 32 and 32

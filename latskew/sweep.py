@@ -21,6 +21,8 @@ CROSSING = 1.34e-9
 CALIBRATION_V = 0.01
 GATE_LEVEL = 0.3
 WAVE = ("clock", "gate", "difference")
+FINE_STEP = "5p"
+COARSE_STEP = "10p"
 
 
 def pwl(points):
@@ -33,7 +35,7 @@ def schedule(levels, calibration):
     return [calibration] * (OFFSET + 2) + [levels[0]] * 2 + list(levels) + [levels[-1]]
 
 
-def deck_lines(levels, calibration, edges):
+def deck_lines(levels, calibration, edges, step=FINE_STEP):
     """Replacements of the sweep deck's placeholders for a list of levels, edges given as indices into it."""
     periods = schedule(levels, calibration)
 
@@ -54,6 +56,7 @@ def deck_lines(levels, calibration, edges):
         "@OFFSET_P@": pwl([(time, CALIBRATION_V / 2 * value) for time, value in shape]),
         "@OFFSET_N@": pwl([(time, -CALIBRATION_V / 2 * value) for time, value in shape]),
         "@EDGES@": " ".join(str(FIRST + index) for index in edges),
+        "@STEP@": step,
         "@STOP@": f"{len(periods) * PERIOD * 1e9 + 0.1:.4g}n",
     }
 
@@ -193,12 +196,12 @@ def read_run(folder, count):
     return period_delays(wave, half, count)
 
 
-def sweep(levels, calibration, folder, edges=(), tag="sweep"):
+def sweep(levels, calibration, folder, edges=(), tag="sweep", step=FINE_STEP):
     """Channel B's delay at each level in one run, with the run's log for the edge prints."""
     levels = list(levels)
     if not levels or any(not 0 <= edge < len(levels) for edge in edges):
         raise ValueError("need at least one level, and edges among the levels")
-    run = simulate("delay_sweep.sp", folder, tag=tag, replace=deck_lines(levels, calibration, edges))
+    run = simulate("delay_sweep.sp", folder, tag=tag, replace=deck_lines(levels, calibration, edges, step))
     return read_run(run, len(levels)), (run / "run.log").read_text(errors="replace")
 
 

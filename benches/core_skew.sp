@@ -18,9 +18,9 @@ RCKP ckp clkp 50
 RCKN ckn clkn 50
 
 * both delay lines from one control voltage
-* The level is the DAC's at code 32, 0.18 vdd plus 32 of 63 steps over 0.3 vdd. The resistors and
+* The level is the DAC's at code 32, 0.18 vdd plus 32 of 63 steps over 0.32 vdd. The resistors and
 * capacitors stand for the DAC tree's output resistance and its decoupling capacitor.
-VCTRL vc 0 {(0.18+0.3*32/63)*vdd}
+VCTRL vc 0 {(0.18+0.32*32/63)*vdd}
 RCA vc vctrl_a 50k
 RCB vc vctrl_b 50k
 XCDA vctrl_a 0 cap_cmim w=32u l=32u

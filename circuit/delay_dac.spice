@@ -1,74 +1,74 @@
 * Delay-line DAC
 .subckt delay_dac code5 code4 code3 code2 code1 code0 vctrl vdd vss
-+ params: lbot=15.6u ltop=45.3u
++ params: lbot=14.6u ltop=40.8u
 
 * bias the string
 XRBOT tap0 vss vss rppd w=1u l={lbot} ; puts code 0 at 0.18 vdd, near the trimmed NMOS's threshold at every corner
-XRU1 tap0 tap1 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU2 tap1 tap2 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU3 tap2 tap3 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU4 tap3 tap4 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU5 tap4 tap5 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU6 tap5 tap6 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU7 tap6 tap7 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU8 tap7 tap8 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU9 tap8 tap9 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU10 tap9 tap10 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU11 tap10 tap11 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU12 tap11 tap12 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU13 tap12 tap13 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU14 tap13 tap14 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU15 tap14 tap15 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU16 tap15 tap16 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU17 tap16 tap17 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU18 tap17 tap18 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU19 tap18 tap19 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU20 tap19 tap20 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU21 tap20 tap21 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU22 tap21 tap22 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU23 tap22 tap23 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU24 tap23 tap24 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU25 tap24 tap25 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU26 tap25 tap26 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU27 tap26 tap27 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU28 tap27 tap28 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU29 tap28 tap29 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU30 tap29 tap30 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU31 tap30 tap31 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU32 tap31 tap32 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU33 tap32 tap33 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU34 tap33 tap34 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU35 tap34 tap35 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU36 tap35 tap36 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU37 tap36 tap37 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU38 tap37 tap38 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU39 tap38 tap39 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU40 tap39 tap40 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU41 tap40 tap41 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU42 tap41 tap42 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU43 tap42 tap43 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU44 tap43 tap44 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU45 tap44 tap45 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU46 tap45 tap46 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU47 tap46 tap47 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU48 tap47 tap48 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU49 tap48 tap49 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU50 tap49 tap50 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU51 tap50 tap51 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU52 tap51 tap52 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU53 tap52 tap53 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU54 tap53 tap54 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU55 tap54 tap55 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU56 tap55 tap56 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU57 tap56 tap57 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU58 tap57 tap58 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU59 tap58 tap59 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU60 tap59 tap60 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU61 tap60 tap61 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU62 tap61 tap62 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU63 tap62 tap63 vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRU64 tap63 top vss rppd w=4u l=1.41u ; 109 ohm, 5.7 mV step at 52 uA
-XRTOP top vdd vss rppd w=1u l={ltop} ; puts code 63 at 0.48 vdd, 0.3 vdd above code 0
+XRU1 tap0 tap1 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU2 tap1 tap2 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU3 tap2 tap3 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU4 tap3 tap4 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU5 tap4 tap5 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU6 tap5 tap6 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU7 tap6 tap7 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU8 tap7 tap8 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU9 tap8 tap9 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU10 tap9 tap10 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU11 tap10 tap11 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU12 tap11 tap12 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU13 tap12 tap13 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU14 tap13 tap14 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU15 tap14 tap15 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU16 tap15 tap16 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU17 tap16 tap17 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU18 tap17 tap18 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU19 tap18 tap19 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU20 tap19 tap20 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU21 tap20 tap21 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU22 tap21 tap22 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU23 tap22 tap23 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU24 tap23 tap24 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU25 tap24 tap25 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU26 tap25 tap26 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU27 tap26 tap27 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU28 tap27 tap28 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU29 tap28 tap29 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU30 tap29 tap30 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU31 tap30 tap31 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU32 tap31 tap32 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU33 tap32 tap33 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU34 tap33 tap34 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU35 tap34 tap35 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU36 tap35 tap36 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU37 tap36 tap37 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU38 tap37 tap38 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU39 tap38 tap39 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU40 tap39 tap40 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU41 tap40 tap41 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU42 tap41 tap42 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU43 tap42 tap43 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU44 tap43 tap44 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU45 tap44 tap45 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU46 tap45 tap46 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU47 tap46 tap47 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU48 tap47 tap48 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU49 tap48 tap49 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU50 tap49 tap50 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU51 tap50 tap51 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU52 tap51 tap52 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU53 tap52 tap53 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU54 tap53 tap54 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU55 tap54 tap55 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU56 tap55 tap56 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU57 tap56 tap57 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU58 tap57 tap58 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU59 tap58 tap59 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU60 tap59 tap60 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU61 tap60 tap61 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU62 tap61 tap62 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU63 tap62 tap63 vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRU64 tap63 top vss rppd w=4u l=1.41u ; 109 ohm, 6.1 mV step at 56 uA
+XRTOP top vdd vss rppd w=1u l={ltop} ; puts code 63 at 0.50 vdd, 0.32 vdd above code 0
 
 * invert the code bits
 XMINVP0 code0_b code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; small, code bits are static
@@ -84,7 +84,7 @@ XMINVN4 code4_b code4 vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, code bits ar
 XMINVP5 code5_b code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; small, code bits are static
 XMINVN5 code5_b code5 vss vss sg13_lv_nmos w=0.15u l=0.13u ; small, code bits are static
 
-* Every tap lies below 0.61 V, so NMOS pass devices with their gates at vdd serve every branch.
+* Every tap lies below 0.63 V, so NMOS pass devices with their gates at vdd serve every branch.
 * select within tap pairs
 XM1_0 sel1_0 code0_b tap0 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold
 XM1_1 sel1_0 code0 tap1 vss sg13_lv_nmos w=1u l=0.13u ; on-resistance at most 37k at slow_cold

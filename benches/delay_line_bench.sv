@@ -3,13 +3,13 @@
 `timescale 1ns / 1fs
 
 module delay_line_bench #(
-    parameter real TAP_LOW_V = 0.4492,
-    parameter real TAP_STEP_V = 6.351e-3,
-    parameter real FIXED_S = 225.39e-12,
-    parameter real STARVED_S = 26.04e-12,
-    parameter real TRIM_PER_V = 1.6416,
-    parameter real THRESHOLD_V = 0.3250,
-    parameter real SLOPE_FACTOR = 1.3,
+    parameter real TAP_LOW_V = 0.21506,
+    parameter real TAP_STEP_V = 5.7418e-3,
+    parameter real FIXED_S = 278.18e-12,
+    parameter real STARVED_S = 18.67e-12,
+    parameter real TRIM_PER_V = 2.344,
+    parameter real THRESHOLD_V = 0.2544,
+    parameter real SLOPE_FACTOR = 1.22,
     parameter real THERMAL_V = 25.86e-3
 );
 

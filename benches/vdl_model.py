@@ -22,7 +22,7 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
     # Sweep B's delay down the cell's levels and the taps together, so that every level follows a near one
-    # Each sample keeps a little of the step before it, and the cell's levels alone lie 36 mV apart.
+    # Each sample keeps a little of the step before it, and the cell's levels alone lie 33 to 36 mV apart.
     taps = tap_voltages(folder, TAG)
     levels = cell_levels(taps)
     order = sorted([(level, "cell", index) for index, level in enumerate(levels)] +

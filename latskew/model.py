@@ -47,10 +47,29 @@ def thermal_voltage(temperature_c):
     return BOLTZMANN_OVER_CHARGE * (temperature_c + ZERO_CELSIUS)
 
 
+CHARGE_STEPS = 8
+
+
+def inversion_charge(drive):
+    """The normalized inversion charge q with 2 q + ln q = drive, the EKV charge relation.
+
+    Newton's method runs on ln q from a start above the root, where the relation is convex, so each
+    step falls monotonically onto it. model/delay_line.sv takes the same start and number of steps.
+    """
+    drive = np.asarray(drive, dtype=float)
+    log_charge = np.where(drive > 2.0, np.log(np.maximum(drive, 2.0) / 2.0), drive)
+    for _ in range(CHARGE_STEPS):
+        twice = 2.0 * np.exp(log_charge)
+        log_charge = log_charge - (twice + log_charge - drive) / (twice + 1.0)
+    return np.exp(log_charge)
+
+
 def trim_conductance(vctrl, threshold_v, slope_factor, thermal_v):
-    """The trimmed device's conductance over its beta, in volts: vctrl - V_T in strong inversion, exponential below."""
-    knee = 2.0 * slope_factor * thermal_v
-    return knee * np.logaddexp(0.0, (np.asarray(vctrl, dtype=float) - threshold_v) / knee)
+    """The trimmed device's conductance near zero drain voltage over its beta, in volts.
+
+    It is 2 n U_T q: vctrl - V_T in strong inversion and 2 n U_T exp((vctrl - V_T) / (n U_T)) in weak.
+    """
+    return 2.0 * slope_factor * thermal_v * inversion_charge((np.asarray(vctrl, dtype=float) - threshold_v) / (slope_factor * thermal_v))
 
 
 def cell_delay(vctrl, fixed_s, starved_s, trim_per_v, threshold_v, slope_factor, thermal_v):
@@ -65,10 +84,10 @@ def cell_delay(vctrl, fixed_s, starved_s, trim_per_v, threshold_v, slope_factor,
 CELL_NAMES = ("fixed_s", "starved_s", "trim_per_v", "threshold_v")
 CELL_BOUNDS = {"trim_per_v": (1e-3, 100.0), "threshold_v": (-0.5, 1.5)}
 
-# Slope factor of the sg13_lv NMOS at L 1 um, from an EKV fit of the tail devices alone at DC (1.27 to 1.44
-# over the three corners). It is held rather than fitted, because above the knee the delay cannot
-# tell it from the threshold and the trim, and a free fit ran it to its bound at fast_hot.
-SLOPE_FACTOR = 1.3
+# Slope factor of the sg13_lv NMOS at 144 um / 1 um, from the charge relation fitted to the trimmed
+# device's DC conductance at 2 mV from 0 to 0.65 V (1.217, 1.228 and 1.224 at slow_cold, typical and
+# fast_hot). It is held, because where the taps lie above the knee the delay cannot tell it from V_T and k.
+SLOPE_FACTOR = 1.22
 
 
 def fit_cell(vctrl, delays, temperature_c=None):
@@ -101,11 +120,12 @@ def fit_cell(vctrl, delays, temperature_c=None):
         return (cell_delay(vctrl, fixed * 1e-12, starved * 1e-12, trim, threshold, SLOPE_FACTOR, thermal_v) - delays) * 1e12
 
     best = None
-    for threshold in np.linspace(vctrl.min() - 0.4, vctrl.min(), 5):
-        start = (delays.min() * 1e12 - span, 3.0 * span, 2.0, threshold)
-        found = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=20000, xtol=1e-14, ftol=1e-14)
-        if found.success and (best is None or found.cost < best.cost):
-            best = found
+    for threshold in np.linspace(vctrl.min() - 0.3, vctrl.max(), 8):
+        for trim in (0.5, 2.0, 8.0):
+            start = (delays.min() * 1e12 - span, 3.0 * span, trim, threshold)
+            found = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=20000, xtol=1e-14, ftol=1e-14)
+            if found.success and (best is None or found.cost < best.cost):
+                best = found
     if best is None:
         raise ValueError("the delay fit did not converge from any start")
     fixed, starved, trim, threshold = best.x

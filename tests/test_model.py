@@ -8,12 +8,14 @@ import pytest
 from latskew.sinefit import fit_sine
 
 from latskew.model import (CELL_NAMES, SLOPE_FACTOR, bandwidth_from_track, cell_delay, channel_model, delay_model, fit_cell, fit_taps,
-                           front_end_noise, late_track, loop_parameters, run_loop, thermal_voltage, trim_conductance)
+                           front_end_noise, inversion_charge, late_track, loop_parameters, run_loop, thermal_voltage,
+                           trim_conductance)
 
 FREQUENCY = 488.28125e6
 COLD = 0.0
-CELL = {"fixed_s": 270e-12, "starved_s": 30e-12, "trim_per_v": 1.8, "threshold_v": 0.37, "slope_factor": SLOPE_FACTOR,
+CELL = {"fixed_s": 322e-12, "starved_s": 25e-12, "trim_per_v": 2.1, "threshold_v": 0.32, "slope_factor": SLOPE_FACTOR,
         "thermal_v": thermal_voltage(COLD)}
+LEVELS = np.linspace(0.195, 0.556, 12)
 
 
 def test_taps_on_a_line_and_off_it():
@@ -46,25 +48,45 @@ def test_thermal_voltage_at_known_temperatures():
             thermal_voltage(wrong)
 
 
+def test_inversion_charge_solves_its_relation():
+    for charge in (1e-6, 0.5, 1.0, 3.0, 40.0):
+        assert inversion_charge(2 * charge + math.log(charge)) == pytest.approx(charge, rel=1e-12)
+    drives = np.linspace(-40.0, 80.0, 241)
+    charges = inversion_charge(drives)
+    assert np.max(np.abs(2 * charges + np.log(charges) - drives)) < 1e-12
+
+
 def test_trim_conductance_in_strong_and_weak_inversion():
     thermal = thermal_voltage(COLD)
-    knee = 2 * 1.3 * thermal
-    assert trim_conductance(0.70, 0.35, 1.3, thermal) == pytest.approx(0.35, rel=1e-3)
-    assert trim_conductance(0.35 - 0.5, 0.35, 1.3, thermal) == pytest.approx(knee * math.exp(-0.5 / knee), rel=1e-3)
-    assert trim_conductance(0.35, 0.35, 1.3, thermal) == pytest.approx(knee * math.log(2))
+    slope = SLOPE_FACTOR * thermal
+
+    # Weak inversion: exponential with a slope of n U_T, not twice that
+    weak = trim_conductance(np.array([0.0, 0.1]), 0.35, SLOPE_FACTOR, thermal)
+    assert weak[0] == pytest.approx(2 * slope * math.exp(-0.35 / slope), rel=1e-3)
+    assert math.log(weak[1] / weak[0]) == pytest.approx(0.1 / slope, rel=1e-3)
+
+    # Strong inversion: vctrl - V_T less n U_T ln q, so a unit slope far above the threshold
+    strong = trim_conductance(np.array([1.3, 1.4]), 0.35, SLOPE_FACTOR, thermal)
+    assert strong[0] == pytest.approx(0.95 - slope * math.log(strong[0] / (2 * slope)), rel=1e-9)
+    assert (strong[1] - strong[0]) / 0.1 == pytest.approx(1.0, abs=0.05)
+    assert trim_conductance(0.35 + 2 * slope, 0.35, SLOPE_FACTOR, thermal) == pytest.approx(2 * slope)
 
 
 def test_cell_fit_recovers_known_parameters():
-    vctrl = np.linspace(0.418, 0.816, 12)
-    found = fit_cell(vctrl, cell_delay(vctrl, **CELL), COLD)
-    assert found["fit_error_s"] < 0.01e-15
-    assert found["thermal_v"] == pytest.approx(CELL["thermal_v"])
-    for name in CELL_NAMES:
-        assert found[name] == pytest.approx(CELL[name], rel=1e-3), name
+    # A knee inside the span at 0 C, and a span wholly above the threshold at 100 C
+    hot = {"fixed_s": 247e-12, "starved_s": 20e-12, "trim_per_v": 2.3, "threshold_v": 0.08, "slope_factor": SLOPE_FACTOR,
+           "thermal_v": thermal_voltage(100.0)}
+    for cell, vctrl, temperature in ((CELL, LEVELS, COLD), (hot, np.linspace(0.216, 0.614, 12), 100.0)):
+        print(f"fitting a cell with its threshold at {cell['threshold_v']} V")
+        found = fit_cell(vctrl, cell_delay(vctrl, **cell), temperature)
+        assert found["fit_error_s"] < 0.01e-15
+        assert found["thermal_v"] == pytest.approx(cell["thermal_v"])
+        for name in CELL_NAMES:
+            assert found[name] == pytest.approx(cell[name], rel=1e-3), name
 
 
 def test_cell_fit_reads_the_knee_at_its_own_temperature():
-    vctrl = np.linspace(0.418, 0.816, 12)
+    vctrl = LEVELS
     hot = {**CELL, "thermal_v": thermal_voltage(100.0)}
     found = fit_cell(vctrl, cell_delay(vctrl, **hot), 100.0)
     assert found["fit_error_s"] < 0.01e-15
@@ -72,12 +94,12 @@ def test_cell_fit_reads_the_knee_at_its_own_temperature():
         assert found[name] == pytest.approx(hot[name], rel=1e-3), name
 
     # Near the threshold the two temperatures' curves differ by far more than the fit's error
-    assert abs(cell_delay(0.40, **hot) - cell_delay(0.40, **CELL)) > 50e-15
+    assert abs(cell_delay(0.30, **hot) - cell_delay(0.30, **CELL)) > 50e-15
     assert fit_cell(vctrl, cell_delay(vctrl, **hot), COLD)["fit_error_s"] > 0.5e-15
 
 
 def test_cell_fit_takes_the_corner_temperature_or_fails(monkeypatch):
-    vctrl = np.linspace(0.418, 0.816, 12)
+    vctrl = LEVELS
     hot = {**CELL, "thermal_v": thermal_voltage(100.0)}
     monkeypatch.setenv("SIGNOFF_TEMP", "100")
     assert fit_cell(vctrl, cell_delay(vctrl, **hot))["thermal_v"] == pytest.approx(hot["thermal_v"])
@@ -91,7 +113,7 @@ def test_cell_fit_takes_the_corner_temperature_or_fails(monkeypatch):
 
 
 def test_cell_fit_takes_unequal_points_in_either_order():
-    vctrl = np.array([0.42, 0.45, 0.50, 0.52, 0.58, 0.61, 0.66, 0.70, 0.73, 0.78, 0.80, 0.82])
+    vctrl = np.array([0.195, 0.22, 0.27, 0.29, 0.33, 0.36, 0.41, 0.44, 0.47, 0.51, 0.53, 0.556])
     delays = cell_delay(vctrl, **CELL) + 1e-15 * np.array([1.0, -2.0, 0.5, 3.0, -1.0, 0.0, 2.0, -3.0, 1.5, -0.5, 2.5, -2.0])
     forward = fit_cell(vctrl, delays, COLD)
     backward = fit_cell(vctrl[::-1], delays[::-1], COLD)
@@ -104,13 +126,13 @@ def test_cell_fit_takes_unequal_points_in_either_order():
 
 
 def test_cell_delay_falls_with_vctrl():
-    delays = cell_delay(np.array([0.4, 0.6, 0.8]), **CELL)
+    delays = cell_delay(np.array([0.2, 0.4, 0.6]), **CELL)
     assert delays[0] > delays[1] > delays[2]
     assert delays[0] < CELL["fixed_s"] + CELL["starved_s"]
 
 
 def test_cell_fit_refuses_garbled_or_missing_input():
-    vctrl = np.linspace(0.418, 0.816, 12)
+    vctrl = LEVELS
     delays = cell_delay(vctrl, **CELL)
     bad = [(vctrl, delays[::-1], COLD), (vctrl[:5], delays[:5], COLD), (vctrl, delays[:11], COLD),
            (vctrl, np.where(np.arange(12) == 4, np.nan, delays), COLD), (np.full(12, 0.6), delays, COLD),
@@ -121,7 +143,7 @@ def test_cell_fit_refuses_garbled_or_missing_input():
 
 
 def test_delay_line_model_follows_the_fitted_equation(tmp_path):
-    fitted = {**CELL, "tap_low_v": 0.42817, "tap_step_v": 5.9955e-3}
+    fitted = {**CELL, "tap_low_v": 0.2048, "tap_step_v": 5.4181e-3}
     model = delay_model(fitted, tmp_path / "line")
     vctrl = fitted["tap_low_v"] + fitted["tap_step_v"] * np.arange(64)
     expected = cell_delay(vctrl, **CELL)

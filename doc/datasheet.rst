@@ -77,7 +77,7 @@ Operating conditions
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run at commit e918891 (``signoff run signoff/latskew.toml`` and ``signoff run signoff/ti_core.toml``). Transistor figures are from the extracted core with the other blocks as schematics, and the rows with two draws carry mismatch seeds 1 and 2. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives).
+Every figure comes from the clean-clone CI run at commit e918891 (``signoff run signoff/latskew.toml`` and ``signoff run signoff/ti_core.toml``). The delay cell and its DAC have since been redesigned (doc/failures.rst, the model's entry). The model's row and the detector bench's row come from ``signoff sim`` runs of the redesigned line, and the other rows are still those of the earlier line. Transistor figures are from the extracted core with the other blocks as schematics, and the rows with two draws carry mismatch seeds 1 and 2. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives).
 
 .. list-table::
    :header-rows: 1
@@ -162,17 +162,17 @@ Every figure comes from the clean-clone CI run at commit e918891 (``signoff run 
      - met
    * - Model delay against transistors, worst code (fs)
      - within 20
+     - 4.6
+     - 9.3
      - 7.7
-     - 9.2
-     - 3.0
-     - model against extracted core, ``signoff sim`` after the sweep's change
+     - model against extracted core, ``signoff sim`` of the redesigned line
      - met
    * - Detector bench, failed checks
      - 0
-     - 0 (7 listed misses)
+     - 0 (5 listed misses)
      -
      -
-     - RTL and model
+     - RTL and model, ``signoff sim`` with the redesigned line's defaults
      - met
    * - Detector reset test, unknown output bits
      - 0
@@ -239,9 +239,9 @@ doc/model_records.txt holds the records behind the last two plots (``make record
 Model
 -----
 
-The real-number model in model/ carries the channels, the delay lines, the sub-ADCs and the detector RTL itself. Its parameters come from block simulations at each corner. The delay line takes DAC B's vctrl at every code (the codes lie on a line to within about 1 uV at every corner) and the delay cell's edge against vctrl at twelve control voltages, fitted with delay = t_fixed + t_starved / (1 + k G(vctrl)), where G(vctrl) = 2 n U_T ln(1 + exp((vctrl - V_T) / (2 n U_T))). The starved edge goes as 1 / (G_S + G_W), the fixed and trimmed tail conductances, G is the trimmed device's conductance over its beta and k that beta over G_S. V_T includes the tail's own voltage during the edge, U_T is kT/q at the corner's temperature, and the slope factor n is held at 1.3, which an EKV fit of the trimmed device's DC conductance gives at every corner (1.27 to 1.44). Each channel's gain, offset, bandwidth and sampling instant come from a 96-sample whole-circuit run at codes 32 and 32. The sub-ADC adds 0.5 LSB rms of its own noise and the front end's output noise, which is an estimate from .noise of one follower behind its sampling capacitor (about 150 uV a side at typical). Its full scale is 5% above the held full scale, so a full-scale tone does not clip.
+The real-number model in model/ carries the channels, the delay lines, the sub-ADCs and the detector RTL itself. Its parameters come from block simulations at each corner. The delay line takes DAC B's vctrl at every code (the codes lie on a line to within about 1 uV at every corner) and the delay cell's edge against vctrl at twelve control voltages, fitted with delay = t_fixed + t_starved / (1 + k G(vctrl)), where G(vctrl) = 2 n U_T q and the inversion charge q solves 2 q + ln q = (vctrl - V_T) / (n U_T). The starved edge goes as 1 / (G_S + G_W), the fixed and trimmed tail conductances, G is the trimmed device's conductance near zero drain voltage over its beta and k that beta over G_S. G is close to vctrl - V_T in strong inversion and to 2 n U_T exp((vctrl - V_T) / (n U_T)) in weak inversion, where the low codes lie at slow_cold. V_T is the trimmed device's threshold as the starved edge sees it, U_T is kT/q at the corner's temperature, and the slope factor n is held at 1.22, which a fit of the same relation to the trimmed device's DC conductance gives at every corner (1.217 to 1.228). Each channel's gain, offset, bandwidth and sampling instant come from a 96-sample whole-circuit run at codes 32 and 32. The sub-ADC adds 0.5 LSB rms of its own noise and the front end's output noise, which is an estimate from .noise of one follower behind its sampling capacitor (about 150 uV a side at typical). Its full scale is 5% above the held full scale, so a full-scale tone does not clip.
 
-The fitted delay lines of the ``vdl_model`` bench (``signoff sim`` at each corner, extracted core):
+The fitted delay lines of the redesigned cell from the ``vdl_model`` bench (``signoff sim`` at each corner, extracted core, 5 ps sweep step):
 
 .. list-table::
    :header-rows: 1
@@ -251,40 +251,40 @@ The fitted delay lines of the ``vdl_model`` bench (``signoff sim`` at each corne
      - slow_cold
      - fast_hot
    * - v_low (V)
-     - 0.4492
-     - 0.4282
-     - 0.4712
+     - 0.2151
+     - 0.2048
+     - 0.2257
    * - v_step (mV)
-     - 6.351
-     - 5.996
-     - 6.682
+     - 5.742
+     - 5.418
+     - 6.041
    * - t_fixed (ps)
-     - 226.44
-     - 270.96
-     - 202.65
+     - 278.18
+     - 322.75
+     - 246.95
    * - t_starved (ps)
-     - 25.18
-     - 30.34
-     - 24.72
+     - 18.67
+     - 25.05
+     - 20.23
    * - k (1/V)
-     - 1.783
-     - 1.793
-     - 1.655
+     - 2.344
+     - 2.093
+     - 2.344
    * - V_T (V)
-     - 0.333
-     - 0.371
-     - 0.267
+     - 0.254
+     - 0.316
+     - 0.083
    * - U_T (mV)
-     - 25.86
+     - 25.87
      - 23.54
      - 32.16
    * - Fit error at its own points (fs)
-     - 7.6
-     - 9.3
-     - 3.0
+     - 3.3
+     - 7.9
+     - 7.0
    * - Worst code against the transistors (fs)
+     - 4.6
+     - 9.3
      - 7.7
-     - 9.2
-     - 3.0
 
-The delays are measured from the clkn crossing at vdd/2 to the instant that channel B's held samples see, in a sweep that times one clock period a level. The tail devices alone, run at DC with 0.1 V on the tail, follow the same G with n at 1.3 within 6% from 0.4 to 0.9 V, with a threshold of 0.39, 0.33 and 0.22 V and a beta over G_S of 1.42, 1.23 and 1.03 per volt at slow_cold, typical and fast_hot. The fitted thresholds lie within 45 mV of those, and k within a factor of 1.7. With n fitted as well, the delay asked for a knee one and a half to four times wider and ran n to its bound at fast_hot, so n is held. doc/failures.rst gives the attempts.
+The delays are measured from the clkn crossing at vdd/2 to the instant that channel B's held samples see, in a sweep that times one clock period a level. The trimmed device alone, run at DC with 2 mV on its drain, follows the same G with n at 1.22 within 2.3% from 0 to 0.65 V, with a threshold of 0.295, 0.235 and 0.143 V at slow_cold, typical and fast_hot. The fitted thresholds lie about 20 mV above those at slow_cold and typical and 60 mV below at fast_hot, where the tail's rise also draws charge through the inverted channel. Runs of the clock path alone, which match each control voltage's delay with a resistor in the trimmed device's place, give it thresholds of 0.305, 0.227 and 0.088 V as the edge sees it, and betas over G_S of 1.95, 1.76 and 1.47 per volt, within a factor of 1.6 of the fitted k. doc/failures.rst gives the attempts.

@@ -144,9 +144,25 @@ The model's delay line is the string's taps on a line and a starved edge fitted 
 
 1. The repaired sweep with the first equation gave 8.9 fs at slow_cold, with the threshold still at 0.18 V. At typical only the sweep of that run finished, and fast_hot was not run.
 2. The equation was rewritten from the cell. The fixed and trimmed tail devices degenerate the input device, so the starved part goes as 1 / (G_S + G_W), with G_W = beta 2 n U_T ln(1 + exp((vctrl - V_T) / (2 n U_T))) and U_T = kT/q at the corner's temperature. With t_fixed, t_starved, k = beta / G_S, V_T and n all fitted, it gave 0.6 fs at fast_hot, and scratch fits to the two sweeps of the first attempt left 2.7 fs at slow_cold and 1.7 fs at typical. But n came out at 1.9, 3.3 and 4.9 against a bound of 5, and k at 2.3 to 7.0 per volt, because above the knee the delay cannot tell n from V_T and k.
-3. n is now held at 1.3, from an EKV fit of the tail devices' DC conductance (1.27 to 1.44 over the corners), and the other four parameters are fitted. The worst code is 9.2 fs at slow_cold, 7.7 fs at typical and 3.0 fs at fast_hot. V_T comes out at 0.371, 0.333 and 0.267 V, within 45 mV of the trimmed device's own threshold in the same equation with 0.1 V on the tail, and k at 1.79, 1.78 and 1.66 per volt, within a factor of 1.7 of the device's beta over G_S.
+3. n was then held at 1.3, from an EKV fit of the tail devices' DC conductance (1.27 to 1.44 over the corners), and the other four parameters were fitted. The worst code was 9.2 fs at slow_cold, 7.7 fs at typical and 3.0 fs at fast_hot. V_T came out at 0.371, 0.333 and 0.267 V, within 45 mV of the trimmed device's own threshold in the same equation with 0.1 V on the tail, and k at 1.79, 1.78 and 1.66 per volt, within a factor of 1.7 of the device's beta over G_S.
 
-The equation is refitted at every run, so it follows a redrawn cell as long as the starved edge still goes as 1 / (G_S + G_W) of its tail.
+Those figures are of the earlier cell, whose taps ran from 0.375 vdd to 0.71 vdd and kept the trimmed device above its threshold. The redesigned cell has a 58 um / 0.2 um input device, a 116 um / 1 um fixed tail device, a 144 um / 1 um trimmed one and 65 fF of cap_cmim on the starved node, and the DAC's taps run from 0.18 vdd to 0.48 vdd (0.205 to 0.546 V at slow_cold). The trimmed device then runs from weak inversion at the low codes into strong inversion at the top. With the third attempt's equation the model missed by 85.5 fs at slow_cold on a 10 ps sweep step. On the 5 ps step it missed by 80.7 fs at slow_cold, 26.9 fs at typical and 6.7 fs at fast_hot, and at slow_cold it missed its own twelve levels by 94.9 fs, in a smooth error that swung from +64 to -81 fs over the codes.
+
+Each suspected cause was checked in scratch runs. One deck held channel B's clock path alone (clock receiver, the delay cell with a sense source in each tail branch, switch driver and both switches, schematic, 1 ps step, vctrl from an ideal source), and another the trimmed device alone at DC:
+
+- Tail voltage and the input device in series. With the trimmed device's gate at 0 V and a resistor of 0 to 50 mS beside it, the delay to the switch gate followed a + b / (1 + G / G_S) within 11 fs over its 9.8 ps span, while the tail's voltage at the output's crossing of vdd/2 fell from 0.102 to 0.057 V (slow_cold). G_S came out at 43.6, 45.0 and 39.2 mS at slow_cold, typical and fast_hot. Both effects are therefore taken up by t_fixed, t_starved and G_S.
+- Saturation of the trimmed device. At slow_cold, the resistor that gives the same delay as each control voltage matched the device's DC conductance at 12.5 mV within 4% from 0.29 V up, where the device carries enough of the tail's current to be read, and lay well above its current over a drain voltage of 50 to 100 mV. A fit with the EKV current at a fitted tail voltage drove that voltage to zero.
+- Knee and slope factor. Below its threshold the device's DC conductance rises by a factor of e every 28.7 mV at slow_cold (n of 1.22), but ln(1 + exp((vctrl - V_T) / (2 n U_T))) rises by e only every 61 mV, so the old G could not level off at the low codes. The EKV conductance from ln^2(1 + exp(u)), whose weak-inversion slope is right, still left 25.8 fs at slow_cold with n at 1.3 and asked for n of 1.12. The charge relation 2 q + ln q = (vctrl - V_T) / (n U_T), with G = 2 n U_T q, fits the device's DC conductance at 2 mV from 0 to 0.65 V within 2.3% at every corner with n held at 1.22, and a free n comes out at 1.217, 1.228 and 1.224.
+- Mobility. The ln^2 form fitted the DC conductance only with a negative mobility factor, so the misfit lies in the form of the knee, not in mobility degradation.
+
+The attempts on the redesigned cell:
+
+1. G from ln^2(1 + exp(u)) with n held at 1.3, in scratch fits to the 5 ps sweeps above: 25.8 fs at slow_cold, 5.3 fs at typical and 2.9 fs at fast_hot.
+2. G from the charge relation with n held at 1.22, and t_fixed, t_starved, k and V_T fitted (``vdl_model`` bench, extracted core): 9.3 fs at slow_cold, 4.6 fs at typical and 7.7 fs at fast_hot. V_T comes out at 0.316, 0.254 and 0.083 V and k at 2.09, 2.34 and 2.34 per volt, with no parameter on a bound.
+
+At slow_cold and typical V_T lies about 20 mV above the device's DC threshold in the same relation (0.295 and 0.235 V), where the tail's own voltage during the edge puts it. At fast_hot it lies 60 mV below (0.143 V). The whole range is in strong inversion there, and the tail's rise also draws charge through the inverted channel, which the DC conductance leaves out. Mapped to resistors as above, the clock path gives the trimmed device thresholds of 0.305, 0.227 and 0.088 V as the edge sees it, within 27 mV of the fitted ones, and betas over G_S of 1.95, 1.76 and 1.47 per volt. The fitted k lies within a factor of 1.6 of those. Note that with DAC B's 1.54 pF through 100 ohm on the gate instead of an ideal source, the tail's rise lifts vctrl by 3 to 15 mV at slow_cold and 19 to 25 mV at fast_hot by the output's crossing. The model leaves that to the fit.
+
+The equation is refitted at every run. It follows a redrawn cell as long as the starved edge goes as 1 / (G_S + G_W) and the trimmed device's conductance follows the charge relation with n near 1.22.
 
 Detector timing at the slow corner
 ----------------------------------
@@ -156,7 +172,7 @@ The first detector formed both products, subtracted them and accumulated the res
 Detector cases that the loop misses
 -----------------------------------
 
-The model's loop does not hold every code within two of the zero-skew code, because each decision carries about 300 fs of noise and a step is about 115 fs at typical, so the code wanders by up to three codes. Without noise the coherent tone's quantization leaves dead bands of several codes where the sum is exactly zero. Over its last 16 updates the code averages 1.2 to 1.5 codes below the zero-skew code for channel B late by 1 and 1.5 ps (``detector`` bench). These cases stay in tests/cases/detector.txt as listed misses with their reasons. The sub-ADC model first spanned exactly the held full scale, so the positive peak clipped at code 127 and the loop sat a further code low. It now spans 5% more.
+The model's loop does not hold every code within two of the zero-skew code, because each decision carries about 300 fs of noise and a step is about 115 fs at typical, so the code wanders by up to three codes. Without noise the coherent tone's quantization leaves dead bands of several codes where the sum is exactly zero. With the earlier delay line's model the code averaged 1.2 to 1.5 codes below the zero-skew code over its last 16 updates for channel B late by 1 and 1.5 ps. With the redesigned line's typical fit as the model's defaults, those means lie within 0.05 codes and the two cases pass (``detector`` bench). The other cases stay in tests/cases/detector.txt as listed misses with their reasons. The sub-ADC model first spanned exactly the held full scale, so the positive peak clipped at code 127 and the loop sat a further code low. It now spans 5% more.
 
 Jitter at a crossed corner (open)
 ---------------------------------

@@ -18,7 +18,7 @@ iref -> bias -> vbp (four follower current sources)
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit e918891): `signoff run signoff/latskew.toml` at the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws, and `signoff run signoff/ti_core.toml`. In every transistor run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads and the kit's junction areas. Sign-off's own table calls these rows "met on the schematic" because of those blocks. The model's figures come from the real-number model in Icarus, and the detector's from its RTL.
 
-The sweep deck changed after that run (doc/failures.rst, "Sweep delays that moved with the time step"), so the model row comes from `signoff sim` of the ``vdl_model`` bench at each corner on the same extracted core. The ``vdl`` rows move by a few femtoseconds with it: a `signoff sim` of the ``vdl`` bench at slow_cold gives a range of 9.59 ps and steps of 102.4 to 189.3 fs.
+The sweep deck changed after that run (doc/failures.rst, "Sweep delays that moved with the time step"), and the delay cell and its DAC's taps were then redesigned (doc/failures.rst, "Model delay at slow_cold"). The model row therefore comes from `signoff sim` of the ``vdl_model`` bench at each corner on the redesigned line's extracted core with a 5 ps sweep step, and the detector row from `signoff sim` of the ``detector`` bench with the redesigned line's typical fit as the model's defaults. The other rows of the delay line are still those of the earlier line. The ``vdl`` rows move by a few femtoseconds with it: a `signoff sim` of the ``vdl`` bench at slow_cold gives a range of 9.59 ps and steps of 102.4 to 189.3 fs.
 
 | Row | Limit | Result | From | Status |
 |---|---|---|---|---|
@@ -32,8 +32,8 @@ The sweep deck changed after that run (doc/failures.rst, "Sweep delays that move
 | Largest delay step | at most 300 fs | 189.3 fs (slow_cold) | extracted core | met |
 | Delay-line jitter, estimate from .noise, codes 0, 32, 63 | at most 60 fs | 45.7 to 58.9 fs, worst at slow_cold | extracted core | met |
 | Power at typical | at most 12 mW | 9.01 mW | extracted core | met |
-| Model delay against transistors, every code | within 20 fs | 7.7 fs (typical), 3.0 fs (fast_hot), 9.2 fs (slow_cold) | model against extracted core, `signoff sim` after the sweep's change | met |
-| Detector bench, failed checks | 0 | 0, with 7 listed misses | RTL and model | met |
+| Model delay against transistors, every code | within 20 fs | 4.6 fs (typical), 7.7 fs (fast_hot), 9.3 fs (slow_cold) | model against extracted core, `signoff sim` of the redesigned line | met |
+| Detector bench, failed checks | 0 | 0, with 5 listed misses | RTL and model, `signoff sim` with the redesigned line's defaults | met |
 | Detector reset test in Icarus, unknown output bits | 0 | 0 | RTL | met |
 | Detector flow: routing violations | 0 | 0 | stock OpenROAD flow | met |
 | Detector flow: setup and hold slack, slow corner, 5% derate | at least 0 | 1.414 and 0.208 ns | routed detector | met |
@@ -108,13 +108,13 @@ rtl/skew_detector.sv runs on a 125 MHz clock. On each clock it takes a triplet o
 
 ## Real-number model
 
-model/ holds one SystemVerilog module a file. ti_channel holds the input tone through a first-order bandwidth with its gain and offset at its sampling instant. delay_line delays both edges of its clock by t_fixed + t_starved / (1 + k G(vctrl)), with vctrl = v_low + code v_step from the DAC's taps. The starved edge goes as 1 / (G_S + G_W), the fixed and the trimmed tail conductances, and G(vctrl) = 2 n U_T ln(1 + exp((vctrl - V_T) / (2 n U_T))) is the trimmed device's conductance over its beta: vctrl - V_T in strong inversion and exponential below it. k is that beta over G_S, V_T includes the tail's own voltage during the edge, U_T is kT/q at the corner's temperature, and the slope factor n is held at 1.3, from an EKV fit of the trimmed device's DC conductance. sub_adc quantizes to 8 bits with Gaussian noise from a fixed seed: 0.5 LSB rms of its own and the front end's noise from benches/noise.sp, which is an estimate from .noise of one follower behind its sampling capacitor. skew_loop wires two channels, two delay lines and two sub-ADCs to the detector RTL, starts at code 32 and prints the code after every update.
+model/ holds one SystemVerilog module a file. ti_channel holds the input tone through a first-order bandwidth with its gain and offset at its sampling instant. delay_line delays both edges of its clock by t_fixed + t_starved / (1 + k G(vctrl)), with vctrl = v_low + code v_step from the DAC's taps. The starved edge goes as 1 / (G_S + G_W), the fixed and the trimmed tail conductances. G(vctrl) = 2 n U_T q is the trimmed device's conductance near zero drain voltage over its beta, with its inversion charge q from the EKV charge relation 2 q + ln q = (vctrl - V_T) / (n U_T). G is close to vctrl - V_T in strong inversion and to 2 n U_T exp((vctrl - V_T) / (n U_T)) in weak inversion, where the low codes lie at slow_cold. k is that beta over G_S, V_T is the trimmed device's threshold as the starved edge sees it, U_T is kT/q at the corner's temperature, and the slope factor n is held at 1.22, from a fit of the same relation to the trimmed device's DC conductance at every corner. sub_adc quantizes to 8 bits with Gaussian noise from a fixed seed: 0.5 LSB rms of its own and the front end's noise from benches/noise.sp, which is an estimate from .noise of one follower behind its sampling capacitor. skew_loop wires two channels, two delay lines and two sub-ADCs to the detector RTL, starts at code 32 and prints the code after every update.
 
 The image bench fits the model at each corner and draw. The delay line comes from DAC B's vctrl at every code and the delay cell at twelve control voltages over their span. Each channel's gain, offset and skew come from a 96-sample whole-circuit run at codes 32 and 32, fitted with the tone's harmonics up to the fifth so that a record with no whole number of periods serves. Each channel's bandwidth comes from the phase by which its Cs lags the input pins while its switch is on, and it only splits the fitted phase between bandwidth and instant, so the model's phase difference at the tone is the measured one.
 
 ## Known limits
 
-The detector's bench lists seven of its thirteen cases as misses, each printed with its reason: the loop's decision noise of about 300 fs lets the code wander up to three codes from the zero-skew code, its mean settles 1.2 to 1.5 codes low for channel B late by 1 and 1.5 ps, and without noise the coherent tone's quantization leaves dead bands several codes wide. The loop's code after its last update is used as it stands, and `make records` shows its wander over 512 updates.
+The detector's bench lists five of its thirteen cases as misses, each printed with its reason: the loop's decision noise of about 300 fs lets the code wander up to three codes from the zero-skew code, and without noise the coherent tone's quantization leaves dead bands several codes wide. The loop's code after its last update is used as it stands, and `make records` shows its wander over 512 updates.
 
 At a crossed corner outside the locked three (fast devices and bcs passives at 1.14 V and 100 C), the delay-line jitter estimate reached 60.5 fs at code 0 against 60 fs, while every other block's shortest bench held its rows at the three crossings tried (doc/failures.rst, listed in signoff/pending).
 

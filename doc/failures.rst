@@ -33,8 +33,8 @@ Bias still settling inside the record
 
 With the 300 ohm filter, vbp still recovered from the clock-start kick with a time constant near 10 ns: 0.684 V at the kick, 0.700 V at 20 ns and 0.7054 V at 48 ns. The kick comes from the holding channel's Cs, which starts from its operating-point value near 0.73 V, so its followers' outputs fall by about 0.45 V when it first tracks and pull vbp down through the gate-drain capacitance of the 40 source units. The first 16 samples of each channel missed a sine fit by 1.1 mV rms, and SNDR read 52.0 dB (``function`` bench, typical, schematic). A 100 uA diode cannot reach the 3.7 ns needed on 8.5 pF, so vbp is now driven by a diode of ten units at 1 mA, fed by a one-to-ten NMOS mirror from a copy of the reference diode. vbp then reads 0.702597 V at 20 ns and 0.702598 V at 59 ns at typical, and 0.590400 V and 0.590393 V at slow_cold, and SNDR reads 57.7 dB (``function`` bench, typical, schematic). Power rose from 7.49 to 7.90 mW. A first NMOS mirror of 10 um / 1 um units ran its diode node at 0.45 V, well below vbp, and copied 13% too much current at fast_hot, so the units were made 8 um / 2 um.
 
-Skew from slow driver stages (open)
------------------------------------
+Skew from slow driver stages
+----------------------------
 
 With mismatch, the switch gates of the two channels fell 1.4 to 2 ps apart (sigma over four draws at typical), against a budget of 0.6 ps. Runs with the mismatch of one group of devices turned off showed that the switch driver held most of it: the NAND gate and the track-phase inverter each switch a large load from a slow input edge, so 1 to 2% of current mismatch became picoseconds. Three attempts have been recorded:
 
@@ -42,7 +42,7 @@ With mismatch, the switch gates of the two channels fell 1.4 to 2 ps apart (sigm
 2. Splitting every device of the sampling edge into 16 separate instances, so that the kit's per-instance L draws average, gave a sigma of 0.54 ps from only four draws (``skew`` bench, typical, schematic). It raised the front end from about 500 to about 800 transistors and every whole-circuit run by 57%, which CI cannot carry, and the added width on the delay cell's output slowed the sampling path from 199 to 228 ps.
 3. Drawing the delay cell's tail devices at L 1 um (their L draw a fifth of that at 0.2 um), keeping 8 to 16 instances only on the delay cell's switch, the trkb pull-up and the lower discharge device, and one long-L receiver PMOS brought the clock path to 148 transistors. The sigma is 1.00 ps over ten draws (``make skew-seeds SEEDS="1 2 3 4 5"``, typical, schematic: -0.507, 2.155, -0.001, 1.023, -0.687, 0.491, 0.776, -0.887, 0.886 and 1.596 ps). Runs of one device at a time put about 0.35 ps a channel in the trkb pull-up, driven by the slow starved edge, and 0.24 ps in the lower discharge device's Vth, driven by the slow trkb edge.
 
-Splitting does not reduce the Vth draw, which the area sets. What is left is a sharp, lightly loaded stage between the starved edge and the trkb pull-up and a faster trkb edge, so that each device's Vth moves only a threshold crossing. Until then the delay range covers the skew as far as it can (next entry).
+Splitting does not reduce the Vth draw, which the area sets. The clock path was later redrawn with sharp stages between the starved edge and the switch gates (see Slow stages after the starved edge and The tone's skew over its budget).
 
 Delay range too small for the skew
 -----------------------------------
@@ -174,7 +174,38 @@ Detector cases that the loop misses
 
 The model's loop does not hold every code within two of the zero-skew code, because each decision carries about 300 fs of noise and a step is about 115 fs at typical, so the code wanders by up to three codes. Without noise the coherent tone's quantization leaves dead bands of several codes where the sum is exactly zero. With the earlier delay line's model the code averaged 1.2 to 1.5 codes below the zero-skew code over its last 16 updates for channel B late by 1 and 1.5 ps. With the redesigned line's typical fit as the model's defaults, those means lie within 0.05 codes and the two cases pass (``detector`` bench). The other cases stay in tests/cases/detector.txt as listed misses with their reasons. The sub-ADC model first spanned exactly the held full scale, so the positive peak clipped at code 127 and the loop sat a further code low. It now spans 5% more.
 
-Jitter at a crossed corner (open)
----------------------------------
+Jitter at a crossed corner
+--------------------------
 
-Each block's shortest bench was run once outside CI at three crossings of the specification's ranges: fast devices and bcs passives at 1.14 V and 100 C, slow devices with bcs passives at 1.14 V and 0 C, and fast devices with wcs passives at 1.26 V and 100 C (``headroom``, ``dac``, ``skew``, ``jitter``, ``power`` and ``vdl`` benches, extracted core, a scratch configuration with those corners beside the locked three). Every block worked at each of them, and every row held except the delay-line jitter at the first, where code 0 reached 60.5 fs against 60 fs. The low supply with fast devices slows the starved edge there while the noise stays as at fast_hot. The case is listed in signoff/pending. The delay cell's fixed tail device carries the edge current at code 0, and widening it, as was done for slow_cold, is the likely repair.
+Each block's shortest bench was run once outside CI at three crossings of the specification's ranges: fast devices and bcs passives at 1.14 V and 100 C, slow devices with bcs passives at 1.14 V and 0 C, and fast devices with wcs passives at 1.26 V and 100 C (``headroom``, ``dac``, ``skew``, ``jitter``, ``power`` and ``vdl`` benches, extracted core, a scratch configuration with those corners beside the locked three). Every block worked at each of them, and every row held except the delay-line jitter at the first, where code 0 reached 60.5 fs against 60 fs. The low supply with fast devices slows the starved edge there while the noise stays as at fast_hot. A later run at slow devices with wcs passives at 1.14 V and 100 C, the slow_hot crossing, gave 69.6 to 77.2 fs. Both are mended by the redrawn delay line (see Jitter and range over the acceptance range): the estimate is now 42.3 fs at slow_hot and 35.7 fs at fast_low (``jitter`` bench, extracted core), and both crossings are rows of signoff/latskew.toml.
+
+Slow stages after the starved edge
+----------------------------------
+
+The first edge buffer between the starved node and the switch driver was an inverter with a 16 um / 0.2 um PMOS and an 8 um / 0.4 um NMOS, followed by an inverter that drove the old driver. It made the skew worse: a full-scale tone's skew at codes 32 and 32 had a sigma of 1.07 ps over twenty draws (``make tone-skew``, typical, extracted core). A Monte Carlo of the clock path alone (scratch deck, both switch gates timed through 0.9 V, twenty draws, one group of devices with mismatch at a time) put 0.41 ps in the buffer's first inverter, 0.35 ps in its second and 0.58 ps in the rest of the driver. Every stage after the starved edge switched a large load from a slow edge: the buffer's output rose in 72 ps, trkb in 107 ps and the receiver's output in 109 ps, so a 1% current draw in any of them moved the instant by tenths of a picosecond. An sg13_lv PMOS at L 0.2 um gives about a quarter of an NMOS's current per um (102 against 384 uA/um at 1.2 V), so each rising edge needs about four times the width. The sampling edge's stages were resized for transitions of 35 to 60 ps, the driver's fixed non-overlap delay was dropped, and trk became the NOR of dq and trkb, so the gate charger is off before the discharge starts. The same Monte Carlo then gave 0.48 ps against 0.94 ps for the previous design.
+
+Delay range spread over the corners
+-----------------------------------
+
+With the DAC's taps from 0.375 vdd to 0.71 vdd the trimmed device conducted at every code, and the delay flattened at high codes as 1 / (G_S + G_W) compresses. Code 32 then sat at 64% of the range from code 0, and the range at slow devices, 1.14 V and 100 C was 2.4 to 2.8 times that at fast devices, 1.26 V and 0 C (scratch deck of the extracted core with ideal control voltages). Covering three sigma above code 32 at the fast crossing would have taken the largest step at the slow one past 250 fs. The cap_cmim on the starved node adds to the spread, because it is 10% lower with bcs passives and 10% higher with wcs passives. The taps were moved down to 0.18 vdd to 0.50 vdd, where the trimmed device runs from weak inversion into strong inversion: the exponential start offsets the compression, the split about code 32 comes near the middle, and the range ratio fell to about 2. The tree passes every tap through NMOS devices, because no tap now lies above 0.63 V.
+
+Sweep's time steps sliding against channel B's edge
+---------------------------------------------------
+
+On the redrawn clock path the ``vdl`` bench gave a negative step of -13.9 fs at fast devices, 1.26 V and 0 C, with single steps 30 to 70 fs off their neighbours at five codes, the same codes in two runs (10 ps maximum step, extracted core). The simulator's own steps near B's edge slid by 15 to 30 fs a period and jumped by 0.15 to 1 ps at those levels, and with the sharper stages after the starved edge the solution moved by up to 80 fs with them. Forced breakpoints every 5 ps around the edge fixed the grid but reset the integration order at each one, which scattered the steps by 15 fs. reltol of 1e-4 and trtol of 1 left steps of 37.9 and 13.5 fs at the glitches. A 5 ps maximum step gives steps from 57.8 to 109.2 fs that fall smoothly with code, for 1.5 times the CPU time. The ``vdl`` and ``vdl_model`` benches run the sweep on 5 ps. The ``image`` bench keeps 10 ps for its twelve-level fit of the model's delay line, which a few tens of femtoseconds at single levels hardly move.
+
+The tone's skew over its budget (open)
+--------------------------------------
+
+The skew that the loop must remove is the one that a full-scale tone sees at codes 32 and 32. On the earlier clock path it had a sigma of 0.90 ps over twenty draws (``make tone-skew``, typical, extracted core, mean 0.15 ps), against 0.96 ps from held ramps through the common mode in the same draws (``make skew-seeds``). The two agree with a correlation of 0.94, and their difference has a sigma of 0.33 ps. Three attempts on the clock path are recorded, each over twenty draws at typical on the extracted core:
+
+1. The first edge buffer (see Slow stages after the starved edge): 1.07 ps.
+2. Sharp stages after the starved edge, trk from the NOR of dq and trkb, no fixed non-overlap delay: 0.73 ps, mean 0.34 ps. The ramps of the same draws gave 0.64 ps, with a correlation of only 0.69 to the tone and a difference of 0.55 ps sigma.
+3. A faster track start (the delay cell's pull-up, the buffer's track-start devices, trkb's pull-down and trk's PMOS pair widened), which lengthened the track phase from 580 to 711 ps: 0.93 ps, mean 0.12 ps. Its extracted netlist orders the devices differently, so its draws are other draws and are uncorrelated with the second attempt's. Within the 16% that twenty draws allow, the two are the same sigma.
+
+The second attempt is kept, with the third's faster track start left out because it cost 24 more transistors. The clock path's own share fell from 0.94 to 0.48 ps, but the tone's skew stays near 0.8 ps. The part that only the tone sees does not depend on the level: at a tenth of full scale four draws gave the same skew as at full scale within 0.3 ps, where the ramps differed by up to 1.6 ps. A ramp that repeats every nanosecond gives every sample the same history, so any memory of earlier samples adds a constant to each channel, which the deck's rising and falling runs cancel. A tone's samples carry that memory into their phase. The follower and the sub-ADC input settle with time constants of 150 to 250 ps after each reconnection, so the remaining mismatch lies most likely in how much of the last sample each channel keeps, which no clock-path change reaches. This was not proven by group runs on the whole circuit. The budget stays open in signoff/pending, and the delay line's range is sized for three times 0.73 ps on each side of code 32.
+
+Layout of a two-finger trkb pull-down
+-------------------------------------
+
+With the driver's trkb pull-down drawn as two fingers of 6 um, the channel router of layout/ti_core.tcl left five gates on trkb in each channel's switch rows unconnected, and the LVS match failed with 12 extra nets. Four fingers of 3 um route cleanly, so the device keeps four.

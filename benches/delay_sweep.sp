@@ -32,10 +32,19 @@ VCONTROL control 0 pwl(@LEVELS@)
 RCONTROL control vctrl_b 100
 XCDECB vctrl_b 0 cap_cmim w=32u l=32u
 
-* latskew without DAC B
+* channel A's control voltage at code 32
+* DAC A stands as its Thevenin equivalent: its code-32 tap, which DAC B's operating point gives,
+* through about the tree's output resistance and a copy of its decoupling capacitor, so the starved
+* edge's kick on vctrl_a recovers over many periods as it does through the tree. Channel A enters
+* the sweep only through the non-overlap and track prints, and its 138 transistors cost a fifth of
+* every sweep's time.
+VCONTROLA controla 0 @CONTROL_A@
+RCONTROLA controla vctrl_a 30k
+XCDECA vctrl_a 0 cap_cmim w=32u l=32u
+
+* latskew without its DACs
 XCKA clkp dina vdd 0 clock_buffer
 XCKB clkn dinb vdd 0 clock_buffer
-XDACA vdd 0 0 0 0 0 vctrl_a vdd 0 delay_dac
 XCORE inp inn dina dinb douta doutb vctrl_a vctrl_b sap san sbp sbn hold_a hold_b vdd 0 ti_core
 XBIAS iref vbp vdd 0 bias
 XFAP sap outap vbp vdd 0 hold_follower
@@ -61,7 +70,7 @@ XLAN outan heldan hold_a vdd 0 subadc_load
 XLBP outbp heldbp hold_b vdd 0 subadc_load
 XLBN outbn heldbn hold_b vdd 0 subadc_load
 
-* DAC A's tree has floating branches, so the operating point goes straight to gmin stepping
+* The holding channel's nodes float, so the operating point goes straight to gmin stepping
 .option noopiter
 .save v(vdd) v(clkn) v(sbp) v(sbn) v(xcore.xsbp_gate) v(xcore.xsap_gate)
 

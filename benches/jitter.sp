@@ -51,9 +51,10 @@ while k < length(codes)
   reset
 
   * find the input that puts the output at half the supply
+  * It lies between 0.45 and 0.52 V at every corner and crossing.
   op
   let half = v(vdd)/2
-  dc vtrip 0.3 0.9 4m
+  dc vtrip 0.35 0.7 4m
   meas dc trip_point when v(doutb)=$&half fall=1
   let trip = trip_point
 

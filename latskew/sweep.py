@@ -56,6 +56,7 @@ def deck_lines(levels, calibration, edges, step=FINE_STEP):
         "@OFFSET_P@": pwl([(time, CALIBRATION_V / 2 * value) for time, value in shape]),
         "@OFFSET_N@": pwl([(time, -CALIBRATION_V / 2 * value) for time, value in shape]),
         "@EDGES@": " ".join(str(FIRST + index) for index in edges),
+        "@CONTROL_A@": f"{calibration:.9g}",
         "@STEP@": step,
         "@STOP@": f"{len(periods) * PERIOD * 1e9 + 0.1:.4g}n",
     }

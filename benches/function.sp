@@ -38,6 +38,9 @@ XLBN outbn heldbn hold_b vdd 0 subadc_load
 .save v(heldap) v(heldan) v(heldbp) v(heldbn) v(hold_a) v(hold_b)
 * the sampling capacitors and the input pins, for the model's track bandwidth
 .save v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn) v(inp) v(inn) v(xdut.xcore.xsap_gate) v(xdut.xcore.xsbp_gate)
+* every node of channel A's positive switch, for its device voltages
+.save v(vdd) v(xdut.xcore.trka) v(xdut.xcore.trkba) v(xdut.xcore.xsap_gate) v(xdut.xcore.xsap_top) v(xdut.xcore.xsap_bottom)
+.save v(xdut.xcore.xsap_pgate) v(xdut.xcore.xsap_release) v(xdut.xcore.xsap_bmid) v(xdut.xcore.xsap_mid)
 .tran 20p 279n
 
 .control
@@ -57,5 +60,6 @@ let input = v(inp) - v(inn)
 let gate_a = v(xdut.xcore.xsap_gate)
 let gate_b = v(xdut.xcore.xsbp_gate)
 wrdata track.txt cap_a cap_b input gate_a gate_b
+wrdata stress.txt v(inp) v(xdut.sap) v(vdd) v(xdut.xcore.trka) v(xdut.xcore.trkba) v(xdut.xcore.xsap_gate) v(xdut.xcore.xsap_top) v(xdut.xcore.xsap_bottom) v(xdut.xcore.xsap_pgate) v(xdut.xcore.xsap_release) v(xdut.xcore.xsap_bmid) v(xdut.xcore.xsap_mid)
 .endc
 .end

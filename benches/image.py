@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from latskew.held import COLUMNS, FREQUENCY, PRINTED, figures, samples  # noqa: E402
 from latskew.model import cell_levels, channel_model, fit_cell, fit_taps, front_end_noise, loop_parameters, run_loop  # noqa: E402
 from latskew.simulation import simulate  # noqa: E402
+from latskew.stress import measure, report  # noqa: E402
 from latskew.sweep import sweep  # noqa: E402
 from latskew.waveform import read_wrdata  # noqa: E402
 
@@ -61,7 +62,12 @@ def main():
     print(f"{TAG}: the loop reached code {code}", flush=True)
 
     # Run the whole circuit at the loop's code
-    after = figures(read_wrdata(simulate("function.sp", folder / f"whole_{code}", code, tag=TAG) / "held.txt", COLUMNS), CYCLES)
+    run = simulate("function.sp", folder / f"whole_{code}", code, tag=TAG)
+    after = figures(read_wrdata(run / "held.txt", COLUMNS), CYCLES)
+
+    # Find the bootstrap switch's largest device voltage in the same run
+    stress = measure(run / "stress.txt")
+    print(f"{TAG}: {report(stress)}", flush=True)
 
     print(f"skew_before_ps = {1e12 * channels['skew_s']:.6g}")
     print(f"gain_mismatch_before_pct = {100 * (channels['gain_b'] / channels['gain_a'] - 1):.6g}")
@@ -72,6 +78,7 @@ def main():
     for name in PRINTED:
         if name != "skew_ps":
             print(f"{name} = {after[name]:.6g}")
+    print(f"device_voltage_max_v = {stress['volts']:.6g}")
 
 
 if __name__ == "__main__":

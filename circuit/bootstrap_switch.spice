@@ -7,7 +7,9 @@
 XMS vout gate vin vss sg13_lv_nmos w=20u l=0.13u ng=16          ; 43 to 48 ohm at slow_cold, about 17 ps with Cs and the follower input
 
 * boost capacitor, charged to vdd while holding
-XCB top bottom cap_cmim w=24u l=24u                             ; 0.87 pF, still 9.9 times the 79 fF of gate node and top plate at bcs
+* With XMA's charge from vdd on top of its own, 0.73 pF boosts the gate by about vdd at typical,
+* as 0.87 pF alone did. At 0.87 pF the gate tracked 20 mV higher and SFDR at typical fell by 1.6 dB.
+XCB top bottom cap_cmim w=22u l=22u                             ; 0.73 pF
 XMC top gate vdd top sg13_lv_pmos w=12u l=0.13u ng=4           ; with XMB1 and XMB2, recharges to within 10 mV of vdd at slow_cold
 XMB1 bottom release bmid vss sg13_lv_nmos w=8u l=0.13u ng=2    ; about 70 ohm each, half the recharge resistance
 XMB2 bmid trkb vss vss sg13_lv_nmos w=8u l=0.13u ng=2          ; same as XMB1
@@ -22,10 +24,21 @@ XMI bottom gate vin vss sg13_lv_nmos w=8u l=0.13u ng=2         ; lifts the botto
 XMT gate pgate top top sg13_lv_pmos w=8u l=0.13u ng=4          ; charges the 110 fF gate node in about 60 ps
 XMN pgate trk bottom vss sg13_lv_nmos w=3u l=0.2u              ; pgate drives only XMT and the release RC, pulled down fast at the track start
 
+* precharge the gate from vdd at the track start
+* XMA starts the gate up with trk, before XMT turns on. Without it the gate sits just below vss
+* while the top plate and pgate are kicked above vdd, which put up to 1.39 V across XMC, XMT and
+* XMN at ss, 1.26 V, 0 C with bcs passives, and the gate then drew its charge through the boost
+* capacitor from a floating bottom plate, which dipped 140 mV below vss. At the sampling edge
+* trk falls ahead of the gate, so XMA stays off there.
+XMA vdd trk gate vss sg13_lv_nmos w=8u l=0.13u ng=2            ; 6 um left 1.321 V across XMT at that corner
+
 * lift pgate at the sampling edge
-* pgate goes to vdd rather than to the top plate, so it never rises above vdd. XMT is then only
-* nearly off until the bottom plate is released, which is enough for the discharge to win.
-XMH pgate trk vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2          ; lifts pgate within a few ps of the fall of trk
+* pgate goes to vdd rather than to the top plate. XMT is then only nearly off until the bottom plate
+* is released, which is enough for the discharge to win.
+* XMH has the strength of 6 um at 0.2 um with less than half the gate area, because the channel
+* charge it lets go as trk rises lifts pgate above vdd just as the gate is at its lowest. Four
+* fingers, as two fingers of 2 um at this length break the Via3 spacing in the drawn row.
+XMH pgate trk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4          ; lifts pgate within a few ps of the fall of trk
 
 * discharge the gate
 * The upper device keeps its gate at vdd, so neither device sees the boosted gate across it. The

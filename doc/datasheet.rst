@@ -6,7 +6,7 @@ latskew is the two-way time-interleaved sampling front end of a 1 GS/s, 8-bit AD
 .. image:: ti_core.png
    :alt: The drawn ti_core, the four sampling switches with their capacitors and both delay lines
 
-The drawn core, 141 um by 144 um, drawn by layout/plot.py (``make plot``) from the GDS that layout/ti_core.tcl writes.
+The drawn core, 145 um by 139 um, drawn by layout/plot.py (``make plot``) from the GDS that layout/ti_core.tcl writes.
 
 Operation
 ---------

@@ -60,7 +60,7 @@ The plan of latskew was reviewed before design work began by working concrete ca
    * - 10
      - A boost capacitor of 5 times the gate capacitance gives only 0.83 VDD of gate drive.
      - minor
-     - The boost capacitor is at least 9 times the gate and top-plate capacitance, and the follower's input counts in Ron times C.
+     - The boost capacitor was sized at 9 times the gate and top-plate capacitance, and the follower's input counts in Ron times C. The gate is now also precharged from vdd as tracking starts, so a 0.73 pF capacitor gives the gate drive that 0.87 pF gave alone, within 3 mV at typical (doc/failures.rst).
      - ``function`` and ``image`` rows
    * - 11
      - With a coherent tone and no noise, 8-bit quantization biased the detector's sum by 1 to 2.5 ps, so the loop settled on a wrong code.

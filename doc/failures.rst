@@ -145,3 +145,79 @@ Jitter at a crossed corner (open)
 ---------------------------------
 
 Each block's shortest bench was run once outside CI at three crossings of the specification's ranges: fast devices and bcs passives at 1.14 V and 100 C, slow devices with bcs passives at 1.14 V and 0 C, and fast devices with wcs passives at 1.26 V and 100 C (``headroom``, ``dac``, ``skew``, ``jitter``, ``power`` and ``vdl`` benches, extracted core, a scratch configuration with those corners beside the locked three). Every block worked at each of them, and every row held except the delay-line jitter at the first, where code 0 reached 60.5 fs against 60 fs. The low supply with fast devices slows the starved edge there while the noise stays as at fast_hot. The case is listed in signoff/pending. The delay cell's fixed tail device carries the edge current at code 0, and widening it, as was done for slow_cold, is the likely repair.
+
+Bootstrap switch devices over their rating as tracking starts
+-------------------------------------------------------------
+
+The sg13_lv devices are rated for 1.2 V, and with the supply at up to 1.26 V no device of the bootstrap switch may see more than 1.32 V between any two of its gate, source and drain. The image bench holds channel A's positive switch to that as the row switch_voltage (latskew/stress.py). The first drawn switch put 1.353 V across XMT and XMC at fast_hot and 1.390 V across XMN at ss, 1.26 V, 0 C with bcs passives.
+
+Every worst case came as tracking starts, not at the sampling edge. The fall of trkb leaves the switch gate 40 to 55 mV below vss through the discharge devices. While it sits there, trk rises, the channel charge that XMH lets go and the wiring from trk lift pgate up to 50 mV above vdd, and XMN dumps pgate's charge into the floating bottom plate, which kicks the top plate up to 65 mV above vdd. Once XMT turns on, the gate draws its charge through the boost capacitor from that floating bottom plate, which dipped up to 155 mV below vss at slow devices before XMI took it over. At the sampling edge the top plate followed the falling gate down through XMT and XMC, so no device saw more than 1.273 V there.
+
+XMA, an 8 um NMOS from vdd to the switch gate with its gate on trk, now starts the gate up as trk rises, before XMT turns on. The gate has then left vss by the time pgate and the top plate peak, and the bottom plate no longer dips. XMH was redrawn at 4 um and 0.13 um, the strength of the old 6 um at 0.2 um with less than half the gate area, which takes about 20 mV off the overshoot of pgate. The charge that XMA brings from vdd raised the tracking gate by 20 mV, and SFDR at typical fell by 1.6 dB, so the boost capacitor was cut from 24 um to 22 um square (0.87 to 0.73 pF), which brings the gate back to its old level. A 21 um capacitor lost 0.7 dB of SNDR at typical against 22 um, and a 6 um XMA left 1.321 V across XMT at ss, 1.26 V, 0 C with bcs passives. One device, XMA, was added to each switch, and with XMH's extra fingers the extracted core grew from 326 to 342 transistors.
+
+The bottom-plate release was left as it was. Releasing it earlier, from a shorter RC or from an inverter on the falling gate, would start the pull-down while the switch still conducts and pull on the input through XMI. The largest device voltage before and after, from the function deck cut to 60 ns on a 10 ps step, nominal devices, codes 32 and 32, first 20 ns discarded, on the core extracted at commit 772fec0 (before) and with this change (after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - typical
+     - 1.306 V, XMC gate to drain
+     - 1.249 V, XMT gate to drain
+   * - slow_cold
+     - 1.285 V, XMN gate to source
+     - 1.200 V, XMA gate to drain
+   * - slow_cold at 100 C
+     - 1.243 V, XMN gate to source
+     - 1.187 V, XMT gate to drain
+   * - fast_hot
+     - 1.353 V, XMC gate to drain
+     - 1.297 V, XMT gate to drain
+   * - fast_hot at 1.14 V
+     - 1.225 V, XMC gate to drain
+     - 1.176 V, XMT gate to drain
+   * - fast_hot at 0 C
+     - 1.367 V, XMC gate to drain
+     - 1.307 V, XMT gate to drain
+   * - ss, 1.14 V, 0 C, bcs passives
+     - 1.280 V, XMN gate to source
+     - 1.200 V, XMA gate to drain
+   * - ss, 1.26 V, 0 C, bcs passives
+     - 1.390 V, XMN gate to source
+     - 1.318 V, XMT gate to drain
+   * - ff, 1.14 V, 100 C, wcs passives
+     - 1.226 V, XMC gate to drain
+     - 1.176 V, XMT gate to drain
+   * - ff, 1.26 V, 100 C, wcs passives
+     - 1.353 V, XMC gate to drain
+     - 1.297 V, XMT gate to drain
+
+Over the whole 256-sample ``function`` run the largest voltage went from 1.310 to 1.252 V at typical and from 1.246 to 1.191 V at slow_cold with 100 C. The same runs gave these figures (``function`` bench, nominal devices, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - sfdr_a_dbc
+     - sfdr_b_dbc
+   * - typical, before
+     - 67.33
+     - 67.35
+     - 67.35
+   * - typical, after
+     - 66.84
+     - 66.89
+     - 66.89
+   * - slow_cold at 100 C, before
+     - 56.03
+     - 56.07
+     - 56.07
+   * - slow_cold at 100 C, after
+     - 56.97
+     - 57.32
+     - 57.32
+
+The release was checked with a scratch copy of the function deck with a DC input at 0.175 and 0.425 V, 7 ns on a 2 ps step, reading the sampling switch's conductance and the pull-down's current from the extracted devices. At slow devices with bcs passives (the earliest release) the pull-down reached 10 uA 78 to 114 ps after the switch fell below 0.1 mS. At fast devices with wcs passives (the latest release) and at fast_hot the same held at 0.175 V, 32 to 46 ps after. At 0.425 V with fast devices, XMB1 and XMB2 pass more than 10 uA from the rise of trkb, because XMB1's gate sits at vin while the switch tracks. About 1 to 1.5 uA still flows as the switch falls below 0.1 mS, and 0.6 to 0.8 fC has flowed by then. The first drawn switch did the same (0.74 and 0.92 fC at fast_hot and at ff, 1.14 V, 100 C, wcs passives), so this is not from the change. It is listed in signoff/pending. Feeding the release RC from a node that sits at vss while the switch tracks would remove it.

@@ -184,7 +184,7 @@ proc lookup {item} {
 proc array {path} { return [list dummy:$path $path dummy:$path] }
 proc switch_row {inst} {
     return [concat [list $inst:XRD $inst:XMH $inst:XMN $inst:XMB1 $inst:XMB2] [array $inst:XMD2] \
-        [list $inst:XMC $inst:XMI $inst:XMT $inst:XMD1] [array $inst:XMS]]
+        [list $inst:XMC $inst:XMI $inst:XMA $inst:XMT $inst:XMD1] [array $inst:XMS]]
 }
 # The sampling switches sit next to the spine and the input, with the devices on their gate
 # beside them. Each switch's capacitors lie in the row below it, on the tracks of its drains.

@@ -85,7 +85,7 @@ ti_core is drawn by layout/ti_core.tcl, one Magic script that places the kit's d
 
 ![ti_core layout](doc/ti_core.png)
 
-Channel A's devices sit in six rows: the delay cell, the switch driver, the positive switch, its boost and sampling capacitors, the negative switch and its capacitors. Every transistor has its own guard ring, substrate contacts around an NMOS and well contacts around a PMOS, so contacts ring every device of the switches. The matched arrays (the delay cell's input device, the driver's sampling-edge pull-up, the sampling switch and the lower discharge device) are each drawn as one device of many fingers, with a one-finger dummy tied to its bulk at each end. The extracted netlist keeps every finger as a device with its own mismatch draw. Under each row runs a channel of Metal4 tracks, one for each net of the row's sources, drains and bulks and of the next row's gates, and Metal3 straps drop from each terminal to its track. A net on both sides of a channel shares one track where the straps allow, and a Metal5 spine beside the axis joins a net's tracks in different channels. Channel B is channel A mirrored about the axis, so the two clock paths have the same devices, orientation and wiring. The input pins sit on the axis halfway between the positive and the negative switch rows, so the input reaches all four switches by equal lengths. The core measures 141 um by 144 um.
+Channel A's devices sit in six rows: the delay cell, the switch driver, the positive switch, its boost and sampling capacitors, the negative switch and its capacitors. Every transistor has its own guard ring, substrate contacts around an NMOS and well contacts around a PMOS, so contacts ring every device of the switches. The matched arrays (the delay cell's input device, the driver's sampling-edge pull-up, the sampling switch and the lower discharge device) are each drawn as one device of many fingers, with a one-finger dummy tied to its bulk at each end. The extracted netlist keeps every finger as a device with its own mismatch draw. Under each row runs a channel of Metal4 tracks, one for each net of the row's sources, drains and bulks and of the next row's gates, and Metal3 straps drop from each terminal to its track. A net on both sides of a channel shares one track where the straps allow, and a Metal5 spine beside the axis joins a net's tracks in different channels. Channel B is channel A mirrored about the axis, so the two clock paths have the same devices, orientation and wiring. The input pins sit on the axis halfway between the positive and the negative switch rows, so the input reaches all four switches by equal lengths. The core measures 145 um by 139 um.
 
 signoff/ti_core.toml signs the core off on its own, as a block of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match, and the systematic skew of its extracted netlist at equal vctrl at every corner (benches/core_skew.sp). Its planted fault, tests/faults/core_missing_via.patch, leaves out the via under the capacitors' bottom-plate pads and fails LVS. In signoff/latskew.toml ti_core has its layout key, so every row of the front end runs on the extracted core (capacitance only, as Magic extracts it), while the other blocks stay schematic with their estimated wire loads.
 
@@ -118,7 +118,7 @@ The detector's bench lists seven of its thirteen cases as misses, each printed w
 
 At a crossed corner outside the locked three (fast devices and bcs passives at 1.14 V and 100 C), the delay-line jitter estimate reached 60.5 fs at code 0 against 60 fs, while every other block's shortest bench held its rows at the three crossings tried (doc/failures.rst, listed in signoff/pending).
 
-The skew between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make skew-seeds` with the skew deck's third samples, extracted core), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The side of the delay line above code 32 covers 2.50 ps at fast_hot, less than three sigma. The gain mismatch between the channels reaches 0.12% in sign-off draw 2 at slow_cold, above its 0.06% budget. The bootstrap switch lets its bottom plate dip below vss as tracking starts, so its top-plate devices see more than vdd for a moment (up to 1.37 V at fast_hot on the first cut, not measured again since). doc/failures.rst records these and the other failures met so far.
+The skew between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make skew-seeds` with the skew deck's third samples, extracted core), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The side of the delay line above code 32 covers 2.50 ps at fast_hot, less than three sigma. The gain mismatch between the channels reaches 0.12% in sign-off draw 2 at slow_cold, above its 0.06% budget. Every device of the bootstrap switch stays within 1.32 V, with at most 1.318 V at ss, 1.26 V, 0 C with bcs passives (function deck cut to 60 ns, nominal devices, extracted core, run outside CI), and the image bench holds it to that at the three corners. At fast devices and 0.425 V of input its bottom-plate pull-down still passes 1 to 1.5 uA as the switch turns off, because the release device's gate sits at vin while the switch tracks. doc/failures.rst records these and the other failures met so far.
 
 ## Files
 
@@ -144,7 +144,7 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 | Bench | Kind | What it measures |
 |---|---|---|
 | function | deck and post script | one 256-sample run of 488.28125 MHz at 0.5 Vppd, nominal devices, both codes 32: sndr_db, image_dbc, fs2_dbc, sfdr_a_dbc, sfdr_b_dbc, skew_ps, gain_mismatch_pct, offset_difference_mv, and the residual of each channel's sine fit over the first and the last quarter of the record |
-| image | command (benches/image.py) | for each corner and mismatch draw: DAC B's vctrl at every code, the delay cell at twelve control voltages (sweep deck) and the front end's noise (benches/noise.sp); a 96-sample whole-circuit run at codes 32 and 32 that gives each channel's gain, offset, bandwidth and skew; the model's loop from code 32 for 128 updates of 4096 triplets with the detector RTL in Icarus; and a 256-sample whole-circuit run at the loop's last code: image_dbc, sfdr_a_dbc, sfdr_b_dbc, sndr_db, fs2_dbc, skew_before_ps, skew_after_ps (the residual skew), gain_mismatch_pct, offset_difference_mv, noise_lsb, the residual quarters and code |
+| image | command (benches/image.py) | for each corner and mismatch draw: DAC B's vctrl at every code, the delay cell at twelve control voltages (sweep deck) and the front end's noise (benches/noise.sp); a 96-sample whole-circuit run at codes 32 and 32 that gives each channel's gain, offset, bandwidth and skew; the model's loop from code 32 for 128 updates of 4096 triplets with the detector RTL in Icarus; and a 256-sample whole-circuit run at the loop's last code: image_dbc, sfdr_a_dbc, sfdr_b_dbc, sndr_db, fs2_dbc, skew_before_ps, skew_after_ps (the residual skew), gain_mismatch_pct, offset_difference_mv, noise_lsb, the residual quarters, code, and device_voltage_max_v, the largest voltage between two terminals of any device of channel A's positive bootstrap switch |
 | vdl | command (benches/vdl.py) | DAC B's vctrl at every code from its operating point, then the sweep deck (benches/delay_sweep.sp) at those voltages: range_ps, step_min_fs, step_max_fs, and the smallest nonoverlap_ps, track_a_ps and track_b_ps at codes 0 and 63 |
 | vdl_model | command (benches/vdl_model.py) | the sweep deck at twelve control voltages and at every code's vctrl in one sweep; the model's delay line fitted to the twelve and run in Icarus at every code: error_max_fs, error_worst_code, the fit's own error and the fitted parameters |
 | detector | command (benches/detector.py), no corner | the detector RTL around the model in Icarus, over the cases in tests/cases/detector.txt, and the reset test (benches/detector_reset.sv): failures, listed_misses, unknown_outputs |
@@ -166,6 +166,6 @@ Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` dra
 
 Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The sweep and skew decks run at a 10 ps maximum step, because at 20 ps their held differences moved by about a millivolt.
 
-A run's time follows its transistor count. With the extracted core the front end has 811 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 74 schematic instances become 326 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck runs one clock period a level after a single operating point, about 5 core-minutes for the 64 codes of a corner, where a run from each code's operating point took about 10 s a code. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
+A run's time follows its transistor count. With the extracted core the front end has 827 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 78 schematic instances become 342 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck runs one clock period a level after a single operating point, about 5 core-minutes for the 64 codes of a corner, where a run from each code's operating point took about 10 s a code. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
 
 A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit e918891) took 72.9 minutes of wall time and 144.7 core-minutes (user 8632.6 s plus system 47.5 s of the whole run), inside the 150 core-minutes that CI may use. `signoff run signoff/latskew.toml` took 4279 s of it and `signoff run signoff/ti_core.toml` 60 s. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time, so CI keeps to two. The thirteen whole-circuit runs (the function bench's and two for each image draw, the first of them 119 ns long) take about half of CI, the vdl and vdl_model benches about a quarter, and the detector's flow about 5 core-minutes (wall time of each run folder). A second clean-clone run at commit 65d4f3d, after the model's code was tidied, took 71.7 minutes and 142.0 core-minutes (user 8472.1 s plus system 47.3 s), exited 0 and gave the same table of figures. The run before the model's loop, at commit 5d9152f, took 79.3 minutes and 157.6 core-minutes, because its image command still ran the old sweep deck and up to two extra whole-circuit runs.

@@ -312,16 +312,21 @@ foreach term $terms {
 }
 
 # tracks, joined at the spine
-# Vias closer than 0.6 um on one track share their pads.
+# Vias closer than 0.6 um on one track share their pads, and a strap closer than 0.51 um to the
+# last via lands on that via's pad alone, to keep Via3 0.22 um apart.
 set span [dict create]
 dict for {track xs} $reach {
     lassign $track net ty
     set xs [lsort -real -unique $xs]
     set previous ""
+    set last ""
     foreach tx $xs {
-        via via3 $tx $ty 0.29
+        if {$last eq "" || $tx - $last >= 0.51} {
+            via via3 $tx $ty 0.29
+            set last $tx
+        }
         if {$previous ne "" && $tx - $previous < 0.6} {
-            foreach layer {m3 m4} { rect $layer $previous [expr {$ty - 0.145}] $tx [expr {$ty + 0.145}] }
+            foreach layer {m3 m4} { rect $layer [expr {$previous - 0.145}] [expr {$ty - 0.145}] [expr {$tx + 0.145}] [expr {$ty + 0.145}] }
         }
         set previous $tx
     }

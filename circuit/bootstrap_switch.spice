@@ -25,12 +25,14 @@ XMT gate pgate top top sg13_lv_pmos w=8u l=0.13u ng=4          ; charges the 110
 XMN pgate trk bottom vss sg13_lv_nmos w=3u l=0.2u              ; pgate drives only XMT and the release RC, pulled down fast at the track start
 
 * precharge the gate from vdd at the track start
-* XMA starts the gate up with trk, before XMT turns on. Without it the gate sits just below vss
-* while the top plate and pgate are kicked above vdd, which put up to 1.39 V across XMC, XMT and
-* XMN at ss, 1.26 V, 0 C with bcs passives, and the gate then drew its charge through the boost
-* capacitor from a floating bottom plate, which dipped 140 mV below vss. At the sampling edge
-* trk falls ahead of the gate, so XMA stays off there.
-XMA vdd trk gate vss sg13_lv_nmos w=8u l=0.13u ng=2            ; 6 um left 1.321 V across XMT at that corner
+* XMA starts the gate up with trk through XMD1, before XMT turns on. Without it the gate sits just
+* below vss while the top plate and pgate are kicked above vdd, which put up to 1.39 V across XMC,
+* XMT and XMN at ss, 1.26 V, 0 C with bcs passives, and the gate then drew its charge through the
+* boost capacitor from a floating bottom plate, which dipped 140 mV below vss. XMA feeds the
+* discharge stack's middle node, so XMD1, with its gate at vdd, stands between XMA and the boosted
+* gate. Fed onto the gate itself, XMA saw the boosted gate across its gate and source once trk fell
+* ahead of the discharge, 1.334 V at typical.
+XMA vdd trk mid vss sg13_lv_nmos w=8u l=0.13u ng=2             ; the 8 um that the gate-fed precharge needed, where 6 um left 1.321 V across XMT
 
 * lift pgate at the sampling edge
 * pgate goes to vdd rather than to the top plate. XMT is then only nearly off until the bottom plate

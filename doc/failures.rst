@@ -135,7 +135,7 @@ Scratch runs of the same deck showed three smaller errors. Each held sample over
 
 The sweep now writes the clock, B's gate and the held difference, and latskew/sweep.py reads each crossing and each held value from a quintic through the six samples around it. On a 2 ps run resampled to 10 ps, a cubic still missed by up to 8 fs and a quintic by 1.9 fs. Each run has three warm-up periods, the base period, two offset periods of which the second is read, two more periods at the calibration level and two lead-in periods at the first level. The first lead-in measures the overshoot on its step of the control voltage, and it is taken out of every level's sample. vctrl_b moves while the ramp returns in the period before, 1.3 ns ahead of the starved edge, and the ``vdl_model`` bench takes the cell levels and the taps in one falling order. A sweep is one run again, of 87 periods for that bench where it was 88 in two runs.
 
-The same halving at slow_cold now moves every delay by 209 to 223 fs. The part common to all codes is 213 fs, the rest changes smoothly by 14 fs from code 0 to code 63, the step between two codes changes by at most 1.0 fs and the range by 13.5 fs of 9.59 ps. The cell levels agree with the taps beside them within 0.1 fs (``vdl_model`` bench, slow_cold, extracted core, and a copy of its deck at 5 ps). So the delays do not stay within 3 fs when the step is halved, only the steps between codes do. The common part is the integration error of the clock path's edges at 10 ps, in which the gate's crossing alone moves by 660 fs. Every figure of the sweep uses the delays as differences between codes, where it cancels, and the model's worst error moved by 0.7 fs. A 5 ps step took 1.3 to 1.7 times the CPU time in two pairs of runs, which CI cannot carry, so the sweep stays at 10 ps.
+The same halving at slow_cold now moves every delay by 209 to 223 fs. The part common to all codes is 213 fs, the rest changes smoothly by 14 fs from code 0 to code 63, the step between two codes changes by at most 1.0 fs and the range by 13.5 fs of 9.59 ps. The cell levels agree with the taps beside them within 0.1 fs (``vdl_model`` bench, slow_cold, extracted core, and a copy of its deck at 5 ps). So the delays do not stay within 3 fs when the step is halved, only the steps between codes do. The common part is the integration error of the clock path's edges at 10 ps, in which the gate's crossing alone moves by 660 fs. Every figure of the sweep uses the delays as differences between codes, where it cancels, and the model's worst error moved by 0.7 fs. A 5 ps step took 1.3 to 1.7 times the CPU time in two pairs of runs, which CI cannot carry, so the sweep stays at 10 ps. On the redrawn clock path the 10 ps step put glitches of tens of femtoseconds into single steps, and the sweep moved to 5 ps after all (see Sweep's time steps sliding against channel B's edge).
 
 Model delay at slow_cold
 ------------------------
@@ -285,3 +285,10 @@ Over the whole 256-sample ``function`` run the largest voltage went from 1.310 t
      - 57.32
 
 The release was checked with a scratch copy of the function deck with a DC input at 0.175 and 0.425 V, 7 ns on a 2 ps step, reading the sampling switch's conductance and the pull-down's current from the extracted devices. At slow devices with bcs passives (the earliest release) the pull-down reached 10 uA 78 to 114 ps after the switch fell below 0.1 mS. At fast devices with wcs passives (the latest release) and at fast_hot the same held at 0.175 V, 32 to 46 ps after. At 0.425 V with fast devices, XMB1 and XMB2 pass more than 10 uA from the rise of trkb, because XMB1's gate sits at vin while the switch tracks. About 1 to 1.5 uA still flows as the switch falls below 0.1 mS, and 0.6 to 0.8 fC has flowed by then. The first drawn switch did the same (0.74 and 0.92 fC at fast_hot and at ff, 1.14 V, 100 C, wcs passives), so this is not from the change. It is listed in signoff/pending. Feeding the release RC from a node that sits at vss while the switch tracks would remove it.
+
+Precharge device across the boosted gate
+----------------------------------------
+
+With the redrawn switch driver, trk falls one stage before trkb rises, so for 60 to 80 ps at each sampling edge the switch gate is still boosted while trk is already low. XMA, the precharge device with its gate on trk and its source on the switch gate, then held the boosted gate across its gate and source: 1.334 V at typical in both sign-off draws, 1.307 V at slow_cold (``image`` bench, ``device_voltage_max_v``, extracted core, the sign-off run of the redrawn clock path). XMA's source moved to the middle node of the discharge stack, between XMD1 and XMD2. XMD1 keeps its gate at vdd, so it passes XMA's precharge to the gate at the track start and stands between XMA and the boosted gate at the sampling edge, and XMA now sees at most about 0.8 V there. No device was added.
+
+The next largest voltage then came at the track start: as trkb fell, the NOR's gates pulled trk 80 mV below vss at typical while both its pull-downs turned off and before its PMOS pair pulled it up, and XMA, XMH and XMN saw vdd plus that dip between gate and drain, up to 1.355 V at ss, 1.26 V, 0 C with bcs passives (function deck cut to 60 ns on a 10 ps step, nominal devices, extracted core, scratch configuration with that corner). A wider trk pull-down (6 um) made it worse and a narrower PMOS pair (12 um) much worse (1.367 V at fast devices, 1.26 V, 0 C). Halving trkb's pull-down to 6 um, so that trkb falls more slowly, and widening the PMOS pair to 32 um brought the largest voltage to 1.302 V at fast_hot with temp 0 and 1.318 V at ss, 1.26 V, 0 C with bcs passives (same deck), where the pull-down alone gave 1.314 V and 1.332 V. The largest device voltages over the crossings are given under The other crossings.

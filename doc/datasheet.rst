@@ -6,7 +6,7 @@ latskew is the two-way time-interleaved sampling front end of a 1 GS/s, 8-bit AD
 .. image:: ti_core.png
    :alt: The drawn ti_core, the four sampling switches with their capacitors and both delay lines
 
-The drawn core, 145 um by 139 um, drawn by layout/plot.py (``make plot``) from the GDS that layout/ti_core.tcl writes.
+The drawn core, 167.8 um by 160.7 um, drawn by layout/plot.py (``make plot``) from the GDS that layout/ti_core.tcl writes.
 
 Operation
 ---------
@@ -77,7 +77,7 @@ Operating conditions
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run at commit e918891 (``signoff run signoff/latskew.toml`` and ``signoff run signoff/ti_core.toml``). The delay cell and its DAC have since been redesigned (doc/failures.rst, the model's entry). The model's row and the detector bench's row come from ``signoff sim`` runs of the redesigned line, and the other rows are still those of the earlier line. Transistor figures are from the extracted core with the other blocks as schematics, and the rows with two draws carry mismatch seeds 1 and 2. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives).
+Every figure in the table comes from the clean-clone CI run at commit c3fa813 (``signoff run signoff/latskew.toml`` and ``signoff run signoff/ti_core.toml``). Transistor figures are from the extracted core with the other blocks as schematics, and the rows with two draws carry mismatch seeds 1 and 2. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives). Every row is met, and the range below and above code 32 is given for the skew it must cover (see Skew before correction).
 
 .. list-table::
    :header-rows: 1
@@ -92,87 +92,94 @@ Every figure comes from the clean-clone CI run at commit e918891 (``signoff run 
      - Status
    * - Image after correction, 488.28125 MHz, 0.5 Vppd, 256 samples, draws 1 and 2 (dBc)
      - at most -55
-     - -67.0, -71.3
-     - -64.9, -64.3
-     - -65.6, -79.0
+     - -66.5, -67.7
+     - -63.3, -65.0
+     - -70.0, -65.0
      - extracted core at the model loop's code
      - met
    * - SFDR of channel A, draws 1 and 2 (dBc)
      - at least 50
-     - 65.3, 67.7
-     - 57.7, 57.4
-     - 60.7, 60.5
+     - 65.8, 74.7
+     - 53.5, 53.1
+     - 64.9, 65.7
      - extracted core
      - met
    * - SFDR of channel B, draws 1 and 2 (dBc)
      - at least 50
-     - 66.4, 67.4
-     - 57.4, 57.7
-     - 60.9, 62.3
+     - 60.9, 64.6
+     - 53.1, 54.6
+     - 64.0, 64.4
      - extracted core
      - met
    * - SNDR after correction, draws 1 and 2 (dB)
      - at least 44
-     - 56.0, 58.0
-     - 56.0, 55.8
-     - 55.3, 57.9
+     - 53.3, 59.5
+     - 50.7, 52.5
+     - 53.0, 59.8
      - extracted core
      - met
    * - SNDR, nominal devices, codes 32 and 32 (dB)
      - at least 44
-     - 67.3
+     - 65.6
      -
      -
      - extracted core
      - met
    * - Delay range, codes 0 to 63 (ps)
      - at least 4
-     - 7.37
-     - 9.52
-     - 6.23
+     - 6.97
+     - 7.54
+     - 5.96
      - extracted core
      - met
+   * - Delay range below and above code 32 (ps)
+     -
+     - 3.86, 3.12
+     - 3.14, 4.40
+     - 3.62, 2.34
+     - extracted core
+     -
    * - Smallest delay step (fs)
      - above 0
-     - 76.9
-     - 101.5
-     - 64.2
+     - 79.5
+     - 16.0
+     - 62.0
      - extracted core
      - met
    * - Largest delay step (fs)
      - at most 300
-     - 159.4
-     - 189.3
-     - 138.3
+     - 133.0
+     - 157.6
+     - 132.7
      - extracted core
      - met
    * - Delay-line jitter, estimate from .noise, worst of codes 0, 32, 63 (fs)
      - at most 60
-     - 50.2
-     - 58.9
-     - 51.0
+     - 30.9
+     - 36.5
+     - 30.8
      - extracted core
      - met
    * - Power, both channels with clock paths (mW)
      - at most 12
-     - 9.01
+     - 10.25
      -
      -
      - extracted core
      - met
    * - Model delay against transistors, worst code (fs)
      - within 20
-     - 4.6
-     - 9.3
-     - 7.7
-     - model against extracted core, ``signoff sim`` of the redesigned line
+     - 3.2
+     - 9.8
+     - 5.4
+     - model against extracted core
      - met
    * - Detector bench, failed checks
      - 0
      - 0 (5 listed misses)
      -
      -
-     - RTL and model, ``signoff sim`` with the redesigned line's defaults
+     - RTL and model
      - met
    * - Detector reset test, unknown output bits
      - 0
@@ -195,24 +202,140 @@ Every figure comes from the clean-clone CI run at commit e918891 (``signoff run 
      - fast: 5.248, 0.114
      - routed detector
      - met
+   * - Largest device voltage of the bootstrap switch, draws 1 and 2 (V)
+     - at most 1.32
+     - 1.247, 1.247
+     - 1.201, 1.201
+     - 1.294, 1.293
+     - extracted core at the model loop's code
+     - met
    * - Image at typical, stretch (dBc)
      - at most -65
-     - -67.0, -71.3
+     - -66.5, -67.7
      -
      -
      - extracted core
      - met
    * - SFDR at typical, stretch (dBc)
      - at least 56
-     - 65.3 to 67.7
+     - 60.9 to 74.7
      -
      -
      - extracted core
      - met
 
-The jitter estimate falls from code 0 to code 63 at every corner, from 45.7 fs at typical code 63 to 58.9 fs at slow_cold code 0. The project's own rows also hold: the follower's current source keeps 0.169 V at the positive full-scale peak at slow_cold (at least 0.15 V), the DAC's smallest step is 5.99 mV (at least 3 mV), the skew at codes 32 and 32 with nominal devices is -0.003 ps at typical (within 0.5 ps), channel B at code 63 samples 2.69 ps before A at code 32 (at most -1.5 ps), and the drawn core has zero DRC errors, an LVS match and a skew within 0.003 ps at equal vctrl at every corner.
+The jitter estimate falls from code 0 to code 63 at every corner, from 28.2 fs at typical code 63 to 36.5 fs at slow_cold code 0. The project's own rows also hold: the follower's current source keeps 0.169 V at the positive full-scale peak at slow_cold (at least 0.15 V), the DAC's smallest step is 5.78 mV (at least 3 mV), the skew at codes 32 and 32 with nominal devices is 0.008 ps at typical (within 0.5 ps), channel B at code 63 samples 2.86 ps before A at code 32 (at most -1.5 ps), and the drawn core has zero DRC errors, an LVS match and a skew within 0.004 ps at equal vctrl at every corner. The channels do not overlap: a channel opens at least 321.6 ps before the other closes, measured against the worst terminals, and each tracks at least 395 ps of its 1 ns.
 
-Before correction the six draws showed -1.15 to 1.61 ps of skew. The model's loop took channel B's code to 26 to 44, and the whole-circuit runs at those codes left -0.30 to 0.02 ps, a gain mismatch of -0.07 to 0.12% and an offset difference of -0.39 to 0.18 mV between the channels. The gain mismatch and the offset difference are not corrected, because there is no gain or offset trim.
+Skew before correction
+~~~~~~~~~~~~~~~~~~~~~~
+
+Before correction the six draws showed -2.03 to -0.004 ps of skew. The model's loop took channel B's code to 20 to 34, and the whole-circuit runs at those codes left -0.36 to 0.36 ps, a gain mismatch of -0.135 to 0.053% and an offset difference of -0.18 to 0.60 mV between the channels. The gain mismatch and the offset difference are not corrected, because there is no gain or offset trim. Over twenty draws at typical the skew that a full-scale tone sees at codes 32 and 32 has a sigma of 0.95 ps and a mean of 0.01 ps (``make tone-skew``, extracted core, commit c3fa813), above the 0.6 ps budget. The side of the line above code 32 covers 2.24 ps at its smallest (fast_cold), 2.4 sigma of that skew, so a draw beyond it leaves the code at its rail and part of the skew uncorrected.
+
+Over the acceptance range
+-------------------------
+
+The specification holds from 1.14 to 1.26 V and 0 to 100 C. Beside the three locked corners, three crossings of them are the hardest for the delay line: slow_hot (ss devices, wcs passives, 1.14 V, 100 C), fast_low (ff devices, bcs passives, 1.14 V, 100 C) and fast_cold (ff devices, bcs passives, 1.26 V, 0 C). The jitter at slow_hot and fast_low and the delay range and steps at fast_cold are rows of signoff/latskew.toml, so every sign-off run makes them. The other figures come from each block's shortest bench, run once at each crossing with ``signoff sim --at``, nominal devices, extracted core (doc/failures.rst, The other crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Figure
+     - Limit
+     - slow_hot
+     - fast_low
+     - fast_cold
+     - From
+   * - Delay-line jitter, worst of codes 0, 32, 63 (fs)
+     - at most 60
+     - 43.3
+     - 34.2
+     - 24.8
+     - sign-off rows (slow_hot, fast_low), ``signoff sim`` (fast_cold)
+   * - Delay range, codes 0 to 63 (ps), below and above code 32
+     - at least 4
+     - 10.62 (5.75, 4.87)
+     - 6.89 (4.09, 2.81)
+     - 5.55 (3.32, 2.24)
+     - ``signoff sim`` (slow_hot, fast_low), sign-off row (fast_cold)
+   * - Smallest and largest delay step (fs)
+     - above 0, at most 300
+     - 132.2, 194.0
+     - 75.4, 142.0
+     - 55.9, 112.6
+     - as above
+   * - SNDR and SFDR, nominal devices, codes 32 and 32 (dB, dBc)
+     - at least 44, 50
+     - 58.4, 58.6
+     - not run
+     - not run
+     - ``function`` deck, ``signoff sim``
+   * - Power (mW)
+     - 12, at typical
+     - 9.20
+     - 9.81
+     - 11.49
+     - ``signoff sim``
+   * - Skew at codes 32 and 32, nominal (ps)
+     - within 0.5
+     - -0.005
+     - 0.008
+     - 0.003
+     - ``signoff sim``
+   * - Follower current-source headroom (V)
+     - at least 0.15
+     - 0.215
+     - 0.309
+     - 0.374
+     - ``signoff sim``, follower alone
+   * - Smallest DAC step (mV)
+     - at least 3
+     - 5.717
+     - 5.827
+     - 6.522
+     - ``signoff sim``, DAC alone
+
+Device voltages
+---------------
+
+The sg13_lv devices are rated for 1.2 V, and with the supply at up to 1.26 V no device of the bootstrap switch sees more than 1.32 V between any two of its gate, source and drain. The image bench prints the largest such voltage of channel A's positive switch from its 256-sample run at the loop's code, and the row switch_voltage holds it to 1.32 V at every corner with both draws (1.201 to 1.294 V in sign-off). Over the crossings and the passive corners beside them, the function deck cut to 60 ns on a 10 ps step (nominal devices, extracted core, a scratch configuration with the extra corners) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest voltage (V)
+     - Where
+   * - typical
+     - 1.247
+     - XMA, gate to drain, with trk below vss as tracking starts
+   * - slow_cold
+     - 1.204
+     - XMA, gate to drain
+   * - fast_hot
+     - 1.295
+     - XMB2, gate to source, with trkb above vdd
+   * - slow_hot
+     - 1.186
+     - XMT, gate to drain
+   * - fast_low
+     - 1.174
+     - XMB2, gate to source
+   * - fast_cold
+     - 1.302
+     - XMB2, gate to source
+   * - ss, bcs passives, 1.14 V, 0 C
+     - 1.203
+     - XMA, gate to drain
+   * - ss, bcs passives, 1.26 V, 0 C
+     - 1.318
+     - XMA, gate to drain
+   * - ff, wcs passives, 1.14 V, 100 C
+     - 1.174
+     - XMB2, gate to source
+   * - ff, wcs passives, 1.26 V, 100 C
+     - 1.295
+     - XMB2, gate to source
 
 Main curves
 -----------
@@ -241,7 +364,7 @@ Model
 
 The real-number model in model/ carries the channels, the delay lines, the sub-ADCs and the detector RTL itself. Its parameters come from block simulations at each corner. The delay line takes DAC B's vctrl at every code (the codes lie on a line to within about 1 uV at every corner) and the delay cell's edge against vctrl at twelve control voltages, fitted with delay = t_fixed + t_starved / (1 + k G(vctrl)), where G(vctrl) = 2 n U_T q and the inversion charge q solves 2 q + ln q = (vctrl - V_T) / (n U_T). The starved edge goes as 1 / (G_S + G_W), the fixed and trimmed tail conductances, G is the trimmed device's conductance near zero drain voltage over its beta and k that beta over G_S. G is close to vctrl - V_T in strong inversion and to 2 n U_T exp((vctrl - V_T) / (n U_T)) in weak inversion, where the low codes lie at slow_cold. V_T is the trimmed device's threshold as the starved edge sees it, U_T is kT/q at the corner's temperature, and the slope factor n is held at 1.22, which a fit of the same relation to the trimmed device's DC conductance gives at every corner (1.217 to 1.228). Each channel's gain, offset, bandwidth and sampling instant come from a 96-sample whole-circuit run at codes 32 and 32. The sub-ADC adds 0.5 LSB rms of its own noise and the front end's output noise, which is an estimate from .noise of one follower behind its sampling capacitor (about 150 uV a side at typical). Its full scale is 5% above the held full scale, so a full-scale tone does not clip.
 
-The fitted delay lines of the redesigned cell from the ``vdl_model`` bench (``signoff sim`` at each corner, extracted core, 5 ps sweep step):
+The fitted delay lines from the ``vdl_model`` bench in the clean-clone CI run at commit c3fa813 (extracted core, 5 ps sweep step):
 
 .. list-table::
    :header-rows: 1
@@ -251,40 +374,40 @@ The fitted delay lines of the redesigned cell from the ``vdl_model`` bench (``si
      - slow_cold
      - fast_hot
    * - v_low (V)
-     - 0.2151
-     - 0.2048
-     - 0.2257
+     - 0.2149
+     - 0.2046
+     - 0.2254
    * - v_step (mV)
-     - 5.742
-     - 5.418
-     - 6.041
+     - 6.122
+     - 5.778
+     - 6.441
    * - t_fixed (ps)
-     - 278.18
-     - 322.75
-     - 246.95
+     - 279.66
+     - 331.58
+     - 247.71
    * - t_starved (ps)
-     - 18.67
-     - 25.05
-     - 20.23
+     - 18.40
+     - 24.15
+     - 20.37
    * - k (1/V)
-     - 2.344
-     - 2.093
-     - 2.344
+     - 2.296
+     - 2.077
+     - 2.257
    * - V_T (V)
-     - 0.254
-     - 0.316
-     - 0.083
+     - 0.247
+     - 0.308
+     - 0.070
    * - U_T (mV)
-     - 25.87
+     - 25.86
      - 23.54
      - 32.16
    * - Fit error at its own points (fs)
-     - 3.3
-     - 7.9
-     - 7.0
+     - 2.1
+     - 9.4
+     - 4.1
    * - Worst code against the transistors (fs)
-     - 4.6
-     - 9.3
-     - 7.7
+     - 3.2
+     - 9.8
+     - 5.4
 
-The delays are measured from the clkn crossing at vdd/2 to the instant that channel B's held samples see, in a sweep that times one clock period a level. The trimmed device alone, run at DC with 2 mV on its drain, follows the same G with n at 1.22 within 2.3% from 0 to 0.65 V, with a threshold of 0.295, 0.235 and 0.143 V at slow_cold, typical and fast_hot. The fitted thresholds lie about 20 mV above those at slow_cold and typical and 60 mV below at fast_hot, where the tail's rise also draws charge through the inverted channel. Runs of the clock path alone, which match each control voltage's delay with a resistor in the trimmed device's place, give it thresholds of 0.305, 0.227 and 0.088 V as the edge sees it, and betas over G_S of 1.95, 1.76 and 1.47 per volt, within a factor of 1.6 of the fitted k. doc/failures.rst gives the attempts.
+The delays are measured from the clkn crossing at vdd/2 to the instant that channel B's held samples see, in a sweep that times one clock period a level. The trimmed device alone, run at DC with 2 mV on its drain, follows the same G with n at 1.22 within 2.3% from 0 to 0.65 V, with a threshold of 0.295, 0.235 and 0.143 V at slow_cold, typical and fast_hot. The fitted thresholds lie about 12 mV above those at slow_cold and typical and 73 mV below at fast_hot, where the tail's rise also draws charge through the inverted channel. Runs of the clock path alone, which match each control voltage's delay with a resistor in the trimmed device's place, give it thresholds of 0.305, 0.227 and 0.088 V as the edge sees it, and betas over G_S of 1.95, 1.76 and 1.47 per volt, within a factor of 1.6 of the fitted k. doc/failures.rst gives the attempts.

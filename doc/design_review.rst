@@ -202,3 +202,116 @@ Two changes were reviewed in the same way before they were built, from the requi
      - minor
      - None. The image row takes the code that the loop reaches after its last update, as a running loop would present it. ``make records`` runs the loop four times longer and records its wander.
      - ``image`` row; doc/model_records.txt
+
+Margins over the acceptance range
+---------------------------------
+
+The specification holds from 1.14 to 1.26 V and 0 to 100 C, and the landed front end was weak across that range: the delay-line jitter reached 69.6 to 77.2 fs at slow devices, 1.14 V and 100 C (slow_hot) and 55.4 to 60.5 fs at fast devices, 1.14 V and 100 C (fast_low), the delay range fell to 5.32 ps at fast devices, 1.26 V and 0 C (fast_cold), the bootstrap switch put up to 1.353 V across its devices, and the tone's skew had a sigma of 0.90 ps. The plan of the clock path's redesign was reviewed three times before it was built. The rows below give each finding with the fix that was taken and the run that covers it. Findings 12, 15 and 16 are those of the plan's own review that bear on these margins; C1 to C5 and D1 to D3 come from the two reviews of the redesign, each from the requirements and the changed plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A buffer that cut the starved node from about 150 to 50 fF at held currents cut the range above code 32 at fast_hot from 2.50 to about 0.83 ps, and starving the edge to win it back took the slow_hot jitter to about 96 fs, because at a given range the jitter goes as one over the square root of the node's charge.
+     - serious
+     - The switch driver's first inverter (XMQP, XMQN, 8 and 3.6 square um) isolates its gates from the starved node, which keeps its charge on a 65 fF cap_cmim (XCL). The edge current rose with it: the input device went from 16 um to 58 um and the tails to 116 um and 144 um at L 1 um.
+     - ``jitter`` rows at the three corners and at slow_hot and fast_low (30.9, 36.5 and 30.8 fs at the corners, 43.3 fs at slow_hot and 34.2 fs at fast_low, CI at c3fa813); ``vdl`` bench, ``range_below_ps`` and ``range_above_ps``
+   * - 15
+     - The range is smallest where the edge current is largest. At ff, 1.26 V and 0 C the fixed tail carries about 12% more current than at fast_hot, and a line re-centred to 1.8 ps above code 32 at fast_hot had about 1.6 ps there.
+     - serious
+     - The range and step rows hold at fast_cold (fast_hot with temp 0) as rows of the project's own, and the line was sized there: the DAC's taps run from 0.18 to 0.50 vdd, where the trimmed device starts in weak inversion, which brings code 32 near the middle of the range at every corner.
+     - ``vdl_range_fast_cold``, ``vdl_step_min_fast_cold`` and ``vdl_step_max_fast_cold`` rows (5.55 ps, 2.24 ps of it above code 32, steps of 55.9 to 112.6 fs, CI at c3fa813)
+   * - 16
+     - The skew sigma and the range were budgeted on ramps through the common mode, but the loop must remove the skew that a full-scale tone sees, which in sign-off draw 1 differed from the ramps' by 0.55 to 1.1 ps.
+     - serious
+     - ``make tone-skew`` records the tone's skew at codes 32 and 32 over twenty draws at typical, from the image bench's first whole-circuit fit. The level-dependent part was looked for before the redesign: at a tenth of full scale four draws gave the tone's skew within 0.3 ps of full scale, so the part that the ramps miss is a memory of earlier samples, not a level dependence (doc/failures.rst, The tone's skew over its budget).
+     - ``make tone-skew``: 0.90 ps before the redesign, 0.73 ps on the second attempt and 0.95 ps on the final clock path (doc/failures.rst)
+   * - C1
+     - Node capacitance alone could not bring the jitter under 60 fs at slow_hot: the plan kept the 16 um / 0.2 um input device, so the edge current could not rise with the charge, and 150 to 190 fF gave about 69 fs there.
+     - serious
+     - The input device, the tails and the node's charge were scaled together (input 58 um, tails 116 um and 144 um, 65 fF of cap_cmim on top of the driver's gates and the wiring).
+     - ``jitter_slow_hot`` row (43.3 fs, CI at c3fa813)
+   * - C2
+     - A release of the boost capacitor's bottom plate triggered from the falling switch gate could start before the switch is off at low inputs, and pull on the input through XMI.
+     - serious
+     - Not taken: the bottom-plate release keeps its RC. A scratch DC deck at 0.175 and 0.425 V found that at fast devices and 0.425 V the pull-down already passes 1 to 1.5 uA as the switch turns off, 0.6 to 0.8 fC, as in the first drawn switch.
+     - listed in signoff/pending (``release_early``); doc/failures.rst, Bootstrap switch devices over their rating
+   * - C3
+     - A sweep bench that drives vctrl from an ideal source hides the starved edge's kick on vctrl, which moves the delay by 39 to 116 fs.
+     - serious
+     - The sweep keeps a copy of DAC B's 1.54 pF decoupling capacitor on vctrl_b with each level from DAC B's own operating point, and channel A's vctrl comes through about the tree's output resistance with a copy of its capacitor.
+     - ``vdl`` and ``vdl_model`` benches; ``model_delay`` row
+   * - C4
+     - The starved node carries about 243 fF, not 190 fF, once the buffer's gates and the wiring count, so tails sized for 190 fF raise the largest step at slow_hot to about 223 fs.
+     - minor
+     - The tails were sized from the extracted core's runs, not from a node estimate.
+     - ``vdl_step_max`` row at every corner (at most 157.6 fs at the corners, CI at c3fa813; 194.0 fs at slow_hot, ``signoff sim``)
+   * - C5
+     - The second buffer stage's 8 um / 0.2 um NMOS dominated the buffer's mismatch.
+     - minor
+     - Every device that switches the sampling edge has at least 3.2 square um: XMQP 8, XMRN 3.2, XMPA 9.6 square um.
+     - ``make tone-skew`` (README.md)
+   * - D1
+     - Over codes 0 to 63 the delay at the delay cell's output moves by only 1.66 to 2.98 ps; the range shows only at the switch gate, through the driver's slew gain, and then with 3% of margin at fast_cold.
+     - serious
+     - The sweep times channel B from its held samples, so the range is the whole clock path's, and the trimmed device was widened to 144 um at L 1 um.
+     - ``vdl_range_fast_cold`` row (5.55 ps, CI at c3fa813)
+   * - D2
+     - With trk the NOR of dq and trkb, the order in which the gate charger turns off and the discharge starts was a race, and with the dq-gated PMOS at vdd trk lagged trkb by 2.3 to 8.4 ps.
+     - minor
+     - The dq-gated PMOS (XMP3B) sits next to trk, so dq turns the charger off one stage before trkb starts the discharge.
+     - ``image`` bench, ``device_voltage_max_v`` and the image rows at every corner
+   * - D3
+     - The non-overlap measured at vdd/2 plus the input can hide about 20 ps of real overlap at fast_hot, because the switch's own threshold is lower.
+     - minor
+     - Not taken: the measured non-overlap is 321.6 ps or more at every corner and at fast_cold (CI at c3fa813), far above the bias.
+     - ``vdl`` bench, ``nonoverlap_min_ps``
+
+Repairs over the acceptance range
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - E1
+     - The stages after the starved edge switched large loads from slow edges and held most of the skew sigma, and the tone's skew had a sigma of 0.90 ps over twenty draws against 0.6 ps.
+     - serious
+     - Sharp stages after the starved edge (transitions of 35 to 60 ps), no fixed non-overlap delay, trk from the NOR of dq and trkb, the starved node's charge on a cap_cmim and the line re-sized at fast_cold. The tone's skew came to 0.73 ps on the second attempt and 0.95 ps on the final clock path (open, with three attempts in doc/failures.rst), and the range covers at least 2.24 ps on each side of code 32, three times 0.73 ps but not three times 0.95 ps (open).
+     - ``make tone-skew``; ``vdl`` bench at every corner and at fast_cold
+   * - E2
+     - The jitter estimate reached 77.2 fs at slow_hot and 60.5 fs at fast_low.
+     - serious
+     - The redrawn delay cell (C1). The crossings are rows of the project's own.
+     - ``jitter``, ``jitter_slow_hot`` and ``jitter_fast_low`` rows (at most 43.3 fs at every corner and crossing, CI at c3fa813)
+   * - E3
+     - The bootstrap switch put 1.353 V across XMT and XMC at fast_hot, over the 1.32 V that sg13_lv devices take with the supply at 1.26 V.
+     - serious
+     - XMA precharges the switch gate from vdd as tracking starts, through XMD1 so that it never sees the boosted gate, XMH is shorter and the boost capacitor smaller, and trkb falls more slowly into a wider trk pull-up so that trk dips less below vss. The image bench prints the largest voltage of channel A's positive switch from its run at the loop's code.
+     - ``switch_voltage`` row at every corner with both draws (1.201 to 1.294 V, CI at c3fa813; at most 1.318 V at the crossings and passive corners, 60 ns deck)
+   * - E4
+     - The model's delay missed the transistors' by 37.2 fs at slow_cold, and its fitted threshold showed a curve fit.
+     - serious
+     - The sweep reads its crossings on a quintic and takes out each level's overshoot, and runs on a 5 ps step. Halving that step moves every delay by 173 to 178 fs at slow_cold, all codes together, so the delays themselves do not stay within 3 fs, but the steps between codes move by at most 3.6 fs and the model's worst code by 0.7 fs. The equation follows the tails' conductances, with the trimmed device's conductance from the EKV charge relation and a real threshold (doc/failures.rst, Model delay at slow_cold).
+     - ``model_delay`` row at every corner (3.2, 9.8 and 5.4 fs, CI at c3fa813); ``vdl_model`` at slow_cold on a 2.5 ps step
+   * - E5
+     - The crossings had not all been run, and slow_hot had not been run at all.
+     - minor
+     - Each block's shortest bench ran at slow_hot, fast_low and fast_cold, and the function deck at slow_hot (doc/failures.rst, The other crossings).
+     - scratch runs with ``signoff sim --at``, recorded in doc/failures.rst
+   * - E6
+     - ``make layout`` on a fresh clone stopped with "cannot create build/magic.log", because only the Python environment's rule made build/.
+     - minor
+     - The layout rule makes build/ first.
+     - ``make layout`` on a fresh clone

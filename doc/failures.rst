@@ -116,6 +116,8 @@ The first cut's CI took 196 core-minutes. The sweep rebuilt the circuit for ever
 
 The drawn core added transistors again, because its extracted netlist keeps every finger as a device: the front end came to 811 transistors. A sign-off run of the front end alone, with eight jobs at a time on this host's eight cores, took 141.4 core-minutes, and each 256-sample run in it took about 11 minutes against about 6 minutes alone, so most of the excess was the jobs sharing the host's cores. CI now runs two jobs at a time, as on a 2-core machine. A clean-clone CI run then took 66.9 minutes of wall time and 132.4 core-minutes (commit 86b8c7b). It failed only the drawn core's skew row, from the start-up of the third samples. With the decks on their fifth samples, the clean-clone run at commit 5d9152f took 79.3 minutes and 157.6 core-minutes, over the 150 allowed, because the image command ran four second whole-circuit runs.
 
+The model's loop then took CI to 144.7 core-minutes (commit e918891). The redrawn clock path took it over again: the clean-clone run at commit c3fa813 took 97.3 minutes and 187.4 core-minutes. The extracted core went from 326 to 348 transistors with sharper edges, the ``vdl`` sweep moved from a 10 ps to a 5 ps step (about 1.5 times its time), and the fast_cold rows added a fourth ``vdl`` sweep. Other simulations shared the host for most of that run, but a 256-sample run alone on the host afterwards took 13.5 core-minutes, more than the 10.4 minutes of the same run inside CI, so the host's own speed varied and the share of each cause is not known. The cuts left are in the benches: channel A's followers and sub-ADC loads in the sweep deck, which only its gate timing needs there (about a sixth of the sweep's transistors), and a shorter fit run in the image bench.
+
 Sweep too slow for two benches
 ------------------------------
 
@@ -162,7 +164,7 @@ The attempts on the redesigned cell:
 
 At slow_cold and typical V_T lies about 20 mV above the device's DC threshold in the same relation (0.295 and 0.235 V), where the tail's own voltage during the edge puts it. At fast_hot it lies 60 mV below (0.143 V). The whole range is in strong inversion there, and the tail's rise also draws charge through the inverted channel, which the DC conductance leaves out. Mapped to resistors as above, the clock path gives the trimmed device thresholds of 0.305, 0.227 and 0.088 V as the edge sees it, within 27 mV of the fitted ones, and betas over G_S of 1.95, 1.76 and 1.47 per volt. The fitted k lies within a factor of 1.6 of those. Note that with DAC B's 1.54 pF through 100 ohm on the gate instead of an ideal source, the tail's rise lifts vctrl by 3 to 15 mV at slow_cold and 19 to 25 mV at fast_hot by the output's crossing. The model leaves that to the fit.
 
-The equation is refitted at every run. It follows a redrawn cell as long as the starved edge goes as 1 / (G_S + G_W) and the trimmed device's conductance follows the charge relation with n near 1.22.
+The equation is refitted at every run. It follows a redrawn cell as long as the starved edge goes as 1 / (G_S + G_W) and the trimmed device's conductance follows the charge relation with n near 1.22. On the final line, with the DAC's taps from 0.18 to 0.50 vdd and the final switch driver, the row is met at every corner: 3.2 fs at typical, 9.8 fs at slow_cold and 5.4 fs at fast_hot, with V_T at 0.247, 0.308 and 0.070 V (``vdl_model`` bench, clean-clone CI run at commit c3fa813).
 
 Detector timing at the slow corner
 ----------------------------------
@@ -172,12 +174,12 @@ The first detector formed both products, subtracted them and accumulated the res
 Detector cases that the loop misses
 -----------------------------------
 
-The model's loop does not hold every code within two of the zero-skew code, because each decision carries about 300 fs of noise and a step is about 115 fs at typical, so the code wanders by up to three codes. Without noise the coherent tone's quantization leaves dead bands of several codes where the sum is exactly zero. With the earlier delay line's model the code averaged 1.2 to 1.5 codes below the zero-skew code over its last 16 updates for channel B late by 1 and 1.5 ps. With the redesigned line's typical fit as the model's defaults, those means lie within 0.05 codes and the two cases pass (``detector`` bench). The other cases stay in tests/cases/detector.txt as listed misses with their reasons. The sub-ADC model first spanned exactly the held full scale, so the positive peak clipped at code 127 and the loop sat a further code low. It now spans 5% more.
+The model's loop does not hold every code within two of the zero-skew code, because each decision carries about 300 fs of noise and a step is about 115 fs at typical, so the code wanders by up to three codes. Without noise the coherent tone's quantization leaves dead bands of several codes where the sum is exactly zero. With the earlier delay line's model the code averaged 1.2 to 1.5 codes below the zero-skew code over its last 16 updates for channel B late by 1 and 1.5 ps. With the redesigned line's typical fit as the model's defaults, taken while its taps still ran from 0.18 to 0.48 vdd, those means lie within 0.05 codes and the two cases pass (``detector`` bench, also in the CI run at commit c3fa813). The other cases stay in tests/cases/detector.txt as listed misses with their reasons. The sub-ADC model first spanned exactly the held full scale, so the positive peak clipped at code 127 and the loop sat a further code low. It now spans 5% more.
 
 Jitter at a crossed corner
 --------------------------
 
-Each block's shortest bench was run once outside CI at three crossings of the specification's ranges: fast devices and bcs passives at 1.14 V and 100 C, slow devices with bcs passives at 1.14 V and 0 C, and fast devices with wcs passives at 1.26 V and 100 C (``headroom``, ``dac``, ``skew``, ``jitter``, ``power`` and ``vdl`` benches, extracted core, a scratch configuration with those corners beside the locked three). Every block worked at each of them, and every row held except the delay-line jitter at the first, where code 0 reached 60.5 fs against 60 fs. The low supply with fast devices slows the starved edge there while the noise stays as at fast_hot. A later run at slow devices with wcs passives at 1.14 V and 100 C, the slow_hot crossing, gave 69.6 to 77.2 fs. Both are mended by the redrawn delay line (see Jitter and range over the acceptance range): the estimate is now 42.3 fs at slow_hot and 35.7 fs at fast_low (``jitter`` bench, extracted core), and both crossings are rows of signoff/latskew.toml.
+Each block's shortest bench was run once outside CI at three crossings of the specification's ranges: fast devices and bcs passives at 1.14 V and 100 C, slow devices with bcs passives at 1.14 V and 0 C, and fast devices with wcs passives at 1.26 V and 100 C (``headroom``, ``dac``, ``skew``, ``jitter``, ``power`` and ``vdl`` benches, extracted core, a scratch configuration with those corners beside the locked three). Every block worked at each of them, and every row held except the delay-line jitter at the first, where code 0 reached 60.5 fs against 60 fs. The low supply with fast devices slows the starved edge there while the noise stays as at fast_hot. A later run at slow devices with wcs passives at 1.14 V and 100 C, the slow_hot crossing, gave 69.6 to 77.2 fs. Both are mended by the redrawn delay cell, with a 58 um input device, tails of 116 um and 144 um at L 1 um and 65 fF of cap_cmim on the starved node (see Slow stages after the starved edge): the estimate is now 43.3 fs at slow_hot and 34.2 fs at fast_low, and both crossings are rows of signoff/latskew.toml (see The other crossings).
 
 Slow stages after the starved edge
 ----------------------------------
@@ -192,7 +194,7 @@ With the DAC's taps from 0.375 vdd to 0.71 vdd the trimmed device conducted at e
 Sweep's time steps sliding against channel B's edge
 ---------------------------------------------------
 
-On the redrawn clock path the ``vdl`` bench gave a negative step of -13.9 fs at fast devices, 1.26 V and 0 C, with single steps 30 to 70 fs off their neighbours at five codes, the same codes in two runs (10 ps maximum step, extracted core). The simulator's own steps near B's edge slid by 15 to 30 fs a period and jumped by 0.15 to 1 ps at those levels, and with the sharper stages after the starved edge the solution moved by up to 80 fs with them. Forced breakpoints every 5 ps around the edge fixed the grid but reset the integration order at each one, which scattered the steps by 15 fs. reltol of 1e-4 and trtol of 1 left steps of 37.9 and 13.5 fs at the glitches. A 5 ps maximum step gives steps from 57.8 to 109.2 fs that fall smoothly with code, for 1.5 times the CPU time. The ``vdl`` and ``vdl_model`` benches run the sweep on 5 ps. The ``image`` bench keeps 10 ps for its twelve-level fit of the model's delay line, which a few tens of femtoseconds at single levels hardly move.
+On the redrawn clock path the ``vdl`` bench gave a negative step of -13.9 fs at fast devices, 1.26 V and 0 C, with single steps 30 to 70 fs off their neighbours at five codes, the same codes in two runs (10 ps maximum step, extracted core). The simulator's own steps near B's edge slid by 15 to 30 fs a period and jumped by 0.15 to 1 ps at those levels, and with the sharper stages after the starved edge the solution moved by up to 80 fs with them. Forced breakpoints every 5 ps around the edge fixed the grid but reset the integration order at each one, which scattered the steps by 15 fs. reltol of 1e-4 and trtol of 1 left steps of 37.9 and 13.5 fs at the glitches. A 5 ps maximum step gives steps from 57.8 to 109.2 fs that fall smoothly with code, for 1.5 times the CPU time. The ``vdl`` and ``vdl_model`` benches run the sweep on 5 ps. The ``image`` bench keeps 10 ps for its twelve-level fit of the model's delay line, which a few tens of femtoseconds at single levels hardly move. Halving the 5 ps step once more, to 2.5 ps, moves every delay by 172.7 to 178.1 fs at slow_cold, the steps between codes by at most 3.6 fs, the range by 3.8 fs and the model's worst code from 9.84 to 10.52 fs (``vdl_model`` bench, slow_cold, extracted core, a copy at 2.5 ps against the CI run at commit c3fa813). The part common to all codes is again the integration error of the clock path's edges, so the delays themselves do not stay within 3 fs when the step is halved, while every figure that the sweep gives, a difference between codes, does within 4 fs.
 
 The tone's skew over its budget (open)
 --------------------------------------
@@ -203,7 +205,7 @@ The skew that the loop must remove is the one that a full-scale tone sees at cod
 2. Sharp stages after the starved edge, trk from the NOR of dq and trkb, no fixed non-overlap delay: 0.73 ps, mean 0.34 ps. The ramps of the same draws gave 0.64 ps, with a correlation of only 0.69 to the tone and a difference of 0.55 ps sigma.
 3. A faster track start (the delay cell's pull-up, the buffer's track-start devices, trkb's pull-down and trk's PMOS pair widened), which lengthened the track phase from 580 to 711 ps: 0.93 ps, mean 0.12 ps. Its extracted netlist orders the devices differently, so its draws are other draws and are uncorrelated with the second attempt's. Within the 16% that twenty draws allow, the two are the same sigma.
 
-The second attempt is kept, with the third's faster track start left out because it cost 24 more transistors. The clock path's own share fell from 0.94 to 0.48 ps, but the tone's skew stays near 0.8 ps. The part that only the tone sees does not depend on the level: at a tenth of full scale four draws gave the same skew as at full scale within 0.3 ps, where the ramps differed by up to 1.6 ps. A ramp that repeats every nanosecond gives every sample the same history, so any memory of earlier samples adds a constant to each channel, which the deck's rising and falling runs cancel. A tone's samples carry that memory into their phase. The follower and the sub-ADC input settle with time constants of 150 to 250 ps after each reconnection, so the remaining mismatch lies most likely in how much of the last sample each channel keeps, which no clock-path change reaches. This was not proven by group runs on the whole circuit. The budget stays open in signoff/pending, and the delay line's range is sized for three times 0.73 ps on each side of code 32.
+The second attempt is kept, with the third's faster track start left out because it cost 24 more transistors. The final clock path is the second attempt's with the track-start changes of Precharge device across the boosted gate (trkb's pull-down halved, trk's PMOS pair widened, XMA moved to the discharge stack's middle node), which leave the sampling edge's devices as they were but reorder the extracted netlist. Over twenty draws it gives 0.95 ps, mean 0.01 ps (``make tone-skew``, typical, extracted core, commit c3fa813). Twenty draws put the true sigma between 0.79 and 1.37 times its estimate at 90% confidence (chi-square, 19 degrees of freedom), so 0.73 and 0.95 ps may be the same sigma, and the figure that stands is the final path's 0.95 ps. The clock path's own share fell from 0.94 to 0.48 ps, but the tone's skew stays near 0.8 ps. The part that only the tone sees does not depend on the level: at a tenth of full scale four draws gave the same skew as at full scale within 0.3 ps, where the ramps differed by up to 1.6 ps. A ramp that repeats every nanosecond gives every sample the same history, so any memory of earlier samples adds a constant to each channel, which the deck's rising and falling runs cancel. A tone's samples carry that memory into their phase. The follower and the sub-ADC input settle with time constants of 150 to 250 ps after each reconnection, so the remaining mismatch lies most likely in how much of the last sample each channel keeps, which no clock-path change reaches. This was not proven by group runs on the whole circuit. The budget stays open in signoff/pending. The delay line's range was sized for three times 0.73 ps on each side of code 32, and covers 2.24 ps above it at fast_cold, less than three times 0.95 ps, so skew_cover stays open too.
 
 Layout of a two-finger trkb pull-down
 -------------------------------------
@@ -291,4 +293,53 @@ Precharge device across the boosted gate
 
 With the redrawn switch driver, trk falls one stage before trkb rises, so for 60 to 80 ps at each sampling edge the switch gate is still boosted while trk is already low. XMA, the precharge device with its gate on trk and its source on the switch gate, then held the boosted gate across its gate and source: 1.334 V at typical in both sign-off draws, 1.307 V at slow_cold (``image`` bench, ``device_voltage_max_v``, extracted core, the sign-off run of the redrawn clock path). XMA's source moved to the middle node of the discharge stack, between XMD1 and XMD2. XMD1 keeps its gate at vdd, so it passes XMA's precharge to the gate at the track start and stands between XMA and the boosted gate at the sampling edge, and XMA now sees at most about 0.8 V there. No device was added.
 
-The next largest voltage then came at the track start: as trkb fell, the NOR's gates pulled trk 80 mV below vss at typical while both its pull-downs turned off and before its PMOS pair pulled it up, and XMA, XMH and XMN saw vdd plus that dip between gate and drain, up to 1.355 V at ss, 1.26 V, 0 C with bcs passives (function deck cut to 60 ns on a 10 ps step, nominal devices, extracted core, scratch configuration with that corner). A wider trk pull-down (6 um) made it worse and a narrower PMOS pair (12 um) much worse (1.367 V at fast devices, 1.26 V, 0 C). Halving trkb's pull-down to 6 um, so that trkb falls more slowly, and widening the PMOS pair to 32 um brought the largest voltage to 1.302 V at fast_hot with temp 0 and 1.318 V at ss, 1.26 V, 0 C with bcs passives (same deck), where the pull-down alone gave 1.314 V and 1.332 V. The largest device voltages over the crossings are given under The other crossings.
+The next largest voltage then came at the track start: as trkb fell, the NOR's gates pulled trk 80 mV below vss at typical while both its pull-downs turned off and before its PMOS pair pulled it up, and XMA, XMH and XMN saw vdd plus that dip between gate and drain, up to 1.355 V at ss, 1.26 V, 0 C with bcs passives (function deck cut to 60 ns on a 10 ps step, nominal devices, extracted core, scratch configuration with that corner). A wider trk pull-down (6 um) made it worse and a narrower PMOS pair (12 um) much worse (1.367 V at fast devices, 1.26 V, 0 C). Halving trkb's pull-down to 6 um, so that trkb falls more slowly, and widening the PMOS pair to 32 um brought the largest voltage to 1.302 V at fast_hot with temp 0 and 1.318 V at ss, 1.26 V, 0 C with bcs passives (same deck), where the pull-down alone gave 1.314 V and 1.332 V. The same change took the ``function`` bench's SNDR at typical from 73.5 to 65.6 dB and its SFDR from 74.0 to 72.4 dBc, with each channel's sine-fit residual rising from 0.03 to 0.07 to 0.08 mV rms (nominal devices, extracted core, sign-off run before and CI run at commit c3fa813). The precharge through XMD1 is weaker and leaves the gate's starting level to the track phase; the cause of the added residual was not isolated, and the rows keep 21 dB of margin. The largest device voltages over the crossings and passive corners are in doc/datasheet.rst, Device voltages.
+
+The other crossings
+-------------------
+
+The specification's ranges allow three crossings of the locked corners that the blocks had not all met: slow devices with wcs passives at 1.14 V and 100 C (slow_hot, slow_cold with temp 100), fast devices with bcs passives at 1.14 V and 100 C (fast_low, fast_hot with vdd 1.14), and fast devices with bcs passives at 1.26 V and 0 C (fast_cold, fast_hot with temp 0). Each block's shortest bench ran once at each of them on the final clock path, with ``signoff sim signoff/latskew.toml BENCH --corner CORNER --at ...``, nominal devices, extracted core, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - slow_hot
+     - fast_low
+     - fast_cold
+   * - ``headroom``, vds_min_v (at least 0.15 V)
+     - 0.215
+     - 0.309
+     - 0.374
+   * - ``dac``, step_min_mv (at least 3 mV)
+     - 5.717
+     - 5.827
+     - 6.522
+   * - ``skew``, skew_ps at codes 32 and 32 (within 0.5 ps)
+     - -0.005
+     - 0.008
+     - 0.003
+   * - ``jitter``, jitter_fs over codes 0, 32 and 63 (at most 60 fs, 50 fs aimed)
+     - 39.0 to 43.3
+     - 31.1 to 34.2
+     - 22.6 to 24.8
+   * - ``power``, power_mw (12 mW, stated at typical)
+     - 9.20
+     - 9.81
+     - 11.49
+   * - ``vdl``, range_ps (at least 4 ps), below and above code 32
+     - 10.62 (5.75, 4.87)
+     - 6.89 (4.09, 2.81)
+     - 5.55 (3.32, 2.24)
+   * - ``vdl``, step_min_fs and step_max_fs (above 0, at most 300 fs, 200 fs aimed)
+     - 132.2, 194.0
+     - 75.4, 142.0
+     - 55.9, 112.6
+   * - ``vdl``, nonoverlap_min_ps, track_a_min_ps
+     - 606.8, 348.0
+     - 423.5, 546.7
+     - 321.6, 659.4
+
+Every block works at the three crossings and every row holds. The slow_hot jitter and the fast_low jitter were rows that failed on the earlier delay line (see Jitter at a crossed corner), and the range at fast_cold was the tightest side of the line. All three stay rows of the project's own in signoff/latskew.toml, so CI runs them. At slow_hot a channel tracks only 348 ps of its 1 ns, the shortest of any corner, because the slow track-start edges and the long starved delay both eat into the phase. The ``function`` deck at slow_hot, nominal devices at codes 32 and 32, gave an SNDR of 58.4 dB and an SFDR of 58.6 dBc in each channel, against 44 dB and 50 dBc (56.0 dB and 56.1 dBc on the front end before the clock path was redrawn).
+
+The bootstrap switch's largest device voltage over the same crossings and the passive corners beside them (function deck cut to 60 ns on a 10 ps step, nominal devices, extracted core, a scratch configuration with the extra corners) is in Precharge device across the boosted gate.

@@ -16,40 +16,48 @@ iref -> bias -> vbp (four follower current sources)
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run` at commit e918891): `signoff run signoff/latskew.toml` at the three corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.14 V, 0 C; fast_hot: ff, 1.26 V, 100 C), with mismatch seeds 1 and 2 on the rows that carry two draws, and `signoff run signoff/ti_core.toml`. In every transistor run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads and the kit's junction areas. Sign-off's own table calls these rows "met on the schematic" because of those blocks. The model's figures come from the real-number model in Icarus, and the detector's from its RTL.
+The three locked corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, wcs passives, 1.14 V, 0 C) and fast_hot (ff, bcs passives, 1.26 V, 100 C). The specification holds from 1.14 to 1.26 V and 0 to 100 C, so the table also gives the three crossings of them that are hardest for the delay line: slow_hot (slow_cold at 100 C), fast_low (fast_hot at 1.14 V) and fast_cold (fast_hot at 0 C).
 
-The sweep deck changed after that run (doc/failures.rst, "Sweep delays that moved with the time step"), and the delay cell and its DAC's taps were then redesigned (doc/failures.rst, "Model delay at slow_cold"). The model row therefore comes from `signoff sim` of the ``vdl_model`` bench at each corner on the redesigned line's extracted core with a 5 ps sweep step, and the detector row from `signoff sim` of the ``detector`` bench with the redesigned line's typical fit as the model's defaults. The other rows of the delay line are still those of the earlier line. The ``vdl`` rows move by a few femtoseconds with it: a `signoff sim` of the ``vdl`` bench at slow_cold gives a range of 9.59 ps and steps of 102.4 to 189.3 fs.
+Each figure names its run:
+- **CI**: the clean-clone CI run at commit c3fa813 (`bash .ci/run` with an empty HOME): `signoff run signoff/latskew.toml` and `signoff run signoff/ti_core.toml`, with mismatch seeds 1 and 2 on the rows that carry two draws. The jitter at slow_hot and fast_low and the delay line's rows at fast_cold are rows of the project's own in signoff/latskew.toml, so they come from this run too.
+- **sim**: `signoff sim signoff/latskew.toml BENCH --corner CORNER --at ...` at the same commit, nominal devices, run once outside CI (doc/failures.rst, The other crossings).
+- **60 ns**: the function deck cut to 60 ns on a 10 ps step, nominal devices, in a scratch configuration with the extra corners, outside CI (doc/failures.rst, Precharge device across the boosted gate).
 
-| Row | Limit | Result | From | Status |
-|---|---|---|---|---|
-| Image after correction, every corner, two draws | at most -55 dBc | -79.0 to -64.3 dBc, worst at slow_cold draw 2 | extracted core at the model loop's code | met |
-| SFDR, channel A, every corner, two draws | at least 50 dBc | 57.4 to 67.7 dBc, worst at slow_cold draw 2 | extracted core | met |
-| SFDR, channel B, every corner, two draws | at least 50 dBc | 57.4 to 67.4 dBc, worst at slow_cold draw 1 | extracted core | met |
-| SNDR, every corner, two draws | at least 44 dB | 55.3 to 58.0 dB, worst at fast_hot draw 1 | extracted core | met |
-| SNDR at typical, nominal devices, codes 32 and 32 | at least 44 dB | 67.3 dB | extracted core | met |
-| Delay range, codes 0 to 63 | at least 4 ps | 6.23 ps (fast_hot) to 9.52 ps (slow_cold) | extracted core | met |
-| Smallest delay step | above 0 (at least 1 fs) | 64.2 fs (fast_hot) | extracted core | met |
-| Largest delay step | at most 300 fs | 189.3 fs (slow_cold) | extracted core | met |
-| Delay-line jitter, estimate from .noise, codes 0, 32, 63 | at most 60 fs | 45.7 to 58.9 fs, worst at slow_cold | extracted core | met |
-| Power at typical | at most 12 mW | 9.01 mW | extracted core | met |
-| Model delay against transistors, every code | within 20 fs | 4.6 fs (typical), 7.7 fs (fast_hot), 9.3 fs (slow_cold) | model against extracted core, `signoff sim` of the redesigned line | met |
-| Detector bench, failed checks | 0 | 0, with 5 listed misses | RTL and model, `signoff sim` with the redesigned line's defaults | met |
-| Detector reset test in Icarus, unknown output bits | 0 | 0 | RTL | met |
-| Detector flow: routing violations | 0 | 0 | stock OpenROAD flow | met |
-| Detector flow: setup and hold slack, slow corner, 5% derate | at least 0 | 1.414 and 0.208 ns | routed detector | met |
-| Detector flow: setup and hold slack, fast corner, 5% derate | at least 0 | 5.248 and 0.114 ns | routed detector | met |
-| Follower current-source headroom at full scale (project row) | at least 0.15 V | 0.169 V (slow_cold) | schematic (follower alone) | met |
-| Smallest step of the delay DAC (project row) | at least 3 mV | 5.99 mV (slow_cold) | schematic (DAC alone) | met |
-| Systematic skew at codes 32 and 32, nominal (project row) | within 0.5 ps | -0.003 ps at typical | extracted core | met |
-| Skew of channel B at code 63 against A at 32, nominal (project row) | at most -1.5 ps | -2.69 ps at typical | extracted core | met |
-| Drawn core: DRC, LVS | zero errors, a match | zero DRC errors in the kit's deck, LVS match | layout | met |
-| Drawn core: skew at equal vctrl, nominal (ti_core row) | within 0.5 ps | within 0.003 ps over the three corners | extracted core | met |
-| Image at typical (stretch) | at most -65 dBc | -67.0 and -71.3 dBc | extracted core | met |
-| SFDR at typical (stretch) | at least 56 dBc | 65.3 to 67.7 dBc | extracted core | met |
+In every transistor run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads. Sign-off's own table calls these rows "met on the schematic" because of those blocks. The model's figures come from the real-number model in Icarus, and the detector's from its RTL. "-" means that the specification states the row at fewer corners, and "not run" that no run was made there.
 
-Before correction the skew between the channels was -1.15 to 1.61 ps over the six sign-off draws (the image bench's 96-sample run at codes 32 and 32). The model's loop, with each draw's fitted parameters and the detector RTL, took channel B's code to 26 to 44 after 128 updates, with a spread of 3 to 5 codes over the last 16. At those codes the whole-circuit runs left -0.30 to 0.02 ps of skew, a gain mismatch of -0.07 to 0.12% and an offset difference of -0.39 to 0.18 mV, which puts the fs/2 tone at -57.3 dBc or below. The front end's own noise added to the sub-ADC's 0.5 LSB took the model's noise to 0.507 to 0.510 LSB.
+| Row | Limit | typical | slow_cold | fast_hot | slow_hot | fast_low | fast_cold | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Image after correction, two draws (dBc) | at most -55 | -66.5, -67.7 | -63.3, -65.0 | -70.0, -65.0 | not run | not run | not run | CI | met |
+| SFDR, channel A, two draws (dBc) | at least 50 | 65.8, 74.7 | 53.5, 53.1 | 64.9, 65.7 | not run | not run | not run | CI | met |
+| SFDR, channel B, two draws (dBc) | at least 50 | 60.9, 64.6 | 53.1, 54.6 | 64.0, 64.4 | not run | not run | not run | CI | met |
+| SNDR after correction, two draws (dB) | at least 44 | 53.3, 59.5 | 50.7, 52.5 | 53.0, 59.8 | not run | not run | not run | CI | met |
+| SNDR, nominal, codes 32 and 32 (dB) | at least 44 | 65.6 | - | - | 58.4 (SFDR 58.6) | not run | not run | CI; sim at slow_hot | met |
+| Delay range, codes 0 to 63 (ps) | at least 4 | 6.97 | 7.54 | 5.96 | 10.62 | 6.89 | 5.55 | CI; sim at slow_hot, fast_low | met |
+| Range below and above code 32 (ps) | three sigma of the skew | 3.86, 3.12 | 3.14, 4.40 | 3.62, 2.34 | 5.75, 4.87 | 4.09, 2.81 | 3.32, 2.24 | as above | open (skew_cover) |
+| Smallest delay step (fs) | above 0 | 79.5 | 16.0 | 62.0 | 132.2 | 75.4 | 55.9 | as above | met |
+| Largest delay step (fs) | at most 300 | 133.0 | 157.6 | 132.7 | 194.0 | 142.0 | 112.6 | as above | met |
+| Delay-line jitter, worst of codes 0, 32, 63 (fs) | at most 60 | 30.9 | 36.5 | 30.8 | 43.3 | 34.2 | 24.8 | CI; sim at fast_cold | met |
+| Power (mW) | at most 12, at typical | 10.25 | - | - | 9.20 | 9.81 | 11.49 | CI; sim at the crossings | met |
+| Model delay against transistors, every code (fs) | within 20 | 3.2 | 9.8 | 5.4 | not run | not run | not run | CI, model against extracted core | met |
+| Detector bench, failed checks | 0 | 0, 5 listed misses | - | - | - | - | - | CI, RTL and model | met |
+| Detector reset test, unknown output bits | 0 | 0 | - | - | - | - | - | CI, RTL | met |
+| Detector flow: routing violations | 0 | 0 | - | - | - | - | - | CI, stock OpenROAD flow | met |
+| Detector flow: setup and hold slack, 5% derate (ns) | at least 0 | slow 1.414, 0.208; fast 5.248, 0.114 | - | - | - | - | - | CI, routed detector | met |
+| Largest device voltage of the bootstrap switch (project row, V) | at most 1.32 | 1.247, 1.247 | 1.201, 1.201 | 1.294, 1.293 | 1.186 | 1.174 | 1.302 | CI (two draws); 60 ns at the crossings | met |
+| Follower current-source headroom (project row, V) | at least 0.15 | 0.281 | 0.169 | 0.425 | 0.215 | 0.309 | 0.374 | CI; sim, follower alone | met |
+| Smallest step of the delay DAC (project row, mV) | at least 3 | 6.12 | 5.78 | 6.44 | 5.72 | 5.83 | 6.52 | CI; sim, DAC alone | met |
+| Systematic skew at codes 32 and 32, nominal (project row, ps) | within 0.5 | 0.008 | - | - | -0.005 | 0.008 | 0.003 | CI; sim | met |
+| Skew of B at code 63 against A at 32, nominal (project row, ps) | at most -1.5 | -2.86 | - | - | - | - | - | CI | met |
+| Drawn core: DRC, LVS | zero errors, a match | zero DRC errors in the kit's deck, LVS match | | | | | | CI, layout | met |
+| Drawn core: skew at equal vctrl, nominal (ti_core row, ps) | within 0.5 | -0.002 | -0.003 | -0.001 | not run | not run | not run | CI, ti_core alone | met |
+| Image at typical (stretch, dBc) | at most -65 | -66.5, -67.7 | - | - | - | - | - | CI | met |
+| SFDR at typical (stretch, dBc) | at least 56 | 60.9 to 74.7 | - | - | - | - | - | CI | met |
 
-The non-overlap between the channels is 331 to 532 ps at codes 0 and 63, measured against the worst terminals, and each channel tracks 429 to 652 ps of its 1 ns (``vdl`` bench, extracted core). All four planted faults are caught: the DAC tree's bits exchanged fail the DAC's step row, an extra inverter at the switch driver's input (in the schematic and the drawn core alike) fails the code-63 skew row, the detector's product with its sign swapped fails the detector's bench, and a missing via under the capacitors' bottom-plate pads fails LVS of the drawn core. doc/datasheet.rst gives the figures by corner, with the main curves.
+The largest device voltage at ss, bcs passives, 1.26 V, 0 C, a corner of passives against transistors beside the crossings, is 1.318 V (60 ns), and the other passive corners stay within 1.295 V (doc/datasheet.rst, Device voltages).
+
+Before correction the skew between the channels was -2.03 to -0.004 ps over the six sign-off draws (the image bench's 96-sample run at codes 32 and 32). The model's loop, with each draw's fitted parameters and the detector RTL, took channel B's code to 20 to 34 after 128 updates, with a spread of 3 to 5 codes over the last 16. At those codes the whole-circuit runs left -0.36 to 0.36 ps of skew, a gain mismatch of -0.135 to 0.053% and an offset difference of -0.18 to 0.60 mV, which puts the fs/2 tone at -53.5 dBc or below. The front end's own noise added to the sub-ADC's 0.5 LSB took the model's noise to 0.507 to 0.510 LSB.
+
+The non-overlap between the channels is 321.6 to 565.8 ps at codes 0 and 63 over the locked corners and fast_cold, measured against the worst terminals, and each channel tracks 395 to 659 ps of its 1 ns (``vdl`` bench, CI); at slow_hot the track phase is 348 ps (sim). All four planted faults are caught: the DAC tree's bits exchanged fail the DAC's step row, an extra inverter at the switch driver's input (in the schematic and the drawn core alike) fails the code-63 skew row, the detector's product with its sign swapped fails the detector's bench, and a missing via under the capacitors' bottom-plate pads fails LVS of the drawn core. doc/datasheet.rst gives the figures by corner, with the main curves.
 
 ## Using the front end
 
@@ -63,7 +71,7 @@ Run the tests of the measurement code (CI runs the same command first):
 
     make test
 
-Each command builds its own Python environment in build/venv from requirements.txt the first time, so both work on a fresh clone. `make vdl`, `make vdl_model`, `make dac`, `make skew`, `make jitter`, `make power`, `make headroom` and `make image` run the other benches at typical (`CORNER=slow_cold` picks another corner), `make detector` and `make flow` run the skew detector's bench and its stock OpenROAD flow, `make skew-seeds` records the skew before correction over ten seeds (two mismatch draws each) at typical, and `make signoff` runs the whole sign-off.
+Each command builds its own Python environment in build/venv from requirements.txt the first time, so both work on a fresh clone. `make vdl`, `make vdl_model`, `make dac`, `make skew`, `make jitter`, `make power`, `make headroom` and `make image` run the other benches at typical (`CORNER=slow_cold` picks another corner), `make detector` and `make flow` run the skew detector's bench and its stock OpenROAD flow, `make skew-seeds` records the skew before correction from held ramps over ten seeds (two mismatch draws each) at typical, `make tone-skew` the skew that a full-scale tone sees at codes 32 and 32 over the same draws (the image bench's first whole-circuit fit, benches/tone_skew.py), and `make signoff` runs the whole sign-off.
 
 Records too long for CI come from the model. After a sign-off run, `make records` reruns the model's loop of every image draw for 512 updates, four times as long as in sign-off, and takes a 32768-sample spectrum before and after it (latskew/records.py, written to build/records and doc/model_records.txt). `make datasheet-plots` then draws the datasheet's plots from the same run (latskew/plots.py). doc/datasheet.rst is the user guide of the IP.
 
@@ -87,7 +95,7 @@ ti_core is drawn by layout/ti_core.tcl, one Magic script that places the kit's d
 
 ![ti_core layout](doc/ti_core.png)
 
-Channel A's devices sit in six rows: the delay cell, the switch driver, the positive switch, its boost and sampling capacitors, the negative switch and its capacitors. Every transistor has its own guard ring, substrate contacts around an NMOS and well contacts around a PMOS, so contacts ring every device of the switches. The matched arrays (the delay cell's input device, the driver's sampling-edge pull-up, the sampling switch and the lower discharge device) are each drawn as one device of many fingers, with a one-finger dummy tied to its bulk at each end. The extracted netlist keeps every finger as a device with its own mismatch draw. Under each row runs a channel of Metal4 tracks, one for each net of the row's sources, drains and bulks and of the next row's gates, and Metal3 straps drop from each terminal to its track. A net on both sides of a channel shares one track where the straps allow, and a Metal5 spine beside the axis joins a net's tracks in different channels. Channel B is channel A mirrored about the axis, so the two clock paths have the same devices, orientation and wiring. The input pins sit on the axis halfway between the positive and the negative switch rows, so the input reaches all four switches by equal lengths. The core measures 145 um by 139 um.
+Channel A's devices sit in six rows: the delay cell, the switch driver, the positive switch, its boost and sampling capacitors, the negative switch and its capacitors. Every transistor has its own guard ring, substrate contacts around an NMOS and well contacts around a PMOS, so contacts ring every device of the switches. The matched arrays (the delay cell's input device, the driver's sampling-edge pull-up, the sampling switch and the lower discharge device) are each drawn as one device of many fingers, with a one-finger dummy tied to its bulk at each end. The extracted netlist keeps every finger as a device with its own mismatch draw. Under each row runs a channel of Metal4 tracks, one for each net of the row's sources, drains and bulks and of the next row's gates, and Metal3 straps drop from each terminal to its track. A net on both sides of a channel shares one track where the straps allow, and a Metal5 spine beside the axis joins a net's tracks in different channels. Channel B is channel A mirrored about the axis, so the two clock paths have the same devices, orientation and wiring. The input pins sit on the axis halfway between the positive and the negative switch rows, so the input reaches all four switches by equal lengths. The core measures 167.8 um by 160.7 um.
 
 signoff/ti_core.toml signs the core off on its own, as a block of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match, and the systematic skew of its extracted netlist at equal vctrl at every corner (benches/core_skew.sp). Its planted fault, tests/faults/core_missing_via.patch, leaves out the via under the capacitors' bottom-plate pads and fails LVS. In signoff/latskew.toml ti_core has its layout key, so every row of the front end runs on the extracted core (capacitance only, as Magic extracts it), while the other blocks stay schematic with their estimated wire loads.
 
@@ -116,9 +124,7 @@ The image bench fits the model at each corner and draw. The delay line comes fro
 
 The detector's bench lists five of its thirteen cases as misses, each printed with its reason: the loop's decision noise of about 300 fs lets the code wander up to three codes from the zero-skew code, and without noise the coherent tone's quantization leaves dead bands several codes wide. The loop's code after its last update is used as it stands, and `make records` shows its wander over 512 updates.
 
-At a crossed corner outside the locked three (fast devices and bcs passives at 1.14 V and 100 C), the delay-line jitter estimate reached 60.5 fs at code 0 against 60 fs, while every other block's shortest bench held its rows at the three crossings tried (doc/failures.rst, listed in signoff/pending).
-
-The skew between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make skew-seeds` with the skew deck's third samples, extracted core), above its 0.6 ps budget, after three recorded attempts (doc/failures.rst). The side of the delay line above code 32 covers 2.50 ps at fast_hot, less than three sigma. The gain mismatch between the channels reaches 0.12% in sign-off draw 2 at slow_cold, above its 0.06% budget. Every device of the bootstrap switch stays within 1.32 V, with at most 1.318 V at ss, 1.26 V, 0 C with bcs passives (function deck cut to 60 ns, nominal devices, extracted core, run outside CI), and the image bench holds it to that at the three corners. At fast devices and 0.425 V of input its bottom-plate pull-down still passes 1 to 1.5 uA as the switch turns off, because the release device's gate sits at vin while the switch tracks. doc/failures.rst records these and the other failures met so far.
+The skew that a full-scale tone sees between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make tone-skew`, extracted core, commit c3fa813), above its 0.6 ps budget, after three recorded attempts on the clock path (doc/failures.rst, The tone's skew over its budget). The delay line was sized for three times 0.73 ps, the second attempt's figure, on each side of code 32, and covers 2.24 ps above it at fast_cold, less than three times 0.95 ps. The gain mismatch between the channels reaches 0.135% in sign-off draw 1 at slow_cold, above its 0.06% budget. At fast devices and 0.425 V of input the bootstrap switch's bottom-plate pull-down still passes 1 to 1.5 uA as the switch turns off, because the release device's gate sits at vin while the switch tracks. At slow_hot each channel tracks only 348 ps of its 1 ns. Halving the sweep's 5 ps step moves every delay by 173 to 178 fs at slow_cold, all codes together, but the steps between codes by at most 3.6 fs (doc/failures.rst). CI took more than the 150 core-minutes and 90 minutes it may use (see Simulation settings and time). signoff/pending lists these open items, and doc/failures.rst records them with the other failures met so far.
 
 ## Files
 
@@ -145,8 +151,9 @@ The sub-ADC inputs are modelled in benches/subadc_load.spice as an 8-bit SAR's i
 |---|---|---|
 | function | deck and post script | one 256-sample run of 488.28125 MHz at 0.5 Vppd, nominal devices, both codes 32: sndr_db, image_dbc, fs2_dbc, sfdr_a_dbc, sfdr_b_dbc, skew_ps, gain_mismatch_pct, offset_difference_mv, and the residual of each channel's sine fit over the first and the last quarter of the record |
 | image | command (benches/image.py) | for each corner and mismatch draw: DAC B's vctrl at every code, the delay cell at twelve control voltages (sweep deck) and the front end's noise (benches/noise.sp); a 96-sample whole-circuit run at codes 32 and 32 that gives each channel's gain, offset, bandwidth and skew; the model's loop from code 32 for 128 updates of 4096 triplets with the detector RTL in Icarus; and a 256-sample whole-circuit run at the loop's last code: image_dbc, sfdr_a_dbc, sfdr_b_dbc, sndr_db, fs2_dbc, skew_before_ps, skew_after_ps (the residual skew), gain_mismatch_pct, offset_difference_mv, noise_lsb, the residual quarters, code, and device_voltage_max_v, the largest voltage between two terminals of any device of channel A's positive bootstrap switch |
-| vdl | command (benches/vdl.py) | DAC B's vctrl at every code from its operating point, then the sweep deck (benches/delay_sweep.sp) at those voltages: range_ps, step_min_fs, step_max_fs, and the smallest nonoverlap_ps, track_a_ps and track_b_ps at codes 0 and 63 |
+| vdl | command (benches/vdl.py) | DAC B's vctrl at every code from its operating point, then the sweep deck (benches/delay_sweep.sp) at those voltages: range_ps, range_below_ps and range_above_ps (on each side of code 32), step_min_fs, step_max_fs, and the smallest nonoverlap_min_ps, track_a_min_ps and track_b_min_ps at codes 0 and 63 |
 | vdl_model | command (benches/vdl_model.py) | the sweep deck at twelve control voltages and at every code's vctrl in one falling sweep; the model's delay line fitted to the twelve and run in Icarus at every code: error_max_fs, error_worst_code, the fit's own error and the fitted parameters |
+| tone_skew | command (benches/tone_skew.py), no row | the image bench's 96-sample whole-circuit fit at codes 32 and 32: skew_ps, gain_mismatch_pct, offset_difference_mv, bandwidth_a_ghz, bandwidth_b_ghz. `make tone-skew` runs it over twenty draws; sign-off lists it as not run, as no row uses it |
 | detector | command (benches/detector.py), no corner | the detector RTL around the model in Icarus, over the cases in tests/cases/detector.txt, and the reset test (benches/detector_reset.sv): failures, listed_misses, unknown_outputs |
 | flow | command (flow/flow.py), no corner | the detector through the stock OpenROAD flow at 125 MHz, then one timing session a corner on the routed design with its extracted parasitics and a 5% derate: route_violations, setup and hold slack at the slow and fast corners |
 | skew | deck | the skew of channel B against A from held ramps, with A at code 32 and B at code_b (32, or 63 for the trim_reach row): skew_ps |
@@ -164,8 +171,8 @@ Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` dra
 
 ## Simulation settings and time
 
-Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The sweep and skew decks run at a 10 ps maximum step, because at 20 ps their held differences moved by about a millivolt. Halving the sweep's step to 5 ps moves every delay by about 210 fs, the integration error of the clock path's edges, but the steps between codes by at most 1 fs (doc/failures.rst). Every figure of the sweep is a difference between codes, and a 5 ps step would take 1.7 times the CPU time.
+Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The skew deck runs at a 10 ps maximum step, because at 20 ps its held differences moved by about a millivolt. The sweep deck runs at 5 ps in the ``vdl`` and ``vdl_model`` benches, because on the redrawn clock path a 10 ps step let the simulator's own time steps slide against channel B's edge and put glitches of tens of femtoseconds into single steps between codes; the image bench's twelve-level fit of the model's delay line keeps 10 ps. Halving the 5 ps step moves every delay by 173 to 178 fs at slow_cold, the integration error of the clock path's edges, but the steps between codes by at most 3.6 fs and the range by 3.8 fs (``vdl_model`` bench at slow_cold on a 2.5 ps step against the CI run, commit c3fa813), and every figure of the sweep is a difference between codes.
 
-A run's time follows its transistor count. With the extracted core the front end has 827 transistors, of which the two delay DACs hold 278 and the bench's four sub-ADC loads 84. The extracted core keeps every finger as a device, so its 78 schematic instances become 342 transistors, dummies included. A 256-sample run takes about 6 minutes of one core when it has a core to itself, and about 11 minutes when eight runs share this host's eight cores. The sweep deck runs one clock period a level after a single operating point, about 5 core-minutes for the 64 codes of a corner, where a run from each code's operating point took about 10 s a code. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
+A run's time follows its transistor count. The front end has 751 transistors with the extracted core, of which the core holds 348, the two delay DACs 276, the four hold followers 104, the clock receivers 18 and the bias 5, and the benches' four sub-ADC loads add 84. The extracted core keeps every finger as a device, so its 76 schematic transistors become 348, dummies included. The sweep deck runs one clock period a level after a single operating point and leaves out both DACs, channel A's control voltage coming through the tree's output resistance from DAC B's code-32 tap. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
 
-A whole CI run (`bash .ci/run` on a clean clone with an empty HOME, commit e918891) took 72.9 minutes of wall time and 144.7 core-minutes (user 8632.6 s plus system 47.5 s of the whole run), inside the 150 core-minutes that CI may use. `signoff run signoff/latskew.toml` took 4279 s of it and `signoff run signoff/ti_core.toml` 60 s. CI runs `signoff run -j 2`, two jobs at a time as on a 2-core machine. On this host's eight cores, eight jobs at a time stretched every run's CPU time, so CI keeps to two. The thirteen whole-circuit runs (the function bench's and two for each image draw, the first of them 119 ns long) take about half of CI, the vdl and vdl_model benches about a quarter, and the detector's flow about 5 core-minutes (wall time of each run folder). A second clean-clone run at commit 65d4f3d, after the model's code was tidied, took 71.7 minutes and 142.0 core-minutes (user 8472.1 s plus system 47.3 s), exited 0 and gave the same table of figures. The run before the model's loop, at commit 5d9152f, took 79.3 minutes and 157.6 core-minutes, because its image command still ran the old sweep deck and up to two extra whole-circuit runs.
+The clean-clone CI run at commit c3fa813 (`bash .ci/run` with an empty HOME, two jobs at a time) exited 0 after 97.3 minutes of wall time and 187.4 core-minutes (user 11189.1 s plus system 52.4 s), against the 90 minutes and 150 core-minutes that CI may use. `signoff run signoff/latskew.toml` took 5712 s of it and `signoff run signoff/ti_core.toml` 92 s. For most of that run, other simulations (the crossings and `make tone-skew`) shared this host's eight cores, three to seven of them at a time. A 256-sample run of the ``function`` bench alone on the host after it took 13.5 core-minutes, against about 10.4 minutes inside CI, so this host's speed varies and the run's time on a quiet host is not known. By wall time of each run folder, the six 256-sample image runs took about a third of CI, the ``vdl`` and ``vdl_model`` sweeps (seven corners in all, the fast_cold rows included) about a third, and the image bench's 96-sample runs about an eighth. The earlier clean-clone run at commit e918891, before the clock path was redrawn and with a 10 ps sweep step, took 72.9 minutes and 144.7 core-minutes; the redrawn path added transistors and sharper edges, the sweeps moved to 5 ps, and the fast_cold rows added one sweep. The open item ci_time in signoff/pending keeps this until a quiet run meets it.

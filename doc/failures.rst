@@ -116,7 +116,7 @@ The first cut's CI took 196 core-minutes. The sweep rebuilt the circuit for ever
 
 The drawn core added transistors again, because its extracted netlist keeps every finger as a device: the front end came to 811 transistors. A sign-off run of the front end alone, with eight jobs at a time on this host's eight cores, took 141.4 core-minutes, and each 256-sample run in it took about 11 minutes against about 6 minutes alone, so most of the excess was the jobs sharing the host's cores. CI now runs two jobs at a time, as on a 2-core machine. A clean-clone CI run then took 66.9 minutes of wall time and 132.4 core-minutes (commit 86b8c7b). It failed only the drawn core's skew row, from the start-up of the third samples. With the decks on their fifth samples, the clean-clone run at commit 5d9152f took 79.3 minutes and 157.6 core-minutes, over the 150 allowed, because the image command ran four second whole-circuit runs.
 
-The model's loop then took CI to 144.7 core-minutes (commit e918891). The redrawn clock path took it over again: the clean-clone run at commit c3fa813 took 97.3 minutes and 187.4 core-minutes. The extracted core went from 326 to 348 transistors with sharper edges, the ``vdl`` sweep moved from a 10 ps to a 5 ps step (about 1.5 times its time), and the fast_cold rows added a fourth ``vdl`` sweep. Other simulations shared the host for most of that run, but a 256-sample run alone on the host afterwards took 13.5 core-minutes, more than the 10.4 minutes of the same run inside CI, so the host's own speed varied and the share of each cause is not known. The cuts left are in the benches: channel A's followers and sub-ADC loads in the sweep deck, which only its gate timing needs there (about a sixth of the sweep's transistors), and a shorter fit run in the image bench.
+The model's loop then took CI to 144.7 core-minutes (commit e918891). The redrawn clock path took it over again: the clean-clone run at commit c3fa813 took 97.3 minutes and 187.4 core-minutes. The extracted core went from 326 to 348 transistors with sharper edges, the ``vdl`` sweep moved from a 10 ps to a 5 ps step (about 1.5 times its time), and the fast_cold rows added a fourth ``vdl`` sweep. Other simulations shared the host for most of that run, but a 256-sample run alone on the host afterwards took 13.5 core-minutes, more than the 10.4 minutes of the same run inside CI, so the host's own speed varied and the share of each cause is not known. A second clean-clone run of the same commit with the host otherwise quiet took 105.8 minutes and 203.9 core-minutes. The cuts left are in the benches: channel A's followers and sub-ADC loads in the sweep deck, which only its gate timing needs there (about a sixth of the sweep's transistors), and a shorter fit run in the image bench.
 
 Sweep too slow for two benches
 ------------------------------

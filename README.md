@@ -175,4 +175,4 @@ Every simulation runs with `method=gear`. A 256-sample run takes its maximum tim
 
 A run's time follows its transistor count. The front end has 751 transistors with the extracted core, of which the core holds 348, the two delay DACs 276, the four hold followers 104, the clock receivers 18 and the bias 5, and the benches' four sub-ADC loads add 84. The extracted core keeps every finger as a device, so its 76 schematic transistors become 348, dummies included. The sweep deck runs one clock period a level after a single operating point and leaves out both DACs, channel A's control voltage coming through the tree's output resistance from DAC B's code-32 tap. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
 
-The clean-clone CI run at commit c3fa813 (`bash .ci/run` with an empty HOME, two jobs at a time) exited 0 after 97.3 minutes of wall time and 187.4 core-minutes (user 11189.1 s plus system 52.4 s), against the 90 minutes and 150 core-minutes that CI may use. `signoff run signoff/latskew.toml` took 5712 s of it and `signoff run signoff/ti_core.toml` 92 s. For most of that run, other simulations (the crossings and `make tone-skew`) shared this host's eight cores, three to seven of them at a time. A 256-sample run of the ``function`` bench alone on the host after it took 13.5 core-minutes, against about 10.4 minutes inside CI, so this host's speed varies and the run's time on a quiet host is not known. By wall time of each run folder, the six 256-sample image runs took about a third of CI, the ``vdl`` and ``vdl_model`` sweeps (seven corners in all, the fast_cold rows included) about a third, and the image bench's 96-sample runs about an eighth. The earlier clean-clone run at commit e918891, before the clock path was redrawn and with a 10 ps sweep step, took 72.9 minutes and 144.7 core-minutes; the redrawn path added transistors and sharper edges, the sweeps moved to 5 ps, and the fast_cold rows added one sweep. The open item ci_time in signoff/pending keeps this until a quiet run meets it.
+The clean-clone CI run at commit c3fa813 (`bash .ci/run` with an empty HOME, two jobs at a time) exited 0 after 97.3 minutes of wall time and 187.4 core-minutes (user 11189.1 s plus system 52.4 s), against the 90 minutes and 150 core-minutes that CI may use, while other simulations (the crossings and `make tone-skew`) shared this host's eight cores. A second clean-clone run of the same commit, with the host otherwise quiet, exited 0 after 105.8 minutes and 203.9 core-minutes (user 12175.4 s plus system 58.3 s); `signoff run signoff/latskew.toml` took 6196 s of it and `signoff run signoff/ti_core.toml` 112 s, and it gave the same figures. By wall time of each run folder, the six 256-sample image runs took about a third of CI, the ``vdl`` and ``vdl_model`` sweeps (seven corners in all, the fast_cold rows included) about a third, and the image bench's 96-sample runs about an eighth. The earlier clean-clone run at commit e918891, before the clock path was redrawn and with a 10 ps sweep step, took 72.9 minutes and 144.7 core-minutes; the redrawn path added transistors and sharper edges, the sweeps moved to 5 ps, and the fast_cold rows added one sweep. The open item ci_time in signoff/pending keeps this until a quiet run meets it.

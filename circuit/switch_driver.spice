@@ -19,7 +19,7 @@ XMRN df dq vss vss sg13_lv_nmos w=16u l=0.2u ng=4     ; sampling edge, 3.2 squar
 * sampling-edge gate
 XMPA trkb df vdd vdd sg13_lv_pmos w=48u l=0.2u ng=8   ; sampling edge, drives the discharge and release devices of both switches
 * At 12 um trkb fell fast enough at the track start to pull trk 70 to 90 mV below vss through the
-* NOR's gates, which put 1.33 to 1.36 V across XMA, XMH and XMN at 1.26 V. At 6 um trk dips less.
+* NOR's gates, which put 1.33 to 1.36 V across XMA's gate and drain at 1.26 V. At 6 um trk dips less.
 XMNA trkb df vss vss sg13_lv_nmos w=6u l=0.2u ng=4    ; track start
 
 * track phase: trk = NOR(dq, trkb)

@@ -31,19 +31,27 @@ $(BENCHES): $(VENV)/ready layout
 $(LOGIC): $(VENV)/ready
 	signoff sim $(CONFIG) $@
 
-# Drawn core: Magic places the kit's devices, then the resistors get their EXTBlock marker
-layout: build/layout/ti_core.gds
+# Drawn blocks: Magic places the kit's devices, then the resistors get their EXTBlock marker
+# Each script runs in a folder of its own, so the blocks can be drawn side by side.
+DRAWN := ti_core delay_dac hold_stage clock_receivers
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/ti_core.gds: layout/ti_core.tcl layout/extblock.py circuit/ti_core.spice circuit/bootstrap_switch.spice circuit/delay_cell.spice circuit/switch_driver.spice
-	rm -rf build/layout
-	mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ti_core.tcl < /dev/null > build/magic.log 2>&1 || { tail -20 build/magic.log; exit 1; }
-	tail -1 build/magic.log
+build/layout/ti_core.gds: circuit/ti_core.spice circuit/bootstrap_switch.spice circuit/delay_cell.spice circuit/switch_driver.spice
+build/layout/delay_dac.gds: circuit/delay_dac.spice
+build/layout/hold_stage.gds: circuit/hold_stage.spice circuit/hold_follower.spice circuit/bias.spice
+build/layout/clock_receivers.gds: circuit/clock_receivers.spice circuit/clock_buffer.spice
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	LAYOUT_DIR=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	tail -1 build/layout/$*.log
+	mv build/layout/$*/$*.gds $@
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-# Picture of the drawn core for the documents
+# Pictures of the drawn blocks for the documents
 plot: layout
-	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ti_core.gds doc/ti_core.png
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # Long records of the model's loop and spectra, from the image runs of a sign-off run
 SIGNOFF_RUN ?= build/signoff/latskew

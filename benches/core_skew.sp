@@ -1,5 +1,7 @@
 latskew core skew: sampling instants of both channels at equal vctrl, drawn core
+.include ../circuit/clock_receivers.spice
 .include ../circuit/clock_buffer.spice
+.include ../circuit/hold_stage.spice
 .include ../circuit/bias.spice
 .include ../circuit/hold_follower.spice
 .include subadc_load.spice
@@ -35,14 +37,9 @@ RINP sigp inp 25
 RINN sign inn 25
 
 * clock receivers, core, followers and sub-ADC inputs
-XCKA clkp dina vdd 0 clock_buffer
-XCKB clkn dinb vdd 0 clock_buffer
+XCK clkp clkn dina dinb vdd 0 clock_receivers
 XCORE inp inn dina dinb douta doutb vctrl_a vctrl_b sap san sbp sbn hold_a hold_b vdd 0 ti_core
-XBIAS iref vbp vdd 0 bias
-XFAP sap outap vbp vdd 0 hold_follower
-XFAN san outan vbp vdd 0 hold_follower
-XFBP sbp outbp vbp vdd 0 hold_follower
-XFBN sbn outbn vbp vdd 0 hold_follower
+XHOLD sap san sbp sbn outap outan outbp outbn iref vdd 0 hold_stage
 XLAP outap heldap hold_a vdd 0 subadc_load
 XLAN outan heldan hold_a vdd 0 subadc_load
 XLBP outbp heldbp hold_b vdd 0 subadc_load

@@ -43,14 +43,9 @@ RCONTROLA controla vctrl_a 30k
 XCDECA vctrl_a 0 cap_cmim w=32u l=32u
 
 * latskew without its DACs
-XCKA clkp dina vdd 0 clock_buffer
-XCKB clkn dinb vdd 0 clock_buffer
+XCK clkp clkn dina dinb vdd 0 clock_receivers
 XCORE inp inn dina dinb douta doutb vctrl_a vctrl_b sap san sbp sbn hold_a hold_b vdd 0 ti_core
-XBIAS iref vbp vdd 0 bias
-XFAP sap outap vbp vdd 0 hold_follower
-XFAN san outan vbp vdd 0 hold_follower
-XFBP sbp outbp vbp vdd 0 hold_follower
-XFBN sbn outbn vbp vdd 0 hold_follower
+XHOLD sap san sbp sbn outap outan outbp outbn iref vdd 0 hold_stage
 
 * wire loads between blocks, as in latskew
 XCWIP inp 0 cparasitic c=20f

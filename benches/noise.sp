@@ -13,9 +13,10 @@ VIN src 0 dc 0.3 ac 1
 RSW src cs 40
 XCS cs 0 cap_cmim w=10u l=10u
 
-* follower with its bias, loaded by the sub-ADC's 150 fF
-XBIAS iref vbp vdd 0 bias
-XF cs out vbp vdd 0 hold_follower
+* one follower of the stage with its bias, loaded by the sub-ADC's 150 fF
+* The other three sides sit at common mode.
+VCM cm 0 0.3
+XHOLD cs cm cm cm out outan outbp outbn iref vdd 0 hold_stage
 XCL out 0 cap_cmim w=10u l=10u
 
 .control

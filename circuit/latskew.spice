@@ -3,8 +3,7 @@
 + outap outan outbp outbn hold_a hold_b
 
 * clock receivers
-XCKA clkp dina vdd vss clock_buffer
-XCKB clkn dinb vdd vss clock_buffer
+XCK clkp clkn dina dinb vdd vss clock_receivers
 
 * delay line codes, channel A held at 32
 XDACA vdd vss vss vss vss vss vctrl_a vdd vss delay_dac
@@ -13,12 +12,8 @@ XDACB code5 code4 code3 code2 code1 code0 vctrl_b vdd vss delay_dac
 * sampling core
 XCORE inp inn dina dinb douta doutb vctrl_a vctrl_b sap san sbp sbn hold_a hold_b vdd vss ti_core
 
-* hold followers
-XBIAS iref vbp vdd vss bias
-XFAP sap outap vbp vdd vss hold_follower
-XFAN san outan vbp vdd vss hold_follower
-XFBP sbp outbp vbp vdd vss hold_follower
-XFBN sbn outbn vbp vdd vss hold_follower
+* hold followers and their bias
+XHOLD sap san sbp sbn outap outan outbp outbn iref vdd vss hold_stage
 
 * wire loads between blocks
 XCWIP inp vss cparasitic c=20f               ; input pins to the core

@@ -27,12 +27,12 @@ VHOLD hold 0 {vdd}
 .dc VIN 0.175 0.425 1m
 
 * measure the source headroom and the stage current
-* The stage current holds the bias's 1.2 mA, which does not move with the input, so the drop of
+* The stage current holds the bias's 0.7 mA, which does not move with the input, so the drop of
 * the four followers' 4 mA is read against the stage current less that.
 .meas dc vds_min_v min par('v(vdd) - max(max(v(outap), v(outan)), max(v(outbp), v(outbn)))')
 .meas dc current_cm_ma find par('-1000*i(VDD)') at=0.3
 .meas dc current_peak_ma find par('-1000*i(VDD)') at=0.425
-.meas dc current_drop_pct param='100*(current_cm_ma - current_peak_ma)/(current_cm_ma - 1.2)'
+.meas dc current_drop_pct param='100*(current_cm_ma - current_peak_ma)/(current_cm_ma - 0.7)'
 .meas dc vsg_peak_v find par('v(outap) - v(in)') at=0.425
 
 * measure the small-signal gain at common mode

@@ -16,16 +16,21 @@ XMF6 vss in out out sg13_lv_pmos w=45u l=0.25u ng=4
 XMF7 vss in out out sg13_lv_pmos w=45u l=0.25u ng=4
 XMF8 vss in out out sg13_lv_pmos w=45u l=0.25u ng=4
 
-* current source, five units
-* Each unit is four 30 um fingers, the bias diode's own unit, so the five copy its 1 mA. Fingers of
-* 60 um cut the copy to 0.93 mA, because their wider channel shifts the threshold between the diode's
-* Vds and the source's.
+* current source, ten units
+* Each unit is four 15 um fingers, the bias diode's own unit. Above about 15 um a finger's threshold
+* rises steeply in the kit's model (130 mV at 30 um), outside what it was fitted to, so no PMOS
+* finger of the stage is wider.
 * L is 0.5 um. A longer source keeps more of its current at the positive peak, but its drain and
 * overlap capacitance on out slow the follower by more than that gains.
-XMS1 out vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=4
-XMS2 out vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=4
-XMS3 out vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=4
-XMS4 out vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=4
-XMS5 out vbp vdd vdd sg13_lv_pmos w=120u l=0.5u ng=4
+XMS1 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
+XMS2 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
+XMS3 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
+XMS4 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
+XMS5 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
+XMS6 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
+XMS7 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
+XMS8 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
+XMS9 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
+XMS10 out vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
 
 .ends hold_follower

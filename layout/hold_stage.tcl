@@ -13,14 +13,14 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # place one device centred at x y
-# Every source and drain stripe and the left side of the guard ring drop a Via2 onto the Metal3
-# band of their net, where the row has one. The place for a gate strap on the top pad is returned.
+# bands maps a net to the Metal3 bands that its stripes and the left side of its guard ring
+# drop a Via2 onto. The stripes of any net in diodes are joined to the top gate pad in Metal2.
 set count 0
-proc place {model wf l nf x y nets bands} {
+proc place {model wf l nf x y nets bands {diodes {}}} {
     lassign $nets d g s b
     set pitch [expr {$l + 0.38}]
     set fx [expr {$nf * $pitch / 2 + 0.51}]
-    set fy [expr {$wf / 2 + 0.59}]
+    set fy [expr {$wf / 2.0 + 0.59}]
     set cover [expr {$l < 0.5 ? 100 : 90}]
     box [um [expr {$x - $fx}]] [um [expr {$y - $fy}]] [um [expr {$x - $fx}]] [um [expr {$y - $fy}]]
     magic::gencell sg13g2::$model d[incr ::count] w $wf l $l nf $nf guard 1 topc 1 botc 1 conn_gates 1 viagl 100 viasrc $cover viadrn $cover
@@ -28,18 +28,23 @@ proc place {model wf l nf x y nets bands} {
 
     # fill the notches of the gate straps
     set gx [expr {$x + (0.5 - $nf / 2.0) * $pitch}]
-    set gy [expr {$wf / 2 + 0.22}]
+    set gy [expr {$wf / 2.0 + 0.22}]
     set half [expr {max(0.1, $l / 2)}]
     foreach side {1 -1} {
         rect m2 [expr {$gx - $half}] [expr {$y + $side * ($gy - 0.145)}] [expr {2 * $x - $gx + $half}] [expr {$y + $side * ($gy + 0.645)}]
     }
 
     # stripes and guard ring to their bands
+    set reach [expr {$wf * $cover / 200.0 - 0.14}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $s : $d}]
-        if {[dict exists $bands $net]} { tap [expr {$x + ($k - $nf / 2.0) * $pitch}] [dict get $bands $net] $y [expr {$wf * $cover / 200.0 - 0.14}] }
+        set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        if {[dict exists $bands $net]} {
+            foreach band [dict get $bands $net] { tap $sx $band $y $reach }
+        }
+        if {$net in $diodes} { rect m2 [expr {$sx - 0.1}] [expr {$y + $reach - 0.5}] [expr {$sx + 0.1}] [expr {$y + $gy}] }
     }
-    tap [expr {$x - $fx}] [dict get $bands $b] $y [expr {$fy - 0.15}]
+    foreach band [dict get $bands $b] { tap [expr {$x - $fx}] $band $y [expr {$fy - 0.15}] }
     return [list [expr {$x + $pitch / 2}] [expr {$y + $gy + 0.25}]]
 }
 # The via stays on the stripe, so that its Metal2 never reaches the gate pads.
@@ -47,41 +52,22 @@ proc tap {x band y reach} {
     lassign $band y1 y2
     rect via2 [expr {$x - 0.1}] [expr {max($y1 + 0.05, $y - $reach)}] [expr {$x + 0.1}] [expr {min($y2 - 0.05, $y + $reach)}]
 }
-proc band {layer band x1 x2} { lassign $band y1 y2; rect $layer $x1 $y1 $x2 $y2 }
 proc shift {band dy} { lassign $band y1 y2; return [list [expr {$y1 + $dy}] [expr {$y2 + $dy}]] }
+proc shifted {bands dy} {
+    set moved [dict create]
+    dict for {net list} $bands { foreach b $list { dict lappend moved $net [shift $b $dy] } }
+    return $moved
+}
+proc band {layer band x1 x2} { lassign $band y1 y2; rect $layer $x1 $y1 $x2 $y2 }
 
 # tie a dummy's gate to the band below its bottom gate pad
 proc dummy_gate {x y wf band} {
-    set pad [expr {$y - $wf / 2 - 0.47}]
+    set pad [expr {$y - $wf / 2.0 - 0.47}]
     rect via2 [expr {$x - 0.1}] [expr {$pad - 0.3}] [expr {$x + 0.1}] [expr {$pad + 0.3}]
     rect m3 [expr {$x - 0.15}] [expr {$pad - 0.35}] [expr {$x + 0.15}] [lindex $band 1]
 }
 
-set sides {ap an bp bn}
-
-# follower row, centred on y 0
-# Pairs of units share a well on their own output. The places of each side sum to zero about the
-# middle of the row, and the P and N sides of a channel mirror each other.
-set follower_order {bp ap an bn bn an ap bp bn an ap bp bp ap an bn}
-set follower_bands [dict create vss {-5.3 -2.3} vbp {-1.9 -0.4} nd {0.1 0.85}]
-foreach side $sides y1 {-1.9 -0.1 1.7 3.5} { dict set follower_bands out$side [list $y1 [expr {$y1 + 1.4}]] }
-set channel [dict create]
-foreach side $sides y {7.4 8.4 9.4 10.4} { dict set channel s$side $y }
-set strap_top 10.8
-
-# source row above, centred on y 27.5
-# The five sources of each side and the five gate diodes share one vdd well. Each side's units
-# take places that sum to zero about the middle, with equal sums of squares.
-set source_order {an d bn bp ap bn ap bp an bp ap d d d an bn ap bn an bp an bn bp d ap}
-set source_y 27.5
-set source_bands [dict create vdd {-13.4 -8.4} vbp {2.1 4.1} nd {6.5 7.5} iref {9.0 10.0} gate {15.05 15.85}]
-foreach side $sides y1 {-7.9 -5.4 -2.9 -0.4} { dict set source_bands out$side [list $y1 [expr {$y1 + 2.0}]] }
-dict for {net b} $source_bands { dict set source_bands $net [shift $b $source_y] }
-
-# lay out the follower row
-set x 0
-set well ""
-set gates {}
+# step along a row, leaving a gap where the well changes
 proc advance {width net gap} {
     global x well
     if {$well ne "" && $well ne $net} { set x [expr {$x + $gap}] }
@@ -89,124 +75,238 @@ proc advance {width net gap} {
     set x [expr {$x + $width}]
     return [expr {$x - $width / 2}]
 }
-# The end dummies sit in wells of their own on vss, so that no output carries more well than another.
-set cx [advance 2.57 vss 2.0]
-place sg13_lv_pmos 11.25 0.25 1 $cx 0 {vss vss vss vss} $follower_bands
-dummy_gate $cx 0 11.25 [dict get $follower_bands vss]
-set array_left $x
-foreach side $follower_order {
-    foreach unit {1 2} {
-        set cx [advance 4.46 out$side 2.0]
-        lappend gates $side [place sg13_lv_pmos 11.25 0.25 4 $cx 0 [list vss s$side out$side out$side] $follower_bands]
+
+# Metal4 joiner down a column of bands
+proc joiner {x bands} {
+    set ys {}
+    foreach b $bands {
+        rect via3 [expr {$x - 0.4}] [expr {[lindex $b 0] + 0.05}] [expr {$x + 0.4}] [expr {[lindex $b 1] - 0.05}]
+        lappend ys {*}$b
     }
+    rect m4 [expr {$x - 0.5}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.5}] [tcl::mathfunc::max {*}$ys]
 }
-set array_middle [expr {($array_left + $x + 2.0) / 2}]
-set cx [advance 2.57 vss 2.0]
-place sg13_lv_pmos 11.25 0.25 1 $cx 0 {vss vss vss vss} $follower_bands
-dummy_gate $cx 0 11.25 [dict get $follower_bands vss]
-set follower_right $x
 
-# gate straps up to the input tracks
-foreach {side pad} $gates {
-    lassign $pad sx gy
-    rect via2 [expr {$sx - 0.1}] [expr {$gy - 0.3}] [expr {$sx + 0.1}] [expr {$gy + 0.3}]
-    rect m3 [expr {$sx - 0.15}] [expr {$gy - 0.35}] [expr {$sx + 0.15}] $strap_top
-    set ty [dict get $channel s$side]
-    rect via3 [expr {$sx - 0.15}] [expr {$ty - 0.15}] [expr {$sx + 0.15}] [expr {$ty + 0.15}]
-    dict lappend input_x $side $sx
+set sides {ap an bp bn}
+set pitch_y 19.0
+
+# rows, bottom to top
+# The followers fill the left column and the sources the right, four rows each. Channel A's
+# followers take the outer rows and its sources the inner ones, and channel B the reverse, so
+# every side has two rows of each kind and joiners of the same length.
+set follower_rows {{ap an 0} {bp bn 0} {bp bn 1} {ap an 1}}
+set source_rows {{bp bn 0} {ap an 0} {ap an 1} {bp bn 1}}
+
+# bands within a row
+# Each row carries the outputs of one channel only, with a supply band above, between and below.
+set follower_bands {vss {{3.9 5.3} {-1.1 1.1} {-5.3 -3.9}} upper {{1.6 3.4}} lower {{-3.4 -1.6}}}
+set source_bands {vdd {{5.0 6.5} {-1.4 1.4} {-6.5 -5.0}} upper {{1.9 3.4}} lower {{-3.4 -1.9}}}
+set source_gate {7.55 8.35}
+set input_tracks {upper 7.0 lower 8.0}
+
+# The source rows sit half a row above the follower rows, so that where their output bands cross
+# the gap to the joiners they pass between the follower rows' bands.
+set source_offset [expr {$pitch_y / 2}]
+
+proc row_bands {bands upper lower dy} {
+    set named [dict create]
+    dict for {net list} $bands {
+        switch $net { upper { set net out$upper } lower { set net out$lower } }
+        dict set named $net $list
+    }
+    return [shifted $named $dy]
 }
+
+# follower rows
+# Pairs of units share a well on their own output. One row of a channel puts its P side at the
+# ends and the other row puts it in the middle, so both sides have the same centroid and spread.
+set follower_left 14.0
+set unit_x [dict create]
+set band_x [dict create]
+foreach row $follower_rows {
+    lassign $row upper lower flip
+    set r [lsearch -exact $follower_rows $row]
+    set y [expr {$r * $pitch_y}]
+    set bands [row_bands $follower_bands $upper $lower $y]
+    set order [expr {$flip ? [list $lower $lower $upper $upper $upper $upper $lower $lower] : [list $upper $upper $lower $lower $lower $lower $upper $upper]}]
+    set x $follower_left
+    set well ""
+
+    # end dummies in vss wells of their own
+    set cx [advance 2.57 vss 2.0]
+    place sg13_lv_pmos 11.25 0.25 1 $cx $y {vss vss vss vss} $bands
+    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] end]
+    foreach side $order {
+        set cx [advance 4.46 out$side 2.0]
+        lassign [place sg13_lv_pmos 11.25 0.25 4 $cx $y [list vss s$side out$side out$side] $bands] sx gy
+        dict lappend unit_x $r.$side $cx
+
+        # gate strap up to the side's input track
+        set ty [expr {$y + [dict get $input_tracks [expr {$side eq $upper ? "upper" : "lower"}]]}]
+        rect via2 [expr {$sx - 0.1}] [expr {$gy - 0.3}] [expr {$sx + 0.1}] [expr {$gy + 0.3}]
+        rect m3 [expr {$sx - 0.15}] [expr {$gy - 0.35}] [expr {$sx + 0.15}] [expr {$ty + 0.3}]
+        rect via3 [expr {$sx - 0.15}] [expr {$ty - 0.15}] [expr {$sx + 0.15}] [expr {$ty + 0.15}]
+        dict lappend gate_x $r.$side $sx
+    }
+    set cx [advance 2.57 vss 2.0]
+    place sg13_lv_pmos 11.25 0.25 1 $cx $y {vss vss vss vss} $bands
+    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] end]
+    set follower_right $x
+    dict set row_bands f$r $bands
+}
+
+# gap between the columns
+# The joiners run up the gap in the order ap, an, vss, bp, bn, so the vss joiner shields the
+# channels from each other. Each side's follower and source bands reach its joiner from opposite
+# sides, and their lengths add up to the same for every side.
+set gap_left [expr {$follower_right + 1.0}]
+foreach net {outap outan vss outbp outbn} k {0 1 2 3 4} { dict set gap_x $net [expr {$gap_left + 1.0 + 2.0 * $k}] }
+set source_left [expr {$gap_left + 11.0}]
+
+# source rows
+# Units alternate between the two sides of the row's channel around a gate diode in the middle,
+# and the channel's second row mirrors the first. Each source's output is on its two inner stripes.
+set source_order {upper lower upper lower upper diode lower upper lower upper lower}
+foreach row $source_rows {
+    lassign $row upper lower flip
+    set r [lsearch -exact $source_rows $row]
+    set y [expr {$r * $pitch_y + $source_offset}]
+    set bands [row_bands $source_bands $upper $lower $y]
+    set order $source_order
+    if {$flip} { set order [lreverse $order] }
+    set x $source_left
+    set well ""
+    set cx [advance 2.82 vdd 0]
+    place sg13_lv_pmos 15 0.5 1 $cx $y {vdd vdd vdd vdd} $bands
+    dummy_gate $cx $y 15 [lindex [dict get $bands vdd] end]
+    set gate_left $x
+    foreach slot $order {
+        set cx [advance 5.46 vdd 0]
+        if {$slot eq "diode"} {
+            place sg13_lv_pmos 15 0.5 4 $cx $y {vdd vbp vbp vdd} $bands vbp
+        } else {
+            set side [expr {$slot eq "upper" ? $upper : $lower}]
+            place sg13_lv_pmos 15 0.5 4 $cx $y [list vdd vbp out$side vdd] $bands
+            dict lappend unit_x s$r.$side $cx
+        }
+        rect via2 [expr {$cx - 1.4}] [expr {$y + [lindex $source_gate 0] + 0.1}] [expr {$cx + 1.4}] [expr {$y + [lindex $source_gate 1] - 0.06}]
+    }
+    set gate_right $x
+    set cx [advance 2.82 vdd 0]
+    place sg13_lv_pmos 15 0.5 1 $cx $y {vdd vdd vdd vdd} $bands
+    dummy_gate $cx $y 15 [lindex [dict get $bands vdd] end]
+    set source_right $x
+    dict set row_bands s$r $bands
+    dict set row_bands g$r [shift $source_gate $y]
+    band m3 [shift $source_gate $y] $gate_left [expr {$gate_right - 0.3}]
+}
+
+# vbp joiner up the middle column of diodes
+set xvbp [expr {($source_left + $source_right) / 2}]
+set xvdd [expr {$source_right + 3.5}]
+
+# output bands out to the gap and up its joiners
 foreach side $sides {
-    set ty [dict get $channel s$side]
-    rect m4 [expr {[tcl::mathfunc::min {*}[dict get $input_x $side]] - 0.5}] [expr {$ty - 0.3}] \
-        [expr {[tcl::mathfunc::max {*}[dict get $input_x $side]] + 0.5}] [expr {$ty + 0.3}]
+    set xj [dict get $gap_x out$side]
+    set joined {}
+    foreach r {0 1 2 3} {
+        foreach kind {f s} {
+            set bands [dict get $row_bands $kind$r]
+            if {![dict exists $bands out$side]} { continue }
+            set b [lindex [dict get $bands out$side] 0]
+            if {$kind eq "f"} {
+                band m3 $b [expr {[tcl::mathfunc::min {*}[dict get $unit_x $r.$side]] - 1.8}] [expr {$xj + 0.5}]
+            } else {
+                band m3 $b [expr {$xj - 0.5}] [expr {[tcl::mathfunc::max {*}[dict get $unit_x s$r.$side]] + 2.3}]
+            }
+            lappend joined $b
+        }
+    }
+    joiner $xj $joined
 }
 
-# lay out the source row, its array centred over the followers'
-set source_width [expr {2 * 2.82 + 25 * 5.46}]
-set x [expr {$array_middle - $source_width / 2}]
-set source_left $x
+# input tracks, joined down the left edge in Metal3
+foreach side $sides k {0 1 2 3} {
+    set xin [expr {$follower_left - 2.0 - 1.5 * $k}]
+    set ys {}
+    foreach r {0 1 2 3} {
+        if {![dict exists $gate_x $r.$side]} { continue }
+        lassign [lindex $follower_rows $r] upper
+        set ty [expr {$r * $pitch_y + [dict get $input_tracks [expr {$side eq $upper ? "upper" : "lower"}]]}]
+        rect m4 [expr {$xin - 0.3}] [expr {$ty - 0.3}] [expr {[tcl::mathfunc::max {*}[dict get $gate_x $r.$side]] + 0.5}] [expr {$ty + 0.3}]
+        rect via3 [expr {$xin - 0.15}] [expr {$ty - 0.15}] [expr {$xin + 0.15}] [expr {$ty + 0.15}]
+        lappend ys $ty
+    }
+    rect m3 [expr {$xin - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$xin + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    dict set input_pin $side [list $xin [lindex $ys 0]]
+}
+
+# supplies of the arrays
+set xvss [dict get $gap_x vss]
+set vss_bands {}
+set vdd_bands {}
+set gate_bands {}
+foreach r {0 1 2 3} {
+    foreach b [dict get $row_bands f$r vss] { band m3 $b $follower_left [expr {$xvss + 0.5}]; lappend vss_bands $b }
+    foreach b [dict get $row_bands s$r vdd] { band m3 $b $source_left [expr {$xvdd + 0.5}]; lappend vdd_bands $b }
+    lappend gate_bands [dict get $row_bands g$r]
+}
+
+# bias row above the arrays
+# The reference diode, its copy and the fifth gate diode sit above the sources, and the NMOS
+# mirror above the followers. The mirror's gate band runs right at the height of the copy's
+# drain band, over the reference diode, to join nd.
+set bias_y [expr {4 * $pitch_y + $source_offset}]
+set mirror_y [expr {$bias_y - 2.45}]
+set bias_bands [dict create vdd [list [shift {5.0 6.5} $bias_y] [shift {-6.5 -4.0} $bias_y]] nd [list [shift {-0.4 0.4} $bias_y]]]
+set x [expr {$xvbp - 2.82 - 2.5 * 5.46}]
+set bias_left $x
 set well ""
 set cx [advance 2.82 vdd 0]
-place sg13_lv_pmos 30 0.5 1 $cx $source_y {vdd vdd vdd vdd} $source_bands
-dummy_gate $cx $source_y 30 [dict get $source_bands vdd]
+place sg13_lv_pmos 15 0.5 1 $cx $bias_y {vdd vdd vdd vdd} $bias_bands
+dummy_gate $cx $bias_y 15 [lindex [dict get $bias_bands vdd] end]
 set gate_left $x
-lassign [dict get $source_bands gate] g1 g2
-foreach side $source_order {
+foreach nets {{vdd iref iref vdd} {vdd iref nd vdd} {vdd vbp vbp vdd}} diode {iref {} vbp} {
     set cx [advance 5.46 vdd 0]
-    if {$side eq "d"} {
-        place sg13_lv_pmos 30 0.5 4 $cx $source_y {vbp vbp vdd vdd} $source_bands
-        rect m3 [expr {$cx - 0.5}] [lindex [dict get $source_bands vbp] 1] [expr {$cx + 0.5}] $g1
-    } else {
-        place sg13_lv_pmos 30 0.5 4 $cx $source_y [list out$side vbp vdd vdd] $source_bands
-    }
-    rect via2 [expr {$cx - 1.4}] [expr {$g1 + 0.1}] [expr {$cx + 1.4}] [expr {$g2 - 0.06}]
+    place sg13_lv_pmos 15 0.5 4 $cx $bias_y $nets $bias_bands $diode
+    rect via2 [expr {$cx - 1.4}] [expr {$bias_y + [lindex $source_gate 0] + 0.1}] [expr {$cx + 1.4}] [expr {$bias_y + [lindex $source_gate 1] - 0.06}]
+    lappend bias_x $cx
 }
-band m3 [dict get $source_bands gate] $gate_left $x
 set cx [advance 2.82 vdd 0]
-place sg13_lv_pmos 30 0.5 1 $cx $source_y {vdd vdd vdd vdd} $source_bands
-dummy_gate $cx $source_y 30 [dict get $source_bands vdd]
+place sg13_lv_pmos 15 0.5 1 $cx $bias_y {vdd vdd vdd vdd} $bias_bands
+dummy_gate $cx $bias_y 15 [lindex [dict get $bias_bands vdd] end]
+lassign [shift $source_gate $bias_y] g1 g2
+rect m3 [expr {$gate_left + 0.2}] $g1 [expr {[lindex $bias_x 1] + 2.73}] $g2
+rect m3 [expr {[lindex $bias_x 2] - 2.43}] $g1 [expr {[lindex $bias_x 2] + 2.43}] $g2
+lappend gate_bands [list $g1 $g2]
+foreach b [dict get $bias_bands vdd] { band m3 $b $bias_left [expr {$xvdd + 0.5}]; lappend vdd_bands $b }
 
-# reference diode and its copy, gates up to iref
-set bias_left $x
-foreach drain {iref nd} {
-    set cx [advance 3.7 vdd 0]
-    place sg13_lv_pmos 30 0.5 2 $cx $source_y [list $drain iref vdd vdd] $source_bands
-    rect via2 [expr {$cx - 0.6}] [expr {$g1 + 0.1}] [expr {$cx + 0.6}] [expr {$g2 - 0.06}]
-    rect m3 [expr {$cx - 0.6}] [lindex [dict get $source_bands iref] 0] [expr {$cx + 0.6}] $g2
+# NMOS mirror, one diode between two halves of the copy
+set mirror_bands [dict create vss [list [shift {-1.6 -0.2} $mirror_y]] vbp [list [shift {0.2 1.6} $mirror_y]]]
+set nd_band [shift {2.05 2.85} $mirror_y]
+set x [expr {$follower_left + 4.0}]
+set well ""
+foreach nets {{vbp nd vss vss} {vss nd nd vss} {vbp nd vss vss}} nf {5 2 5} {
+    set cx [advance [expr {$nf * 2.38 + 1.94}] vss 0]
+    place sg13_lv_nmos 4 2 $nf $cx $mirror_y $nets $mirror_bands nd
+    set gx [expr {$cx + (0.5 - $nf / 2.0) * 2.38}]
+    rect via2 [expr {$gx - 0.6}] [expr {[lindex $nd_band 0] + 0.1}] [expr {2 * $cx - $gx + 0.6}] [expr {[lindex $nd_band 1] - 0.06}]
 }
-set source_right $x
-band m3 [dict get $source_bands iref] $bias_left $source_right
-band m3 [dict get $source_bands vdd] $source_left $source_right
+set mirror_right $x
+band m3 $nd_band [expr {$follower_left + 4.0}] [expr {[lindex $bias_x 1] + 1.0}]
+band m3 [lindex [dict get $mirror_bands vss] 0] [expr {$follower_left + 4.0}] [expr {$xvss + 0.5}]
+lappend vss_bands [lindex [dict get $mirror_bands vss] 0]
 
-# joiners between the rows
-# Each output has a Metal4 joiner at either end of the rows, at the same distance from the
-# arrays, so the four sides are wired alike. vbp and nd cross to the NMOS mirror on the right.
-set left [expr {min(0, $source_left) - 1.5}]
-set right [expr {max($follower_right, $source_right) + 1.5}]
-proc joiner {net x lower upper} {
-    rect m4 [expr {$x - 0.5}] [lindex $lower 0] [expr {$x + 0.5}] [lindex $upper 1]
-    foreach b [list $lower $upper] { rect via3 [expr {$x - 0.4}] [expr {[lindex $b 0] + 0.05}] [expr {$x + 0.4}] [expr {[lindex $b 1] - 0.05}] }
-}
-set k 0
-foreach side $sides {
-    set xl [expr {$left - 1.5 * $k}]
-    set xr [expr {$right + 1.5 * $k}]
-    foreach b [list [dict get $follower_bands out$side] [dict get $source_bands out$side]] { band m3 $b [expr {$xl - 0.5}] [expr {$xr + 0.5}] }
-    joiner out$side $xl [dict get $follower_bands out$side] [dict get $source_bands out$side]
-    joiner out$side $xr [dict get $follower_bands out$side] [dict get $source_bands out$side]
-    dict set out_x $side $xl
-    incr k
-}
-set xvbp [expr {$right + 6.0}]
-set xnd [expr {$right + 7.5}]
-joiner vbp $xvbp [dict get $follower_bands vbp] [dict get $source_bands vbp]
-joiner nd $xnd [dict get $follower_bands nd] [dict get $source_bands nd]
-band m3 [dict get $source_bands vbp] $gate_left [expr {$xvbp + 0.5}]
-band m3 [dict get $source_bands nd] [expr {$bias_left + 0.5}] [expr {$xnd + 0.5}]
+# vbp from the mirror over the top of the bias row to its joiner
+set vbp_top [shift {9.2 10.0} $bias_y]
+band m3 [lindex [dict get $mirror_bands vbp] 0] [expr {$follower_left + 4.0}] [expr {$mirror_right + 1.0}]
+joiner [expr {$mirror_right + 0.5}] [list [lindex [dict get $mirror_bands vbp] 0] $vbp_top]
+band m3 $vbp_top [expr {$mirror_right}] [expr {$xvbp + 0.5}]
+lappend gate_bands $vbp_top
 
-# NMOS mirror right of the joiners
-set mirror_y -2.0
-set cx [expr {$xnd + 3.0 + 24.46}]
-place sg13_lv_nmos 4 2 20 $cx $mirror_y {vbp nd vss vss} $follower_bands
-set mirror_left [expr {$cx - 24.46}]
-set cx [expr {$cx + 24.46 + 1.0 + 3.04}]
-place sg13_lv_nmos 4 2 2 $cx $mirror_y {nd nd vss vss} [dict remove $follower_bands nd]
-
-# diode drains up to nd
-foreach sx [list [expr {$cx - 2.38}] [expr {$cx + 2.38}]] {
-    rect via2 [expr {$sx - 0.1}] -1.85 [expr {$sx + 0.1}] -0.45
-    rect m3 [expr {$sx - 0.15}] -1.9 [expr {$sx + 0.15}] 0.85
-}
-set right_edge [expr {$cx + 3.07}]
-
-# mirror gates, bands and links
-lassign [dict get $follower_bands nd] n1 n2
-foreach {gx half} [list [expr {$mirror_left + 24.46}] 23.4 $cx 2.0] {
-    rect via2 [expr {$gx - $half}] [expr {$n1 + 0.05}] [expr {$gx + $half}] [expr {$n2 - 0.05}]
-}
-band m3 [dict get $follower_bands nd] [expr {$xnd - 0.5}] [expr {$right_edge - 0.3}]
-band m3 [dict get $follower_bands vbp] [expr {$xvbp - 0.5}] [expr {$mirror_left + 48.5}]
-band m3 [dict get $follower_bands vss] 0 $right_edge
+# supply and vbp joiners
+joiner $xvss $vss_bands
+joiner $xvbp $gate_bands
+joiner $xvdd $vdd_bands
 
 # ports on the top cell's metal
 proc pin {name layer x y} {
@@ -216,16 +316,16 @@ proc pin {name layer x y} {
     port make
 }
 foreach side $sides {
-    pin s$side m4 [tcl::mathfunc::min {*}[dict get $input_x $side]] [dict get $channel s$side]
-    pin out$side m4 [dict get $out_x $side] 9.0
+    pin s$side m4 {*}[dict get $input_pin $side]
+    pin out$side m4 [dict get $gap_x out$side] [expr {1.5 * $pitch_y}]
 }
-pin iref m3 [expr {$bias_left + 1.0}] [expr {$source_y + 9.5}]
-pin vdd m3 [expr {$source_left + 1.0}] [expr {$source_y - 11.0}]
-pin vss m3 1.0 -3.8
+pin iref m3 [expr {[lindex $bias_x 0]}] [expr {($g1 + $g2) / 2}]
+pin vdd m4 $xvdd [expr {1.5 * $pitch_y}]
+pin vss m4 $xvss [expr {1.5 * $pitch_y}]
 
 save hold_stage
 gds write hold_stage.gds
-set width [expr {$right_edge - $left + 5.0}]
-set height [expr {$source_y + 16.05 + 6.675}]
+set width [expr {$xvdd + 0.5 - ($follower_left - 6.8)}]
+set height [expr {$bias_y + 10.0 + 6.675}]
 puts "hold_stage: [format %.1f $width] um by [format %.1f $height] um, written to $out/hold_stage.gds"
 quit -noprompt

@@ -34,7 +34,7 @@ $(LOGIC): $(VENV)/ready
 # Drawn blocks: Magic places the kit's devices, then the resistors get their EXTBlock marker
 # Each script runs in a folder of its own, so the blocks can be drawn side by side.
 DRAWN := ti_core delay_dac hold_stage clock_receivers
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/delay_dac.spice
 
 build/layout/ti_core.gds: circuit/ti_core.spice circuit/bootstrap_switch.spice circuit/delay_cell.spice circuit/switch_driver.spice
 build/layout/delay_dac.gds: circuit/delay_dac.spice
@@ -48,6 +48,11 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	tail -1 build/layout/$*.log
 	mv build/layout/$*/$*.gds $@
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# The delay DAC is simulated from its own extraction, which leaves out capacitances under 1 fF
+build/layout/delay_dac.spice: build/layout/delay_dac.gds layout/extract.tcl circuit/delay_dac.spice
+	CELL=delay_dac magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/delay_dac.extract.log 2>&1 || { tail -20 build/layout/delay_dac.extract.log; exit 1; }
+	tail -1 build/layout/delay_dac.extract.log
 
 # Pictures of the drawn blocks for the documents
 plot: layout

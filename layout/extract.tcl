@@ -28,6 +28,24 @@ regexp -line "^\\.subckt $cell (\[^\n\]*)" $text -> ports
 set ports [regexp -all -inline {\S+} [regsub {params:.*$} $ports ""]]
 set netlist [regsub -all {\n\+} [read [set f [open $cell.flat.spice]]][close $f] " "]
 regsub -line "^\\.subckt $cell .*$" $netlist ".subckt $cell $ports" netlist
+
+# drop the capacitors of nodes that no device touches
+# Magic leaves the bodies of the two padding resistors as nodes of their own, which ngspice
+# cannot solve at DC.
+set touched [dict create]
+foreach port $ports { dict set touched $port 1 }
+foreach line [split $netlist "\n"] {
+    if {[string match X* $line]} { foreach word [lrange $line 1 end] { dict set touched $word 1 } }
+}
+set kept {}
+foreach line [split $netlist "\n"] {
+    if {[string match C* $line] && !([dict exists $touched [lindex $line 1]] && [dict exists $touched [lindex $line 2]])} {
+        puts "$cell: left out [lindex $line 0] on a node that no device touches"
+        continue
+    }
+    lappend kept $line
+}
+set netlist [join $kept "\n"]
 set f [open $root/build/layout/$cell.spice w]
 puts -nonewline $f $netlist
 close $f

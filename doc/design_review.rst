@@ -315,3 +315,33 @@ Repairs over the acceptance range
      - minor
      - The layout rule makes build/ first.
      - ``make layout`` on a fresh clone
+
+Review of the drawn front end
+-----------------------------
+
+The plan that draws the delay DACs, the hold followers with their bias and the clock receivers changed two blocks' structure: the four followers and the bias became one drawn block, hold_stage, with new finger sizes, and the two receivers one block, clock_receivers. It was reviewed from the requirements and the changed plan alone before the blocks were drawn. The review worked three faults as concrete cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A device count is no budget of CPU time. Nine hundred sg13_lv devices take 4.6 to 16 s of one core for each simulated nanosecond, so a 276 ns record at three corners, and 64-code sweeps on the whole front end, would take hours.
+     - serious
+     - The delay rows already run on the sweep deck, one clock period a level without the DACs, and only the image, function, skew and power benches run the whole front end. The extracted front end stays at 994 transistors, and a whole-circuit run was timed with each drawn block before it took its layout key. That timing found the drawn DAC's sub-femtofarad capacitances across its resistor string, which took a run from 2 min 41 s to 4 min 57 s, so the DAC is simulated from its own extraction with a 1 fF threshold (doc/failures.rst, Extracted DAC slowing the whole-circuit runs). CI's time is measured and recorded.
+     - 60 ns slices of the function deck at typical; CI's time in README.md; ci_time in signoff/pending
+   * - F2
+     - The locked corners pair slow with cold and fast with hot, while a starved delay line is slower hot, so its largest step is at slow devices and 100 C and its smallest range at fast devices and 0 C. A toy cell moved by 16% and 11% there.
+     - serious
+     - Both crossings were already rows of the project's own: the jitter at slow_hot and fast_low, and the range and steps at fast_cold. The largest step at slow_hot is 194 fs (doc/failures.rst, The other crossings), and headroom stays worst at slow_cold. These rows run in CI on the drawn blocks.
+     - ``jitter_slow_hot``, ``jitter_fast_low``, ``vdl_range_fast_cold``, ``vdl_step_min_fast_cold``, ``vdl_step_max_fast_cold`` rows
+   * - F3
+     - The kit's PMOS model raises a finger's threshold steeply above about 15 um: 600 um at L 0.5 um and 1 mA needs Vsg 0.554 V with 15 um fingers and 0.685 V with 30 um fingers at ss and 0 C. With 30 um source fingers the bias point that sign-off checks lies outside what the model was fitted to, and each follower's current fell to 0.93 mA.
+     - medium
+     - Every PMOS finger of hold_stage is at most 15 um: the follower keeps 11.25 um fingers, each current source is ten units of four 15 um fingers, the reference diode and its copy use 15 um fingers, and the gate diode is five source units at 0.5 mA with the NMOS mirror at one to five, so the stage stays within the device count. Each follower carries 1.01 mA at typical.
+     - ``headroom`` row (0.280 V at typical and 0.169 V at slow_cold, ``signoff sim``), ``follower_gain`` row in signoff/hold_stage.toml

@@ -343,3 +343,48 @@ The specification's ranges allow three crossings of the locked corners that the 
 Every block works at the three crossings and every row holds. The slow_hot jitter and the fast_low jitter were rows that failed on the earlier delay line (see Jitter at a crossed corner), and the range at fast_cold was the tightest side of the line. All three stay rows of the project's own in signoff/latskew.toml, so CI runs them. At slow_hot a channel tracks only 348 ps of its 1 ns, the shortest of any corner, because the slow track-start edges and the long starved delay both eat into the phase. The ``function`` deck at slow_hot, nominal devices at codes 32 and 32, gave an SNDR of 58.4 dB and an SFDR of 58.6 dBc in each channel, against 44 dB and 50 dBc (56.0 dB and 56.1 dBc on the front end before the clock path was redrawn).
 
 The bootstrap switch's largest device voltage over the same crossings and the passive corners beside them (function deck cut to 60 ns on a 10 ps step, nominal devices, extracted core, a scratch configuration with the extra corners) is in Precharge device across the boosted gate.
+
+Follower fingers past the model's width range
+---------------------------------------------
+
+To keep the extracted front end under 1,000 transistors, the followers and their current sources were first given fewer, wider fingers. With 22.5 um follower fingers Vsg at 1 mA rose by 75 mV and the current source's headroom at the positive full-scale peak fell from 0.286 to 0.207 V (``headroom`` bench, typical, schematic). Source fingers of 60 um and 30 um cut each follower's current to 0.93 and 0.96 mA. The kit's PMOS model raises a finger's threshold steeply above about 15 um, which is outside the range it was fitted to, so sign-off would have checked a bias point that the silicon does not have. Every PMOS finger of the stage is now at most 15 um. The followers keep 11.25 um fingers (eight units of four), each current source is ten units of four 15 um fingers, and the gate diode is five such units at 0.5 mA behind a one-to-five NMOS mirror, which keeps the stage at 328 transistors and saves 0.6 mW. The headroom is 0.280 V at typical and 0.169 V at slow_cold, and each follower carries 1.01 mA at typical (``headroom`` bench, schematic and drawn stage alike).
+
+Output capacitance of the first drawn hold stage
+------------------------------------------------
+
+The first drawn hold_stage placed its units in two long rows, with the four outputs on Metal3 bands along the whole length of both. Each output carried 437 to 451 fF of extracted wiring against the 60 fF estimated for the schematic, and neighbouring bands coupled by 48 fF, outan to outbp across the channels too (``signoff extract``, schematic with 30 um source fingers). The stage was redrawn as two columns of four rows, each row carrying only its own channel's two outputs between supply bands, with vss between the two channels' output joiners. Each output now carries 316 to 319 fF, a channel's two sides couple by 12.4 fF and the channels by 1.1 to 1.3 fF. Most of the rest lies between the source and drain stripes and the supply stripes beside them. The n-well under each follower, which the schematic's estimate counted, is in neither netlist, because Magic's extraction rules for the kit give no well capacitance.
+
+Skew from the hold stage's inputs
+---------------------------------
+
+With every block drawn, the skew deck at codes 32 and 32 read 0.350 ps at typical with nominal devices, where the front end with schematic blocks read 0.008 ps (``skew`` bench, typical). The follower inputs hang on the sampling capacitors, and channel A's inputs carried 63.0 and 63.7 fF of wiring against 60.8 and 60.9 fF for channel B's, mostly as more capacitance to vss (18.3 and 18.6 fF against 16.1 and 17.2 fF), because channel A's follower rows were the outer rows of the column. A difference of 2.5 fF on about 215 fF slows one channel's tracking by about 1%, or 0.3 ps of its time constant.
+
+Extracted DAC slowing the whole-circuit runs
+--------------------------------------------
+
+With the drawn DAC and receivers from sign-off's own extraction, the ``function`` deck at typical took 18.3 minutes of one core, against 11.0 minutes with both as schematics. Runs of the deck cut to 60 ns, each with one change to the netlist, found where the time went:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Time of one core
+   * - DAC and receivers drawn
+     - 4 min 57 s
+   * - DAC as schematic
+     - 2 min 41 s
+   * - receivers as schematic
+     - 4 min 47 s
+   * - DAC without its 1,103 capacitances under 1 fF
+     - 2 min 48 s
+   * - DAC without the 196 of those between the string's own nodes
+     - 2 min 49 s
+   * - DAC without the 427 of those on the code lines
+     - 4 min 44 s
+
+The cost lies in capacitances of a few tenths of a femtofarad across the string's 109 ohm units and onto its resistor bodies, which the extraction leaves as floating nodes. Their time constants are femtoseconds, and they move no node by a measurable amount. The DAC is now simulated from its own extraction, layout/extract.tcl, which is Magic's with a 1 fF threshold and which signoff matches to the schematic. It holds 466 fF of the 763 fF that the full extraction finds. The bodies of the two padding resistors come out as nodes that no device touches, which ngspice cannot solve at DC, so their 8.8 and 3.3 fF to vss are left out. Magic gives each shared diffusion's area to one transistor of the tree and none to the others, and the kit's model then estimates areas for those from their width, which adds a few tenths of a femtofarad to tree nodes that carry no signal. The DAC is static, so no row sees either.
+
+Traps of the kit's generators in the drawn blocks
+-------------------------------------------------
+
+The generator's guard rings crowd the pads of the DAC's 0.15 um and 0.3 um code inverters and break M1.b, M2.b and the minimum areas, and a guarded device drawn with ``botc 0`` breaks pSD.i and pSD.j. The inverters are drawn without rings in one n-well band with its own ntaps, beside the tree's rings. In the hold stage, a Via2 on a stripe that reaches past the stripe's end under a Metal3 band also puts down Metal2 there, which shorted nd to vss in the NMOS mirror, so every via stays on its stripe. The same script first halved a finger width in Tcl's integer arithmetic, which put the gate-pad fill on the 15 um stripes and shorted every terminal.

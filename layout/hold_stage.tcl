@@ -60,11 +60,11 @@ proc shifted {bands dy} {
 }
 proc band {layer band x1 x2} { lassign $band y1 y2; rect $layer $x1 $y1 $x2 $y2 }
 
-# tie a dummy's gate to the band below its bottom gate pad
-proc dummy_gate {x y wf band} {
-    set pad [expr {$y - $wf / 2.0 - 0.47}]
+# tie a dummy's gate to the band next to its bottom (or top) gate pad
+proc dummy_gate {x y wf band {dir -1}} {
+    set pad [expr {$y + $dir * ($wf / 2.0 + 0.47)}]
     rect via2 [expr {$x - 0.1}] [expr {$pad - 0.3}] [expr {$x + 0.1}] [expr {$pad + 0.3}]
-    rect m3 [expr {$x - 0.15}] [expr {$pad - 0.35}] [expr {$x + 0.15}] [lindex $band 1]
+    rect m3 [expr {$x - 0.15}] [expr {$pad + $dir * 0.35}] [expr {$x + 0.15}] [lindex $band [expr {$dir < 0 ? 1 : 0}]]
 }
 
 # step along a row, leaving a gap where the well changes
@@ -101,7 +101,10 @@ set source_rows {{bp bn 0} {ap an 0} {ap an 1} {bp bn 1}}
 set follower_bands {vss {{3.9 5.3} {-1.1 1.1} {-5.3 -3.9}} upper {{1.6 3.4}} lower {{-3.4 -1.6}}}
 set source_bands {vdd {{5.0 6.5} {-1.4 1.4} {-6.5 -5.0}} upper {{1.9 3.4}} lower {{-3.4 -1.9}}}
 set source_gate {7.55 8.35}
-set input_tracks {upper 7.0 lower 8.0}
+
+# input tracks above and below each follower row, with a vss shield halfway between rows
+set track_offset 7.0
+set shield_width 0.8
 
 # The source rows sit half a row above the follower rows, so that where their output bands cross
 # the gap to the joiners they pass between the follower rows' bands.
@@ -119,6 +122,8 @@ proc row_bands {bands upper lower dy} {
 # follower rows
 # Pairs of units share a well on their own output. One row of a channel puts its P side at the
 # ends and the other row puts it in the middle, so both sides have the same centroid and spread.
+# The upper side's gates go up to the track above the row and the lower side's down to the track
+# below, which makes the two tracks of a row mirror images of each other.
 set follower_left 14.0
 set unit_x [dict create]
 set band_x [dict create]
@@ -131,25 +136,30 @@ foreach row $follower_rows {
     set x $follower_left
     set well ""
 
-    # end dummies in vss wells of their own
+    # end dummies in vss wells of their own, tied at both gate pads
     set cx [advance 2.57 vss 2.0]
     place sg13_lv_pmos 11.25 0.25 1 $cx $y {vss vss vss vss} $bands
     dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] end]
+    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] 0] 1
     foreach side $order {
         set cx [advance 4.46 out$side 2.0]
         lassign [place sg13_lv_pmos 11.25 0.25 4 $cx $y [list vss s$side out$side out$side] $bands] sx gy
         dict lappend unit_x $r.$side $cx
 
-        # gate strap up to the side's input track
-        set ty [expr {$y + [dict get $input_tracks [expr {$side eq $upper ? "upper" : "lower"}]]}]
-        rect via2 [expr {$sx - 0.1}] [expr {$gy - 0.3}] [expr {$sx + 0.1}] [expr {$gy + 0.3}]
-        rect m3 [expr {$sx - 0.15}] [expr {$gy - 0.35}] [expr {$sx + 0.15}] [expr {$ty + 0.3}]
+        # gate strap to the side's input track
+        set dir [expr {$side eq $upper ? 1 : -1}]
+        set pad [expr {$y + $dir * ($gy - $y)}]
+        set ty [expr {$y + $dir * $track_offset}]
+        rect via2 [expr {$sx - 0.1}] [expr {$pad - 0.3}] [expr {$sx + 0.1}] [expr {$pad + 0.3}]
+        rect m3 [expr {$sx - 0.15}] [expr {$pad - $dir * 0.35}] [expr {$sx + 0.15}] [expr {$ty + $dir * 0.3}]
         rect via3 [expr {$sx - 0.15}] [expr {$ty - 0.15}] [expr {$sx + 0.15}] [expr {$ty + 0.15}]
         dict lappend gate_x $r.$side $sx
+        dict set track_y $r.$side $ty
     }
     set cx [advance 2.57 vss 2.0]
     place sg13_lv_pmos 11.25 0.25 1 $cx $y {vss vss vss vss} $bands
     dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] end]
+    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] 0] 1
     set follower_right $x
     dict set row_bands f$r $bands
 }
@@ -224,29 +234,67 @@ foreach side $sides {
     joiner $xj $joined
 }
 
-# input tracks, joined down the left edge in Metal3
-foreach side $sides k {0 1 2 3} {
-    set xin [expr {$follower_left - 2.0 - 1.5 * $k}]
-    set ys {}
-    foreach r {0 1 2 3} {
-        if {![dict exists $gate_x $r.$side]} { continue }
-        lassign [lindex $follower_rows $r] upper
-        set ty [expr {$r * $pitch_y + [dict get $input_tracks [expr {$side eq $upper ? "upper" : "lower"}]]}]
-        rect m4 [expr {$xin - 0.3}] [expr {$ty - 0.3}] [expr {[tcl::mathfunc::max {*}[dict get $gate_x $r.$side]] + 0.5}] [expr {$ty + 0.3}]
-        rect via3 [expr {$xin - 0.15}] [expr {$ty - 0.15}] [expr {$xin + 0.15}] [expr {$ty + 0.15}]
-        lappend ys $ty
+# input spines down the left edge
+# The four Metal3 spines alternate with five vss spines and all run the full height of the column,
+# and every input track crosses all of them to the edge. Each input then has the same neighbours
+# and crossings, although channel A's rows are the outer ones and channel B's the inner. Channel B
+# takes the outer spines, because the spine next to the array picks up about 0.07 fF more to vss.
+set spine_pitch 1.5
+set spine_order {bp ap an bn}
+set spine_bottom [expr {-$pitch_y / 2.0}]
+set spine_top [expr {3.5 * $pitch_y}]
+set edge_x [expr {$follower_left - 1.5 - 8 * $spine_pitch - 0.5}]
+set vss_spines {}
+set input_pin [dict create]
+for {set k 0} {$k <= 8} {incr k} {
+    set xs [expr {$follower_left - 1.5 - $k * $spine_pitch}]
+    if {$k % 2} {
+        dict set spine_x [lindex $spine_order [expr {$k / 2}]] $xs
+        rect m3 [expr {$xs - 0.3}] [expr {$spine_bottom + $shield_width / 2}] [expr {$xs + 0.3}] [expr {$spine_top - $shield_width / 2}]
+    } else {
+        lappend vss_spines $xs
+        rect m3 [expr {$xs - 0.2}] [expr {$spine_bottom - $shield_width / 2}] [expr {$xs + 0.2}] [expr {$spine_top + $shield_width / 2}]
     }
-    rect m3 [expr {$xin - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$xin + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    dict set input_pin $side [list $xin [lindex $ys 0]]
+}
+
+# input tracks from the edge to the last gate of their row
+foreach r {0 1 2 3} {
+    lassign [lindex $follower_rows $r] upper lower
+    set right [expr {max([tcl::mathfunc::max {*}[dict get $gate_x $r.$upper]], [tcl::mathfunc::max {*}[dict get $gate_x $r.$lower]]) + 0.5}]
+    foreach side [list $upper $lower] {
+        set ty [dict get $track_y $r.$side]
+        set xs [dict get $spine_x $side]
+        rect m4 $edge_x [expr {$ty - 0.3}] $right [expr {$ty + 0.3}]
+        rect via3 [expr {$xs - 0.15}] [expr {$ty - 0.15}] [expr {$xs + 0.15}] [expr {$ty + 0.15}]
+        if {![dict exists $input_pin $side]} { dict set input_pin $side [list $xs $ty] }
+    }
+}
+
+# vss shields between the rows and beyond the end rows
+# The shield is a stack from Metal1 to Metal4. Without the lower layers the gate pads of
+# neighbouring rows still see each other across the gap, which couples channel B's rows to each
+# other and leaves channel A's end rows facing only the substrate.
+for {set k 0} {$k <= 4} {incr k} {
+    set ys [expr {$spine_bottom + $k * $pitch_y}]
+    set y1 [expr {$ys - $shield_width / 2}]
+    set y2 [expr {$ys + $shield_width / 2}]
+    foreach layer {m1 m2 m4} { rect $layer $edge_x $y1 $follower_right $y2 }
+    rect m3 [expr {[lindex $vss_spines 0] - 0.2}] $y1 $follower_right $y2
+    foreach via {via1 via2 via3} { rect $via $follower_left [expr {$y1 + 0.05}] [expr {$follower_right - 0.5}] [expr {$y2 - 0.05}] }
+    foreach xs $vss_spines {
+        rect via3 [expr {$xs - 0.15}] [expr {$ys - 0.25}] [expr {$xs + 0.15}] [expr {$ys + 0.25}]
+    }
 }
 
 # supplies of the arrays
+# The follower vss bands run on under all four output joiners rather than stopping at the vss
+# joiner, so that every output crosses the same vss.
 set xvss [dict get $gap_x vss]
 set vss_bands {}
 set vdd_bands {}
 set gate_bands {}
 foreach r {0 1 2 3} {
-    foreach b [dict get $row_bands f$r vss] { band m3 $b $follower_left [expr {$xvss + 0.5}]; lappend vss_bands $b }
+    foreach b [dict get $row_bands f$r vss] { band m3 $b [expr {[lindex $vss_spines 0] - 0.2}] [expr {[dict get $gap_x outbn] + 1.0}]; lappend vss_bands $b }
     foreach b [dict get $row_bands s$r vdd] { band m3 $b $source_left [expr {$xvdd + 0.5}]; lappend vdd_bands $b }
     lappend gate_bands [dict get $row_bands g$r]
 }
@@ -325,7 +373,7 @@ pin vss m4 $xvss [expr {1.5 * $pitch_y}]
 
 save hold_stage
 gds write hold_stage.gds
-set width [expr {$xvdd + 0.5 - ($follower_left - 6.8)}]
-set height [expr {$bias_y + 10.0 + 6.675}]
+set width [expr {$xvdd + 0.5 - $edge_x}]
+set height [expr {$bias_y + 10.0 - $spine_bottom + $shield_width / 2}]
 puts "hold_stage: [format %.1f $width] um by [format %.1f $height] um, written to $out/hold_stage.gds"
 quit -noprompt

@@ -23,7 +23,7 @@ Each figure names its run:
 - **sim**: `signoff sim signoff/latskew.toml BENCH --corner CORNER --at ...` at the same commit, nominal devices, run once outside CI (doc/failures.rst, The other crossings).
 - **60 ns**: the function deck cut to 60 ns on a 10 ps step, nominal devices, in a scratch configuration with the extra corners, outside CI (doc/failures.rst, Precharge device across the boosted gate).
 
-In every transistor run ti_core is the netlist extracted from the drawn core (capacitance only, as Magic extracts it), while the clock receivers, delay DACs, bias and hold followers are schematics with their estimated wire loads. Sign-off's own table calls these rows "met on the schematic" because of those blocks. The model's figures come from the real-number model in Icarus, and the detector's from its RTL. "-" means that the specification states the row at fewer corners, and "not run" that no run was made there.
+In every CI transistor run each block is the netlist extracted from its drawing (capacitance only, the delay DAC's with capacitances under 1 fF left out), and only the wires between blocks are estimated. The figures of the sim and 60 ns runs come from the front end before its other blocks were drawn, with only ti_core extracted, and say so. The model's figures come from the real-number model in Icarus, and the detector's from its RTL. "-" means that the specification states the row at fewer corners, and "not run" that no run was made there.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_hot | fast_low | fast_cold | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -89,15 +89,30 @@ Records too long for CI come from the model. After a sign-off run, `make records
 
 A higher code gives a higher vctrl and less delay, so channel B samples earlier. Channel A's code pins are tied to 32 inside latskew.
 
-## Drawn core
+## Drawn blocks
 
-ti_core is drawn by layout/ti_core.tcl, one Magic script that places the kit's device generators (`magic::gencell` with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim) at the sizes it reads from circuit/, and wires them. `make layout` runs it and writes build/layout/ti_core.gds, then adds the EXTBlock marker that Magic leaves out of rppd resistors (layout/extblock.py). `make plot` draws doc/ti_core.png from that GDS (layout/plot.py).
+Every block of latskew is drawn, each by one Magic script in layout/ that places the kit's device generators (`magic::gencell` with sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim) and wires them. `make layout` runs the four scripts, each in a folder of its own, writes build/layout/BLOCK.gds, and adds the EXTBlock marker that Magic leaves out of rppd resistors (layout/extblock.py). `make plot` draws doc/BLOCK.png from each GDS (layout/plot.py).
+
+| Block | Script | Size (um) | Extracted transistors | Configuration and its row |
+|---|---|---|---|---|
+| ti_core | layout/ti_core.tcl | 167.8 by 160.7 | 348 | signoff/ti_core.toml: skew of the extracted core at equal vctrl (benches/core_skew.sp), within 0.5 ps |
+| delay_dac | layout/delay_dac.tcl | 42.6 by 285.5 | 138, with 68 rppd and 4 cap_cmim | signoff/delay_dac.toml: smallest step between neighbouring codes (benches/dac.sp), at least 3 mV |
+| hold_stage | layout/hold_stage.tcl | 144.5 by 105.4 | 346, of which 18 are dummies | signoff/hold_stage.toml: each follower's gain error over full scale (benches/hold_gain.sp), at most 5% |
+| clock_receivers | layout/clock_receivers.tcl | 32.0 by 17.2 | 24 | signoff/clock_receivers.toml: delay of receiver B less receiver A's (benches/receiver_skew.sp), within 0.1 ps |
+
+Each configuration is of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match, and its row at the three corners on the extracted block. In signoff/latskew.toml every block has its layout key, so every transistor row of the front end runs on the extracted blocks (capacitance only). The extracted front end holds 856 transistors once, and 994 with both delay DACs; the benches' four sub-ADC loads add 84. Only the wires between blocks in circuit/latskew.spice stay estimated.
 
 ![ti_core layout](doc/ti_core.png)
 
 Channel A's devices sit in six rows: the delay cell, the switch driver, the positive switch, its boost and sampling capacitors, the negative switch and its capacitors. Every transistor has its own guard ring, substrate contacts around an NMOS and well contacts around a PMOS, so contacts ring every device of the switches. The matched arrays (the delay cell's input device, the driver's sampling-edge pull-up, the sampling switch and the lower discharge device) are each drawn as one device of many fingers, with a one-finger dummy tied to its bulk at each end. The extracted netlist keeps every finger as a device with its own mismatch draw. Under each row runs a channel of Metal4 tracks, one for each net of the row's sources, drains and bulks and of the next row's gates, and Metal3 straps drop from each terminal to its track. A net on both sides of a channel shares one track where the straps allow, and a Metal5 spine beside the axis joins a net's tracks in different channels. Channel B is channel A mirrored about the axis, so the two clock paths have the same devices, orientation and wiring. The input pins sit on the axis halfway between the positive and the negative switch rows, so the input reaches all four switches by equal lengths. The core measures 167.8 um by 160.7 um.
 
-signoff/ti_core.toml signs the core off on its own, as a block of kind analog: zero DRC errors in the kit's KLayout deck, an LVS match, and the systematic skew of its extracted netlist at equal vctrl at every corner (benches/core_skew.sp). Its planted fault, tests/faults/core_missing_via.patch, leaves out the via under the capacitors' bottom-plate pads and fails LVS. In signoff/latskew.toml ti_core has its layout key, so every row of the front end runs on the extracted core (capacitance only, as Magic extracts it), while the other blocks stay schematic with their estimated wire loads.
+The delay DAC's 64 string units stand in one column of overlapping guard rings, with a shorted dummy unit at each end and the two padding resistors in a column beside it. The tree's six levels stand in six columns beside the taps, each switch of a level centred between the two nodes that it selects from, so the taps reach vctrl in code order by construction. The code inverters sit under the columns without guard rings, because the generator's rings crowd their small pads, and the decoupling capacitor is four 16 um plates above the string. Both channels use the same drawn DAC. It is simulated from its own extraction, layout/extract.tcl, which is Magic's with capacitances under 1 fF left out: sub-femtofarad capacitances across the string's units and onto its resistor bodies nearly doubled the time of every whole-circuit run (doc/failures.rst, Extracted DAC slowing the whole-circuit runs). signoff matches that netlist to the schematic, and it holds 466 fF of the 763 fF that Magic's full extraction finds.
+
+The hold stage holds the four followers and their bias. The follower units form a column of four rows and the current-source units a second column. Each row carries one channel's units, and each channel has two rows of each kind. In a follower row the channel's positive side takes the ends and its negative side the middle, and the channel's other row swaps them. In a source row the two sides alternate and the channel's second row mirrors its first, so linear gradients cancel for all four sides. Four gate-diode units sit in the middle of the source rows, and the fifth with the reference diode, its copy and the NMOS mirror above the columns. Each follower's units share an n-well on its own output. The inputs run on tracks between vss shields, so the four inputs carry equal wiring (63.9 fF each, within 0.1 fF), and each output carries about 319 fF. No PMOS finger is wider than 15 um, the width above which the kit's model raises a finger's threshold steeply.
+
+The two clock receivers are mirror images about an axis, with equal input and output wiring and vdd and vss shared across it. Each receiver's eight PMOS are separate devices in one row that shares a well, with the NMOS below.
+
+signoff/ti_core.toml's planted fault, tests/faults/core_missing_via.patch, leaves out the via under the capacitors' bottom-plate pads and fails LVS. tests/faults/dac_tree_bits_exchanged.patch exchanges code bits 0 and 1 on the tree's first two levels in the DAC's schematic and drawing alike, and fails the front end's DAC step row.
 
 ## Skew detector
 
@@ -134,12 +149,12 @@ The skew that a full-scale tone sees between the channels before correction has 
 | rtl/ | the skew detector in SystemVerilog |
 | model/ | the real-number SystemVerilog model: channel, delay line, sub-ADC and the loop around the detector |
 | flow/ | the detector's run through the stock OpenROAD flow |
-| layout/ | the Magic script that draws ti_core, and the GDS fix-up and plot scripts |
+| layout/ | one Magic script a drawn block, the delay DAC's extraction script, and the GDS fix-up and plot scripts |
 | benches/ | ngspice decks, the sub-ADC input model, the command benches and the detector's testbenches |
 | latskew/ | measurement and model code: held samples, spectra, sine fit, delay-line figures, the periodic sweep, the model's fits, records and plots |
 | tests/ | pytest tests of the measurement code, the detector's cases in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the front end and of the drawn core, the locked limits and the open items |
-| doc/ | the design review table, the design failures and the picture of the drawn core |
+| signoff/ | the sign-off configurations of the front end and of each drawn block, the locked limits and the open items |
+| doc/ | the datasheet, the design review table, the design failures, the datasheet's plots and a picture of each drawn block |
 
 ## Benches
 

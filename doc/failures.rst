@@ -357,7 +357,7 @@ The first drawn hold_stage placed its units in two long rows, with the four outp
 Skew from the hold stage's inputs
 ---------------------------------
 
-With every block drawn, the skew deck at codes 32 and 32 read 0.350 ps at typical with nominal devices, where the front end with schematic blocks read 0.008 ps (``skew`` bench, typical). The follower inputs hang on the sampling capacitors, and channel A's inputs carried 63.0 and 63.7 fF of wiring against 60.8 and 60.9 fF for channel B's, mostly as more capacitance to vss (18.3 and 18.6 fF against 16.1 and 17.2 fF), because channel A's follower rows were the outer rows of the column. A difference of 2.5 fF on about 215 fF slows one channel's tracking by about 1%, or 0.3 ps of its time constant.
+With every block drawn, the skew deck at codes 32 and 32 read 0.350 ps at typical with nominal devices, where the front end with schematic blocks read 0.008 ps (``skew`` bench, typical). The follower inputs hang on the sampling capacitors, and channel A's inputs carried 63.0 and 63.7 fF of wiring against 60.8 and 60.9 fF for channel B's, mostly as more capacitance to vss (18.3 and 18.6 fF against 16.1 and 17.2 fF), because channel A's follower rows were the outer rows of the column. A difference of 2.5 fF on about 215 fF slows one channel's tracking by about 1%, or 0.3 ps of its time constant. The full-scale tone of the ``function`` deck saw 0.976 ps of skew and 0.066% of gain mismatch at typical with nominal devices, where the front end with schematic blocks had shown 0.006 ps and 0.0003%. Each follower row's inputs now run on tracks above and below it between vss shields from Metal1 to Metal4, and the input spines lie between vss spines with channel B's on the outer places, so the four inputs carry 63.85 to 63.94 fF, every pair within 0.1 fF. The skew deck then read -0.032 ps at typical (``skew`` bench, nominal, every block drawn).
 
 Extracted DAC slowing the whole-circuit runs
 --------------------------------------------

@@ -188,6 +188,6 @@ Mismatch draws use the kit's mismatch models with fixed seeds: `signoff run` dra
 
 Every simulation runs with `method=gear`. A 256-sample run takes its maximum time step from `.tran 20p`: halving it to 10 ps moved the skew at codes 32 and 32 by 0.5 fs (``function`` deck, typical, nominal, schematic), while 40 ps lost 10 dB of SNDR. The skew deck runs at a 10 ps maximum step, because at 20 ps its held differences moved by about a millivolt. The sweep deck runs at 5 ps in the ``vdl`` and ``vdl_model`` benches, because on the redrawn clock path a 10 ps step let the simulator's own time steps slide against channel B's edge and put glitches of tens of femtoseconds into single steps between codes; the image bench's twelve-level fit of the model's delay line keeps 10 ps. Halving the 5 ps step moves every delay by 173 to 178 fs at slow_cold, the integration error of the clock path's edges, but the steps between codes by at most 3.6 fs and the range by 3.8 fs (``vdl_model`` bench at slow_cold on a 2.5 ps step against the CI run, commit c3fa813), and every figure of the sweep is a difference between codes.
 
-A run's time follows its transistor count. The front end has 751 transistors with the extracted core, of which the core holds 348, the two delay DACs 276, the four hold followers 104, the clock receivers 18 and the bias 5, and the benches' four sub-ADC loads add 84. The extracted core keeps every finger as a device, so its 76 schematic transistors become 348, dummies included. The sweep deck runs one clock period a level after a single operating point and leaves out both DACs, channel A's control voltage coming through the tree's output resistance from DAC B's code-32 tap. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256.
+A run's time follows its transistor count, because the extracted netlist keeps every finger as a device. The drawn front end has 994 transistors: the core 348, the two delay DACs 276, the hold stage 346 (18 of them dummies) and the clock receivers 24, and the benches' four sub-ADC loads add 84. Before the other blocks were drawn it had 751, because a schematic instance of many fingers is one device. The hold stage's fingers are as wide as the kit's model allows (doc/failures.rst, Follower fingers past the model's width range). A 60 ns slice of the function deck at typical took 3 min 37 s of one core with every block drawn, against 2 min 53 s with the hold stage as a schematic, the two run side by side on this host. The sweep deck runs one clock period a level after a single operating point and leaves out both DACs, channel A's control voltage coming through the tree's output resistance from DAC B's code-32 tap. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256; 64 samples moved its fitted skew by 0.35 ps against the 256-sample fit of the same run, where 96 samples moved it by 0.03 ps (function deck at typical, every block drawn).
 
 The clean-clone CI run at commit c3fa813 (`bash .ci/run` with an empty HOME, two jobs at a time) exited 0 after 97.3 minutes of wall time and 187.4 core-minutes (user 11189.1 s plus system 52.4 s), against the 90 minutes and 150 core-minutes that CI may use, while other simulations (the crossings and `make tone-skew`) shared this host's eight cores. A second clean-clone run of the same commit, with the host otherwise quiet, exited 0 after 105.8 minutes and 203.9 core-minutes (user 12175.4 s plus system 58.3 s); `signoff run signoff/latskew.toml` took 6196 s of it and `signoff run signoff/ti_core.toml` 112 s, and it gave the same figures. By wall time of each run folder, the six 256-sample image runs took about a third of CI, the ``vdl`` and ``vdl_model`` sweeps (seven corners in all, the fast_cold rows included) about a third, and the image bench's 96-sample runs about an eighth. The earlier clean-clone run at commit e918891, before the clock path was redrawn and with a 10 ps sweep step, took 72.9 minutes and 144.7 core-minutes; the redrawn path added transistors and sharper edges, the sweeps moved to 5 ps, and the fast_cold rows added one sweep. The open item ci_time in signoff/pending keeps this until a quiet run meets it.

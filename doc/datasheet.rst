@@ -73,7 +73,7 @@ Operating conditions
 Performance
 -----------
 
-Every figure in the table comes from the clean-clone CI run at commit c3fa813 (``signoff run signoff/latskew.toml`` and ``signoff run signoff/ti_core.toml``). Transistor figures are from the extracted core with the other blocks as schematics, and the rows with two draws carry mismatch seeds 1 and 2. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives). Every row is met, and the range below and above code 32 is given for the skew it must cover (see Skew before correction).
+Every figure in the table comes from the clean-clone CI run at commit e46f6c3 (``signoff run`` on signoff/latskew.toml and on each drawn block's configuration). Transistor figures are from the extracted blocks, every block of the front end drawn, and the rows with two draws carry mismatch seeds 1 and 2. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives) and fast_hot (ff, 1.26 V, 100 C, bcs passives). Every row of the specification is met, and the range below and above code 32 is given for the skew it must cover (see Skew before correction).
 
 .. list-table::
    :header-rows: 1
@@ -88,87 +88,87 @@ Every figure in the table comes from the clean-clone CI run at commit c3fa813 (`
      - Status
    * - Image after correction, 488.28125 MHz, 0.5 Vppd, 256 samples, draws 1 and 2 (dBc)
      - at most -55
-     - -66.5, -67.7
-     - -63.3, -65.0
-     - -70.0, -65.0
-     - extracted core at the model loop's code
+     - -64.0, -65.5
+     - -64.9, -59.8
+     - -62.1, -66.9
+     - extracted blocks at the model loop's code
      - met
    * - SFDR of channel A, draws 1 and 2 (dBc)
      - at least 50
-     - 65.8, 74.7
-     - 53.5, 53.1
-     - 64.9, 65.7
-     - extracted core
+     - 60.5, 62.9
+     - 54.0, 53.9
+     - 62.6, 63.7
+     - extracted blocks
      - met
    * - SFDR of channel B, draws 1 and 2 (dBc)
      - at least 50
-     - 60.9, 64.6
-     - 53.1, 54.6
-     - 64.0, 64.4
-     - extracted core
+     - 59.5, 72.3
+     - 54.2, 54.4
+     - 59.6, 63.6
+     - extracted blocks
      - met
    * - SNDR after correction, draws 1 and 2 (dB)
      - at least 44
-     - 53.3, 59.5
-     - 50.7, 52.5
-     - 53.0, 59.8
-     - extracted core
+     - 53.9, 49.8
+     - 50.7, 51.1
+     - 54.0, 50.5
+     - extracted blocks
      - met
    * - SNDR, nominal devices, codes 32 and 32 (dB)
      - at least 44
-     - 65.6
+     - 64.4
      -
      -
-     - extracted core
+     - extracted blocks
      - met
    * - Delay range, codes 0 to 63 (ps)
      - at least 4
-     - 6.97
-     - 7.54
-     - 5.96
-     - extracted core
+     - 7.23
+     - 7.85
+     - 6.09
+     - extracted blocks
      - met
    * - Delay range below and above code 32 (ps)
      -
-     - 3.86, 3.12
-     - 3.14, 4.40
-     - 3.62, 2.34
-     - extracted core
+     - 4.01, 3.22
+     - 3.30, 4.56
+     - 3.70, 2.40
+     - extracted blocks
      -
    * - Smallest delay step (fs)
      - above 0
-     - 79.5
-     - 16.0
-     - 62.0
-     - extracted core
+     - 83.5
+     - 17.1
+     - 63.4
+     - extracted blocks
      - met
    * - Largest delay step (fs)
      - at most 300
-     - 133.0
-     - 157.6
-     - 132.7
-     - extracted core
+     - 138.0
+     - 163.9
+     - 136.3
+     - extracted blocks
      - met
    * - Delay-line jitter, estimate from .noise, worst of codes 0, 32, 63 (fs)
      - at most 60
      - 30.9
      - 36.5
      - 30.8
-     - extracted core
+     - extracted blocks
      - met
    * - Power, both channels with clock paths (mW)
      - at most 12
-     - 10.25
+     - 9.71
      -
      -
-     - extracted core
+     - extracted blocks
      - met
    * - Model delay against transistors, worst code (fs)
      - within 20
-     - 3.2
-     - 9.8
-     - 5.4
-     - model against extracted core
+     - 3.4
+     - 9.3
+     - 5.0
+     - model against extracted blocks
      - met
    * - Detector bench, failed checks
      - 0
@@ -200,37 +200,37 @@ Every figure in the table comes from the clean-clone CI run at commit c3fa813 (`
      - met
    * - Largest device voltage of the bootstrap switch, draws 1 and 2 (V)
      - at most 1.32
-     - 1.247, 1.247
-     - 1.201, 1.201
-     - 1.294, 1.293
-     - extracted core at the model loop's code
+     - 1.246, 1.248
+     - 1.200, 1.201
+     - 1.294, 1.294
+     - extracted blocks at the model loop's code
      - met
    * - Image at typical, stretch (dBc)
      - at most -65
-     - -66.5, -67.7
+     - -64.0, -65.5
      -
      -
-     - extracted core
-     - met
+     - extracted blocks
+     - missed in draw 1, a stretch row gates nothing
    * - SFDR at typical, stretch (dBc)
      - at least 56
-     - 60.9 to 74.7
+     - 59.5 to 72.3
      -
      -
-     - extracted core
+     - extracted blocks
      - met
 
-The jitter estimate falls from code 0 to code 63 at every corner, from 28.2 fs at typical code 63 to 36.5 fs at slow_cold code 0. The project's own rows also hold: the follower's current source keeps 0.169 V at the positive full-scale peak at slow_cold (at least 0.15 V), the DAC's smallest step is 5.78 mV (at least 3 mV), the skew at codes 32 and 32 with nominal devices is 0.008 ps at typical (within 0.5 ps), channel B at code 63 samples 2.86 ps before A at code 32 (at most -1.5 ps), and the drawn core has zero DRC errors, an LVS match and a skew within 0.004 ps at equal vctrl at every corner. The channels do not overlap: a channel opens at least 321.6 ps before the other closes, measured against the worst terminals, and each tracks at least 395 ps of its 1 ns.
+The jitter estimate falls from code 0 to code 63 at every corner, from 28.2 fs at typical code 63 to 36.5 fs at slow_cold code 0. The project's own rows also hold: the follower's current source keeps 0.169 V at the positive full-scale peak at slow_cold (at least 0.15 V), the DAC's smallest step is 5.78 mV (at least 3 mV), the skew at codes 32 and 32 with nominal devices is -0.032 ps at typical (within 0.5 ps), and channel B at code 63 samples 2.96 ps before A at code 32 (at most -1.5 ps). Each drawn block has zero DRC errors and an LVS match, and holds its own row at every corner: the core's skew at equal vctrl within 0.004 ps, the DAC's smallest step 5.78 mV, the worst follower's gain error over full scale 4.04% (at most 5%) and the receivers' delay difference 0.000 ps (within 0.1 ps). The channels do not overlap: a channel opens at least 319.9 ps before the other closes, measured against the worst terminals, and each tracks at least 397.9 ps of its 1 ns.
 
 Skew before correction
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Before correction the six draws showed -2.03 to -0.004 ps of skew. The model's loop took channel B's code to 20 to 34, and the whole-circuit runs at those codes left -0.36 to 0.36 ps, a gain mismatch of -0.135 to 0.053% and an offset difference of -0.18 to 0.60 mV between the channels. The gain mismatch and the offset difference are not corrected, because there is no gain or offset trim. Over twenty draws at typical the skew that a full-scale tone sees at codes 32 and 32 has a sigma of 0.95 ps and a mean of 0.01 ps (``make tone-skew``, extracted core, commit c3fa813), above the 0.6 ps budget. The side of the line above code 32 covers 2.24 ps at its smallest (fast_cold), 2.4 sigma of that skew, so a draw beyond it leaves the code at its rail and part of the skew uncorrected.
+Before correction the six draws showed -2.48 to -0.07 ps of skew. The model's loop took channel B's code to 14 to 34, and the whole-circuit runs at those codes left -0.30 to 0.45 ps, a gain mismatch of -0.151 to 0.137% and an offset difference of -0.93 to -0.18 mV between the channels. The gain mismatch and the offset difference are not corrected, because there is no gain or offset trim. Over twenty draws at typical the skew that a full-scale tone sees at codes 32 and 32 has a sigma of 0.95 ps and a mean of 0.01 ps (``make tone-skew``, commit c3fa813, with only the core drawn, not measured again on the drawn front end), above the 0.6 ps budget. The side of the line above code 32 covers 2.28 ps at its smallest (fast_cold), 2.4 sigma of that skew, so a draw beyond it leaves the code at its rail and part of the skew uncorrected.
 
 Over the acceptance range
 -------------------------
 
-The specification holds from 1.14 to 1.26 V and 0 to 100 C. Beside the three locked corners, three crossings of them are the hardest for the delay line: slow_hot (ss devices, wcs passives, 1.14 V, 100 C), fast_low (ff devices, bcs passives, 1.14 V, 100 C) and fast_cold (ff devices, bcs passives, 1.26 V, 0 C). The jitter at slow_hot and fast_low and the delay range and steps at fast_cold are rows of signoff/latskew.toml, so every sign-off run makes them. The other figures come from each block's shortest bench, run once at each crossing with ``signoff sim --at``, nominal devices, extracted core (doc/failures.rst, The other crossings).
+The specification holds from 1.14 to 1.26 V and 0 to 100 C. Beside the three locked corners, three crossings of them are the hardest for the delay line: slow_hot (ss devices, wcs passives, 1.14 V, 100 C), fast_low (ff devices, bcs passives, 1.14 V, 100 C) and fast_cold (ff devices, bcs passives, 1.26 V, 0 C). The jitter at slow_hot and fast_low and the delay range and steps at fast_cold are rows of signoff/latskew.toml, so every sign-off run makes them. Those rows come from the CI run at commit e46f6c3 on the drawn blocks. The other figures come from each block's shortest bench, run once at each crossing with ``signoff sim --at``, nominal devices, at commit c3fa813 with only the core drawn (doc/failures.rst, The other crossings).
 
 .. list-table::
    :header-rows: 1
@@ -252,13 +252,13 @@ The specification holds from 1.14 to 1.26 V and 0 to 100 C. Beside the three loc
      - at least 4
      - 10.62 (5.75, 4.87)
      - 6.89 (4.09, 2.81)
-     - 5.55 (3.32, 2.24)
+     - 5.67 (3.39, 2.28)
      - ``signoff sim`` (slow_hot, fast_low), sign-off row (fast_cold)
    * - Smallest and largest delay step (fs)
      - above 0, at most 300
      - 132.2, 194.0
      - 75.4, 142.0
-     - 55.9, 112.6
+     - 57.1, 115.5
      - as above
    * - SNDR and SFDR, nominal devices, codes 32 and 32 (dB, dBc)
      - at least 44, 50

@@ -334,7 +334,7 @@ The plan that draws the delay DACs, the hold followers with their bias and the c
      - A device count is no budget of CPU time. Nine hundred sg13_lv devices take 4.6 to 16 s of one core for each simulated nanosecond, so a 276 ns record at three corners, and 64-code sweeps on the whole front end, would take hours.
      - serious
      - The delay rows already run on the sweep deck, one clock period a level without the DACs, and only the image, function, skew and power benches run the whole front end. The extracted front end stays at 994 transistors, and a whole-circuit run was timed with each drawn block before it took its layout key. That timing found the drawn DAC's sub-femtofarad capacitances across its resistor string, which took a run from 2 min 41 s to 4 min 57 s, so the DAC is simulated from its own extraction with a 1 fF threshold (doc/failures.rst, Extracted DAC slowing the whole-circuit runs). CI's time is measured and recorded.
-     - 60 ns slices of the function deck at typical; CI's time in README.md; ci_time in signoff/pending
+     - 60 ns slices of the function deck at typical; CI at commit e46f6c3, 141.0 minutes and 270.3 core-minutes at two jobs, over budget and open as ci_time in signoff/pending
    * - F2
      - The locked corners pair slow with cold and fast with hot, while a starved delay line is slower hot, so its largest step is at slow devices and 100 C and its smallest range at fast devices and 0 C. A toy cell moved by 16% and 11% there.
      - serious

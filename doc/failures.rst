@@ -118,6 +118,8 @@ The drawn core added transistors again, because its extracted netlist keeps ever
 
 The model's loop then took CI to 144.7 core-minutes (commit e918891). The redrawn clock path took it over again: the clean-clone run at commit c3fa813 took 97.3 minutes and 187.4 core-minutes. The extracted core went from 326 to 348 transistors with sharper edges, the ``vdl`` sweep moved from a 10 ps to a 5 ps step (about 1.5 times its time), and the fast_cold rows added a fourth ``vdl`` sweep. Other simulations shared the host for most of that run, but a 256-sample run alone on the host afterwards took 13.5 core-minutes, more than the 10.4 minutes of the same run inside CI, so the host's own speed varied and the share of each cause is not known. A second clean-clone run of the same commit with the host otherwise quiet took 105.8 minutes and 203.9 core-minutes. The cuts left are in the benches: channel A's followers and sub-ADC loads in the sweep deck, which only its gate timing needs there (about a sixth of the sweep's transistors), and a shorter fit run in the image bench.
 
+Drawing the other blocks took it further over. The clean-clone run at commit e46f6c3, two jobs at a time with the host otherwise quiet, exited 0 after 141.0 minutes and 270.3 core-minutes. Each image draw took about 28 minutes and each sweep about 12, against about 18 and 9 before, because the hold stage's 346 finger devices replaced 27 schematic instances in every whole-circuit run and sweep, and the drawn DAC would have added as much again had it kept its sub-femtofarad capacitances (Extracted DAC slowing the whole-circuit runs). The hold stage's fingers are already as wide as the kit's model allows. A 64-sample fit run in the image bench would have saved about a tenth of the image's time, but it moved the fitted skew by 0.35 ps against a 256-sample fit of the same run, where 96 samples moved it by 0.03 ps (function deck at typical, every block drawn), so the fit run keeps 96 samples. CI now runs one job a core, at most four, which shortens the whole on a larger host but not on a 2-core machine.
+
 Sweep too slow for two benches
 ------------------------------
 

@@ -19,45 +19,48 @@ iref -> bias -> vbp (four follower current sources)
 The three locked corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, wcs passives, 1.14 V, 0 C) and fast_hot (ff, bcs passives, 1.26 V, 100 C). The specification holds from 1.14 to 1.26 V and 0 to 100 C, so the table also gives the three crossings of them that are hardest for the delay line: slow_hot (slow_cold at 100 C), fast_low (fast_hot at 1.14 V) and fast_cold (fast_hot at 0 C).
 
 Each figure names its run:
-- **CI**: the clean-clone CI run at commit c3fa813 (`bash .ci/run` with an empty HOME): `signoff run signoff/latskew.toml` and `signoff run signoff/ti_core.toml`, with mismatch seeds 1 and 2 on the rows that carry two draws. The jitter at slow_hot and fast_low and the delay line's rows at fast_cold are rows of the project's own in signoff/latskew.toml, so they come from this run too.
-- **sim**: `signoff sim signoff/latskew.toml BENCH --corner CORNER --at ...` at the same commit, nominal devices, run once outside CI (doc/failures.rst, The other crossings).
-- **60 ns**: the function deck cut to 60 ns on a 10 ps step, nominal devices, in a scratch configuration with the extra corners, outside CI (doc/failures.rst, Precharge device across the boosted gate).
+- **CI**: the clean-clone CI run at commit e46f6c3 (`bash .ci/run` with an empty HOME): `signoff run` on signoff/latskew.toml and on each drawn block's configuration, with mismatch seeds 1 and 2 on the rows that carry two draws. The jitter at slow_hot and fast_low and the delay line's rows at fast_cold are rows of the project's own in signoff/latskew.toml, so they come from this run too.
+- **sim**: `signoff sim signoff/latskew.toml BENCH --corner CORNER --at ...` at commit c3fa813, before the other blocks were drawn, nominal devices, run once outside CI (doc/failures.rst, The other crossings).
+- **60 ns**: the function deck cut to 60 ns on a 10 ps step, nominal devices, in a scratch configuration with the extra corners, at commit c3fa813, outside CI (doc/failures.rst, Precharge device across the boosted gate).
 
 In every CI transistor run each block is the netlist extracted from its drawing (capacitance only, the delay DAC's with capacitances under 1 fF left out), and only the wires between blocks are estimated. The figures of the sim and 60 ns runs come from the front end before its other blocks were drawn, with only ti_core extracted, and say so. The model's figures come from the real-number model in Icarus, and the detector's from its RTL. "-" means that the specification states the row at fewer corners, and "not run" that no run was made there.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_hot | fast_low | fast_cold | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Image after correction, two draws (dBc) | at most -55 | -66.5, -67.7 | -63.3, -65.0 | -70.0, -65.0 | not run | not run | not run | CI | met |
-| SFDR, channel A, two draws (dBc) | at least 50 | 65.8, 74.7 | 53.5, 53.1 | 64.9, 65.7 | not run | not run | not run | CI | met |
-| SFDR, channel B, two draws (dBc) | at least 50 | 60.9, 64.6 | 53.1, 54.6 | 64.0, 64.4 | not run | not run | not run | CI | met |
-| SNDR after correction, two draws (dB) | at least 44 | 53.3, 59.5 | 50.7, 52.5 | 53.0, 59.8 | not run | not run | not run | CI | met |
-| SNDR, nominal, codes 32 and 32 (dB) | at least 44 | 65.6 | - | - | 58.4 (SFDR 58.6) | not run | not run | CI; sim at slow_hot | met |
-| Delay range, codes 0 to 63 (ps) | at least 4 | 6.97 | 7.54 | 5.96 | 10.62 | 6.89 | 5.55 | CI; sim at slow_hot, fast_low | met |
-| Range below and above code 32 (ps) | three sigma of the skew | 3.86, 3.12 | 3.14, 4.40 | 3.62, 2.34 | 5.75, 4.87 | 4.09, 2.81 | 3.32, 2.24 | as above | open (skew_cover) |
-| Smallest delay step (fs) | above 0 | 79.5 | 16.0 | 62.0 | 132.2 | 75.4 | 55.9 | as above | met |
-| Largest delay step (fs) | at most 300 | 133.0 | 157.6 | 132.7 | 194.0 | 142.0 | 112.6 | as above | met |
+| Image after correction, two draws (dBc) | at most -55 | -64.0, -65.5 | -64.9, -59.8 | -62.1, -66.9 | not run | not run | not run | CI | met |
+| SFDR, channel A, two draws (dBc) | at least 50 | 60.5, 62.9 | 54.0, 53.9 | 62.6, 63.7 | not run | not run | not run | CI | met |
+| SFDR, channel B, two draws (dBc) | at least 50 | 59.5, 72.3 | 54.2, 54.4 | 59.6, 63.6 | not run | not run | not run | CI | met |
+| SNDR after correction, two draws (dB) | at least 44 | 53.9, 49.8 | 50.7, 51.1 | 54.0, 50.5 | not run | not run | not run | CI | met |
+| SNDR, nominal, codes 32 and 32 (dB) | at least 44 | 64.4 | - | - | 58.4 (SFDR 58.6) | not run | not run | CI; sim at slow_hot | met |
+| Delay range, codes 0 to 63 (ps) | at least 4 | 7.23 | 7.85 | 6.09 | 10.62 | 6.89 | 5.67 | CI; sim at slow_hot, fast_low | met |
+| Range below and above code 32 (ps) | three sigma of the skew | 4.01, 3.22 | 3.30, 4.56 | 3.70, 2.40 | 5.75, 4.87 | 4.09, 2.81 | 3.39, 2.28 | as above | open (skew_cover) |
+| Smallest delay step (fs) | above 0 | 83.5 | 17.1 | 63.4 | 132.2 | 75.4 | 57.1 | as above | met |
+| Largest delay step (fs) | at most 300 | 138.0 | 163.9 | 136.3 | 194.0 | 142.0 | 115.5 | as above | met |
 | Delay-line jitter, worst of codes 0, 32, 63 (fs) | at most 60 | 30.9 | 36.5 | 30.8 | 43.3 | 34.2 | 24.8 | CI; sim at fast_cold | met |
-| Power (mW) | at most 12, at typical | 10.25 | - | - | 9.20 | 9.81 | 11.49 | CI; sim at the crossings | met |
-| Model delay against transistors, every code (fs) | within 20 | 3.2 | 9.8 | 5.4 | not run | not run | not run | CI, model against extracted core | met |
+| Power (mW) | at most 12, at typical | 9.71 | - | - | 9.20 | 9.81 | 11.49 | CI; sim at the crossings | met |
+| Model delay against transistors, every code (fs) | within 20 | 3.4 | 9.3 | 5.0 | not run | not run | not run | CI, model against extracted blocks | met |
 | Detector bench, failed checks | 0 | 0, 5 listed misses | - | - | - | - | - | CI, RTL and model | met |
 | Detector reset test, unknown output bits | 0 | 0 | - | - | - | - | - | CI, RTL | met |
 | Detector flow: routing violations | 0 | 0 | - | - | - | - | - | CI, stock OpenROAD flow | met |
 | Detector flow: setup and hold slack, 5% derate (ns) | at least 0 | slow 1.414, 0.208; fast 5.248, 0.114 | - | - | - | - | - | CI, routed detector | met |
-| Largest device voltage of the bootstrap switch (project row, V) | at most 1.32 | 1.247, 1.247 | 1.201, 1.201 | 1.294, 1.293 | 1.186 | 1.174 | 1.302 | CI (two draws); 60 ns at the crossings | met |
-| Follower current-source headroom (project row, V) | at least 0.15 | 0.281 | 0.169 | 0.425 | 0.215 | 0.309 | 0.374 | CI; sim, follower alone | met |
+| Largest device voltage of the bootstrap switch (project row, V) | at most 1.32 | 1.246, 1.248 | 1.200, 1.201 | 1.294, 1.294 | 1.186 | 1.174 | 1.302 | CI (two draws); 60 ns at the crossings | met |
+| Follower current-source headroom (project row, V) | at least 0.15 | 0.280 | 0.169 | 0.423 | 0.215 | 0.309 | 0.374 | CI; sim, follower alone | met |
 | Smallest step of the delay DAC (project row, mV) | at least 3 | 6.12 | 5.78 | 6.44 | 5.72 | 5.83 | 6.52 | CI; sim, DAC alone | met |
-| Systematic skew at codes 32 and 32, nominal (project row, ps) | within 0.5 | 0.008 | - | - | -0.005 | 0.008 | 0.003 | CI; sim | met |
-| Skew of B at code 63 against A at 32, nominal (project row, ps) | at most -1.5 | -2.86 | - | - | - | - | - | CI | met |
-| Drawn core: DRC, LVS | zero errors, a match | zero DRC errors in the kit's deck, LVS match | | | | | | CI, layout | met |
+| Systematic skew at codes 32 and 32, nominal (project row, ps) | within 0.5 | -0.032 | - | - | -0.005 | 0.008 | 0.003 | CI; sim | met |
+| Skew of B at code 63 against A at 32, nominal (project row, ps) | at most -1.5 | -2.96 | - | - | - | - | - | CI | met |
+| Drawn blocks: DRC, LVS | zero errors, a match | zero DRC errors in the kit's deck and an LVS match for each of the four blocks | | | | | | CI, layout | met |
 | Drawn core: skew at equal vctrl, nominal (ti_core row, ps) | within 0.5 | -0.002 | -0.003 | -0.001 | not run | not run | not run | CI, ti_core alone | met |
-| Image at typical (stretch, dBc) | at most -65 | -66.5, -67.7 | - | - | - | - | - | CI | met |
-| SFDR at typical (stretch, dBc) | at least 56 | 60.9 to 74.7 | - | - | - | - | - | CI | met |
+| Delay DAC alone: smallest step (delay_dac row, mV) | at least 3 | 6.12 | 5.78 | 6.44 | not run | not run | not run | CI, delay_dac alone | met |
+| Hold stage alone: worst follower's gain error over full scale (hold_stage row, %) | at most 5 | 3.13 | 4.04 | 2.72 | not run | not run | not run | CI, hold_stage alone | met |
+| Clock receivers alone: receiver B's delay less A's, nominal (clock_receivers row, ps) | within 0.1 | 0.000 | 0.000 | 0.000 | not run | not run | not run | CI, clock_receivers alone | met |
+| Image at typical (stretch, dBc) | at most -65 | -64.0, -65.5 | - | - | - | - | - | CI | missed in draw 1 (a stretch row gates nothing) |
+| SFDR at typical (stretch, dBc) | at least 56 | 59.5 to 72.3 | - | - | - | - | - | CI | met |
 
 The largest device voltage at ss, bcs passives, 1.26 V, 0 C, a corner of passives against transistors beside the crossings, is 1.318 V (60 ns), and the other passive corners stay within 1.295 V (doc/datasheet.rst, Device voltages).
 
-Before correction the skew between the channels was -2.03 to -0.004 ps over the six sign-off draws (the image bench's 96-sample run at codes 32 and 32). The model's loop, with each draw's fitted parameters and the detector RTL, took channel B's code to 20 to 34 after 128 updates, with a spread of 3 to 5 codes over the last 16. At those codes the whole-circuit runs left -0.36 to 0.36 ps of skew, a gain mismatch of -0.135 to 0.053% and an offset difference of -0.18 to 0.60 mV, which puts the fs/2 tone at -53.5 dBc or below. The front end's own noise added to the sub-ADC's 0.5 LSB took the model's noise to 0.507 to 0.510 LSB.
+Before correction the skew between the channels was -2.48 to -0.07 ps over the six sign-off draws (the image bench's 96-sample run at codes 32 and 32). The model's loop, with each draw's fitted parameters and the detector RTL, took channel B's code to 14 to 34 after 128 updates, with a spread of 3 to 5 codes over the last 16. At those codes the whole-circuit runs left -0.30 to 0.45 ps of skew, a gain mismatch of -0.151 to 0.137% and an offset difference of -0.93 to -0.18 mV. The front end's own noise added to the sub-ADC's 0.5 LSB took the model's noise to 0.505 to 0.507 LSB. With nominal devices at codes 32 and 32 the function deck saw 0.008 ps of skew and 0.022% of gain mismatch.
 
-The non-overlap between the channels is 321.6 to 565.8 ps at codes 0 and 63 over the locked corners and fast_cold, measured against the worst terminals, and each channel tracks 395 to 659 ps of its 1 ns (``vdl`` bench, CI); at slow_hot the track phase is 348 ps (sim). All four planted faults are caught: the DAC tree's bits exchanged fail the DAC's step row, an extra inverter at the switch driver's input (in the schematic and the drawn core alike) fails the code-63 skew row, the detector's product with its sign swapped fails the detector's bench, and a missing via under the capacitors' bottom-plate pads fails LVS of the drawn core. doc/datasheet.rst gives the figures by corner, with the main curves.
+The non-overlap between the channels is 319.9 to 563.1 ps at codes 0 and 63 over the locked corners and fast_cold, measured against the worst terminals, and each channel tracks 397.9 to 661.0 ps of its 1 ns (``vdl`` bench, CI); at slow_hot the track phase is 348 ps (sim). All four planted faults are caught: the DAC tree's bits exchanged, in its schematic and drawing alike, fail the DAC's step row, an extra inverter at the switch driver's input (in the schematic and the drawn core alike) fails the code-63 skew row, the detector's product with its sign swapped fails the detector's bench, and a missing via under the capacitors' bottom-plate pads fails LVS of the drawn core. doc/datasheet.rst gives the figures by corner, with the main curves.
 
 ## Using the front end
 
@@ -139,7 +142,7 @@ The image bench fits the model at each corner and draw. The delay line comes fro
 
 The detector's bench lists five of its thirteen cases as misses, each printed with its reason: the loop's decision noise of about 300 fs lets the code wander up to three codes from the zero-skew code, and without noise the coherent tone's quantization leaves dead bands several codes wide. The loop's code after its last update is used as it stands, and `make records` shows its wander over 512 updates.
 
-The skew that a full-scale tone sees between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make tone-skew`, extracted core, commit c3fa813), above its 0.6 ps budget, after three recorded attempts on the clock path (doc/failures.rst, The tone's skew over its budget). The delay line was sized for three times 0.73 ps, the second attempt's figure, on each side of code 32, and covers 2.24 ps above it at fast_cold, less than three times 0.95 ps. The gain mismatch between the channels reaches 0.135% in sign-off draw 1 at slow_cold, above its 0.06% budget. At fast devices and 0.425 V of input the bootstrap switch's bottom-plate pull-down still passes 1 to 1.5 uA as the switch turns off, because the release device's gate sits at vin while the switch tracks. At slow_hot each channel tracks only 348 ps of its 1 ns. Halving the sweep's 5 ps step moves every delay by 173 to 178 fs at slow_cold, all codes together, but the steps between codes by at most 3.6 fs (doc/failures.rst). CI took more than the 150 core-minutes and 90 minutes it may use (see Simulation settings and time). signoff/pending lists these open items, and doc/failures.rst records them with the other failures met so far.
+The skew that a full-scale tone sees between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make tone-skew`, commit c3fa813, with only ti_core drawn), above its 0.6 ps budget, after three recorded attempts on the clock path (doc/failures.rst, The tone's skew over its budget); it has not been measured again on the drawn front end. The delay line covers 2.28 ps above code 32 at fast_cold and 2.40 ps at fast_hot, less than three times 0.95 ps. The gain mismatch between the channels reaches 0.151% in sign-off draw 2 at slow_cold, above its 0.06% budget. At fast devices and 0.425 V of input the bootstrap switch's bottom-plate pull-down still passes 1 to 1.5 uA as the switch turns off, because the release device's gate sits at vin while the switch tracks. At slow_hot each channel tracks only 348 ps of its 1 ns. Halving the sweep's 5 ps step moves every delay by 173 to 178 fs at slow_cold, all codes together, but the steps between codes by at most 3.6 fs (doc/failures.rst). The figures of the crossings marked sim and 60 ns come from the front end before its other blocks were drawn. The n-well under each follower carries no capacitance in the extracted hold stage, because Magic's extraction rules for the kit give none. CI took more than the 150 core-minutes and 90 minutes it may use (see Simulation settings and time). signoff/pending lists these open items, and doc/failures.rst records them with the other failures met so far.
 
 ## Files
 
@@ -190,4 +193,4 @@ Every simulation runs with `method=gear`. A 256-sample run takes its maximum tim
 
 A run's time follows its transistor count, because the extracted netlist keeps every finger as a device. The drawn front end has 994 transistors: the core 348, the two delay DACs 276, the hold stage 346 (18 of them dummies) and the clock receivers 24, and the benches' four sub-ADC loads add 84. Before the other blocks were drawn it had 751, because a schematic instance of many fingers is one device. The hold stage's fingers are as wide as the kit's model allows (doc/failures.rst, Follower fingers past the model's width range). A 60 ns slice of the function deck at typical took 3 min 37 s of one core with every block drawn, against 2 min 53 s with the hold stage as a schematic, the two run side by side on this host. The sweep deck runs one clock period a level after a single operating point and leaves out both DACs, channel A's control voltage coming through the tree's output resistance from DAC B's code-32 tap. The image bench's first whole-circuit run holds 96 samples (119 ns) rather than 256; 64 samples moved its fitted skew by 0.35 ps against the 256-sample fit of the same run, where 96 samples moved it by 0.03 ps (function deck at typical, every block drawn).
 
-The clean-clone CI run at commit c3fa813 (`bash .ci/run` with an empty HOME, two jobs at a time) exited 0 after 97.3 minutes of wall time and 187.4 core-minutes (user 11189.1 s plus system 52.4 s), against the 90 minutes and 150 core-minutes that CI may use, while other simulations (the crossings and `make tone-skew`) shared this host's eight cores. A second clean-clone run of the same commit, with the host otherwise quiet, exited 0 after 105.8 minutes and 203.9 core-minutes (user 12175.4 s plus system 58.3 s); `signoff run signoff/latskew.toml` took 6196 s of it and `signoff run signoff/ti_core.toml` 112 s, and it gave the same figures. By wall time of each run folder, the six 256-sample image runs took about a third of CI, the ``vdl`` and ``vdl_model`` sweeps (seven corners in all, the fast_cold rows included) about a third, and the image bench's 96-sample runs about an eighth. The earlier clean-clone run at commit e918891, before the clock path was redrawn and with a 10 ps sweep step, took 72.9 minutes and 144.7 core-minutes; the redrawn path added transistors and sharper edges, the sweeps moved to 5 ps, and the fast_cold rows added one sweep. The open item ci_time in signoff/pending keeps this until a quiet run meets it.
+The clean-clone CI run at commit e46f6c3 (`bash .ci/run` with an empty HOME, two jobs at a time, the host otherwise quiet) exited 0 after 141.0 minutes of wall time and 270.3 core-minutes (user 16144.8 s plus system 74.3 s), against the 90 minutes and 150 core-minutes that CI may use. `signoff run signoff/latskew.toml` took 8265 s of it, the four drawn blocks' configurations 13 to 89 s each. The six image draws took about 28 minutes each and the seven sweeps about 12 minutes each, against about 18 and 9 minutes before the other blocks were drawn: the hold stage's 346 finger devices took the place of 27 schematic instances. The clean-clone runs at commit c3fa813, with only the core drawn, took 97.3 and 105.8 minutes and 187.4 and 203.9 core-minutes. CI now runs one job a core, at most four, so a larger host finishes sooner, while a 2-core machine still takes about 141 minutes. No cut found so far keeps the figures: a 64-sample fit run moved the fitted skew by 0.35 ps, and the 256-sample records, the sweeps at every corner and the hold stage's devices are what the rows need. The open item ci_time in signoff/pending keeps this.

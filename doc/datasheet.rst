@@ -294,7 +294,7 @@ The specification holds from 1.14 to 1.26 V and 0 to 100 C. Beside the three loc
 Device voltages
 ---------------
 
-The sg13_lv devices are rated for 1.2 V, and with the supply at up to 1.26 V no device of the bootstrap switch sees more than 1.32 V between any two of its gate, source and drain. The image bench prints the largest such voltage of channel A's positive switch from its 256-sample run at the loop's code, and the row switch_voltage holds it to 1.32 V at every corner with both draws (1.201 to 1.294 V in sign-off). Over the crossings and the passive corners beside them, the function deck cut to 60 ns on a 10 ps step (nominal devices, extracted core, a scratch configuration with the extra corners) gives:
+The sg13_lv devices are rated for 1.2 V, and with the supply at up to 1.26 V no device of the bootstrap switch sees more than 1.32 V between any two of its gate, source and drain. The image bench prints the largest such voltage of channel A's positive switch from its 256-sample run at the loop's code, and the row switch_voltage holds it to 1.32 V at every corner with both draws (1.200 to 1.294 V in sign-off, commit e46f6c3). Over the crossings and the passive corners beside them, the function deck cut to 60 ns on a 10 ps step (nominal devices, extracted core, a scratch configuration with the extra corners) gives:
 
 .. list-table::
    :header-rows: 1
@@ -385,7 +385,7 @@ Model
 
 The real-number model in model/ carries the channels, the delay lines, the sub-ADCs and the detector RTL itself. Its parameters come from block simulations at each corner. The delay line takes DAC B's vctrl at every code (the codes lie on a line to within about 1 uV at every corner) and the delay cell's edge against vctrl at twelve control voltages, fitted with delay = t_fixed + t_starved / (1 + k G(vctrl)), where G(vctrl) = 2 n U_T q and the inversion charge q solves 2 q + ln q = (vctrl - V_T) / (n U_T). The starved edge goes as 1 / (G_S + G_W), the fixed and trimmed tail conductances, G is the trimmed device's conductance near zero drain voltage over its beta and k that beta over G_S. G is close to vctrl - V_T in strong inversion and to 2 n U_T exp((vctrl - V_T) / (n U_T)) in weak inversion, where the low codes lie at slow_cold. V_T is the trimmed device's threshold as the starved edge sees it, U_T is kT/q at the corner's temperature, and the slope factor n is held at 1.22, which a fit of the same relation to the trimmed device's DC conductance gives at every corner (1.217 to 1.228). Each channel's gain, offset, bandwidth and sampling instant come from a 96-sample whole-circuit run at codes 32 and 32. The sub-ADC adds 0.5 LSB rms of its own noise and the front end's output noise, which is an estimate from .noise of one follower behind its sampling capacitor (about 150 uV a side at typical). Its full scale is 5% above the held full scale, so a full-scale tone does not clip.
 
-The fitted delay lines from the ``vdl_model`` bench in the clean-clone CI run at commit c3fa813 (extracted core, 5 ps sweep step):
+The fitted delay lines from the ``vdl_model`` bench in the clean-clone CI run at commit e46f6c3 (extracted blocks, 5 ps sweep step):
 
 .. list-table::
    :header-rows: 1
@@ -403,32 +403,32 @@ The fitted delay lines from the ``vdl_model`` bench in the clean-clone CI run at
      - 5.778
      - 6.441
    * - t_fixed (ps)
-     - 279.66
-     - 331.58
-     - 247.71
+     - 279.72
+     - 330.34
+     - 246.63
    * - t_starved (ps)
-     - 18.40
-     - 24.15
-     - 20.37
+     - 19.09
+     - 24.92
+     - 21.12
    * - k (1/V)
-     - 2.296
-     - 2.077
-     - 2.257
+     - 2.292
+     - 2.098
+     - 2.251
    * - V_T (V)
-     - 0.247
-     - 0.308
-     - 0.070
+     - 0.245
+     - 0.307
+     - 0.064
    * - U_T (mV)
      - 25.86
      - 23.54
      - 32.16
    * - Fit error at its own points (fs)
-     - 2.1
-     - 9.4
-     - 4.1
-   * - Worst code against the transistors (fs)
      - 3.2
-     - 9.8
-     - 5.4
+     - 8.7
+     - 3.6
+   * - Worst code against the transistors (fs)
+     - 3.4
+     - 9.3
+     - 5.0
 
 The delays are measured from the clkn crossing at vdd/2 to the instant that channel B's held samples see, in a sweep that times one clock period a level. The trimmed device alone, run at DC with 2 mV on its drain, follows the same G with n at 1.22 within 2.3% from 0 to 0.65 V, with a threshold of 0.295, 0.235 and 0.143 V at slow_cold, typical and fast_hot. The fitted thresholds lie about 12 mV above those at slow_cold and typical and 73 mV below at fast_hot, where the tail's rise also draws charge through the inverted channel. Runs of the clock path alone, which match each control voltage's delay with a resistor in the trimmed device's place, give it thresholds of 0.305, 0.227 and 0.088 V as the edge sees it, and betas over G_S of 1.95, 1.76 and 1.47 per volt, within a factor of 1.6 of the fitted k. doc/failures.rst gives the attempts.

@@ -378,7 +378,7 @@ Spectra of the interleaved samples for the sign-off draw with the worst image. O
 
 Channel B's code against update for both draws at every corner, from the model's loop with each draw's fitted parameters, run for 512 updates.
 
-doc/model_records.txt holds the records behind the last two plots (``make records``, from the same CI run). Run four times as long as in sign-off, the loop's code stays within a band of 8 to 9 codes over its last 256 updates in every draw, and the code after update 128, which the transistor run used, lies inside that band. Over 32768 samples the model's image is -50.3 to -75.0 dBc with channel B at code 32 and -63.8 to -74.1 dBc after the loop; in the two draws whose skew at code 32 is near zero, the loop's wander leaves more image than code 32 does. The model's SNDR of about 43 dB is set by its sub-ADC, whose 0.5 LSB rms of noise adds to the quantization. These are figures of the model, not of the transistors.
+doc/model_records.txt holds the records behind the last two plots (``make records``, from the same CI run). Run four times as long as in sign-off, the loop's code stays within a band of 8 to 10 codes over its last 256 updates in every draw, and the code after update 128, which the transistor run used, lies inside that band. Over 32768 samples the model's image is -48.4 to -65.2 dBc with channel B at code 32 and -62.8 to -70.2 dBc after the loop; in the draw whose skew at code 32 is smallest (fast_hot draw 1), the loop's wander leaves as much image as code 32 does. The model's SNDR of about 43 dB is set by its sub-ADC, whose 0.5 LSB rms of noise adds to the quantization. These are figures of the model, not of the transistors.
 
 Model
 -----

@@ -76,6 +76,20 @@ proc advance {width net gap} {
     return [expr {$x - $width / 2}]
 }
 
+# end dummies: a follower row's in a vss well of its own, tied at both gate pads, and a
+# source row's in the vdd well
+proc follower_dummy {y bands} {
+    set cx [advance 2.57 vss 2.0]
+    place sg13_lv_pmos 11.25 0.25 1 $cx $y {vss vss vss vss} $bands
+    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] end]
+    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] 0] 1
+}
+proc source_dummy {y bands} {
+    set cx [advance 2.82 vdd 0]
+    place sg13_lv_pmos 15 0.5 1 $cx $y {vdd vdd vdd vdd} $bands
+    dummy_gate $cx $y 15 [lindex [dict get $bands vdd] end]
+}
+
 # Metal4 joiner down a column of bands
 proc joiner {x bands} {
     set ys {}
@@ -136,11 +150,7 @@ foreach row $follower_rows {
     set x $follower_left
     set well ""
 
-    # end dummies in vss wells of their own, tied at both gate pads
-    set cx [advance 2.57 vss 2.0]
-    place sg13_lv_pmos 11.25 0.25 1 $cx $y {vss vss vss vss} $bands
-    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] end]
-    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] 0] 1
+    follower_dummy $y $bands
     foreach side $order {
         set cx [advance 4.46 out$side 2.0]
         lassign [place sg13_lv_pmos 11.25 0.25 4 $cx $y [list vss s$side out$side out$side] $bands] sx gy
@@ -156,10 +166,7 @@ foreach row $follower_rows {
         dict lappend gate_x $r.$side $sx
         dict set track_y $r.$side $ty
     }
-    set cx [advance 2.57 vss 2.0]
-    place sg13_lv_pmos 11.25 0.25 1 $cx $y {vss vss vss vss} $bands
-    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] end]
-    dummy_gate $cx $y 11.25 [lindex [dict get $bands vss] 0] 1
+    follower_dummy $y $bands
     set follower_right $x
     dict set row_bands f$r $bands
 }
@@ -185,9 +192,7 @@ foreach row $source_rows {
     if {$flip} { set order [lreverse $order] }
     set x $source_left
     set well ""
-    set cx [advance 2.82 vdd 0]
-    place sg13_lv_pmos 15 0.5 1 $cx $y {vdd vdd vdd vdd} $bands
-    dummy_gate $cx $y 15 [lindex [dict get $bands vdd] end]
+    source_dummy $y $bands
     set gate_left $x
     foreach slot $order {
         set cx [advance 5.46 vdd 0]
@@ -201,9 +206,7 @@ foreach row $source_rows {
         rect via2 [expr {$cx - 1.4}] [expr {$y + [lindex $source_gate 0] + 0.1}] [expr {$cx + 1.4}] [expr {$y + [lindex $source_gate 1] - 0.06}]
     }
     set gate_right $x
-    set cx [advance 2.82 vdd 0]
-    place sg13_lv_pmos 15 0.5 1 $cx $y {vdd vdd vdd vdd} $bands
-    dummy_gate $cx $y 15 [lindex [dict get $bands vdd] end]
+    source_dummy $y $bands
     set source_right $x
     dict set row_bands s$r $bands
     dict set row_bands g$r [shift $source_gate $y]
@@ -309,9 +312,7 @@ set bias_bands [dict create vdd [list [shift {5.0 6.5} $bias_y] [shift {-6.5 -4.
 set x [expr {$xvbp - 2.82 - 2.5 * 5.46}]
 set bias_left $x
 set well ""
-set cx [advance 2.82 vdd 0]
-place sg13_lv_pmos 15 0.5 1 $cx $bias_y {vdd vdd vdd vdd} $bias_bands
-dummy_gate $cx $bias_y 15 [lindex [dict get $bias_bands vdd] end]
+source_dummy $bias_y $bias_bands
 set gate_left $x
 foreach nets {{vdd iref iref vdd} {vdd iref nd vdd} {vdd vbp vbp vdd}} diode {iref {} vbp} {
     set cx [advance 5.46 vdd 0]
@@ -319,9 +320,7 @@ foreach nets {{vdd iref iref vdd} {vdd iref nd vdd} {vdd vbp vbp vdd}} diode {ir
     rect via2 [expr {$cx - 1.4}] [expr {$bias_y + [lindex $source_gate 0] + 0.1}] [expr {$cx + 1.4}] [expr {$bias_y + [lindex $source_gate 1] - 0.06}]
     lappend bias_x $cx
 }
-set cx [advance 2.82 vdd 0]
-place sg13_lv_pmos 15 0.5 1 $cx $bias_y {vdd vdd vdd vdd} $bias_bands
-dummy_gate $cx $bias_y 15 [lindex [dict get $bias_bands vdd] end]
+source_dummy $bias_y $bias_bands
 lassign [shift $source_gate $bias_y] g1 g2
 rect m3 [expr {$gate_left + 0.2}] $g1 [expr {[lindex $bias_x 1] + 2.73}] $g2
 rect m3 [expr {[lindex $bias_x 2] - 2.43}] $g1 [expr {[lindex $bias_x 2] + 2.43}] $g2

@@ -49,6 +49,8 @@ Ports
      - digital out
      - high while each channel holds, to clock the sub-ADC inputs
 
+clkn must be the complement of clkp. A phase error between them adds to the skew between the channels, and the two together must stay within the delay line's range below and above code 32 (Performance).
+
 The detector's ports are listed in README.md under Skew detector.
 
 Operating conditions

@@ -90,7 +90,7 @@ Records too long for CI come from the model. After a sign-off run, `make records
 | outap, outan, outbp, outbn | analog out | follower outputs, about 0.85 V common mode |
 | hold_a, hold_b | digital out | high while each channel holds, to clock the sub-ADC inputs |
 
-A higher code gives a higher vctrl and less delay, so channel B samples earlier. Channel A's code pins are tied to 32 inside latskew.
+clkn must be the complement of clkp. A phase error between them adds to the skew between the channels, and the two together must stay within the delay line's range below and above code 32 (Results). A higher code gives a higher vctrl and less delay, so channel B samples earlier. Channel A's code pins are tied to 32 inside latskew.
 
 ## Drawn blocks
 
@@ -140,7 +140,7 @@ The image bench fits the model at each corner and draw. The delay line comes fro
 
 ## Known limits
 
-The detector's bench lists five of its thirteen cases as misses, each printed with its reason: the loop's decision noise of about 300 fs lets the code wander up to three codes from the zero-skew code, and without noise the coherent tone's quantization leaves dead bands several codes wide. The loop's code after its last update is used as it stands, and `make records` shows its wander over 512 updates.
+The detector's bench lists five of its thirteen cases as misses, each printed with its reason: the loop's decision noise of about 300 fs lets the code wander a few codes about the zero-skew code, within a band of 8 to 10 codes over 256 updates in the model's records (doc/datasheet.rst, Main curves), and without noise the coherent tone's quantization leaves dead bands several codes wide. The loop's code after its last update is used as it stands, and `make records` shows its wander over 512 updates.
 
 The skew that a full-scale tone sees between the channels before correction has a sigma of 0.95 ps over twenty draws at typical (`make tone-skew`, commit c3fa813, with only ti_core drawn), above its 0.6 ps budget, after three recorded attempts on the clock path (doc/failures.rst, The tone's skew over its budget); it has not been measured again on the drawn front end. The delay line covers 2.28 ps above code 32 at fast_cold and 2.40 ps at fast_hot, less than three times 0.95 ps. The gain mismatch between the channels reaches 0.151% in sign-off draw 2 at slow_cold, above its 0.06% budget. At fast devices and 0.425 V of input the bootstrap switch's bottom-plate pull-down still passes 1 to 1.5 uA as the switch turns off, because the release device's gate sits at vin while the switch tracks. At slow_hot each channel tracks only 348 ps of its 1 ns. Halving the sweep's 5 ps step moves every delay by 173 to 178 fs at slow_cold, all codes together, but the steps between codes by at most 3.6 fs (doc/failures.rst). The figures of the crossings marked sim and 60 ns come from the front end before its other blocks were drawn. The n-well under each follower carries no capacitance in the extracted hold stage, because Magic's extraction rules for the kit give none. CI took more than the 150 core-minutes and 90 minutes it may use (see Simulation settings and time). signoff/pending lists these open items, and doc/failures.rst records them with the other failures met so far.
 

@@ -176,7 +176,7 @@ The first detector formed both products, subtracted them and accumulated the res
 Detector cases that the loop misses
 -----------------------------------
 
-The model's loop does not hold every code within two of the zero-skew code, because each decision carries about 300 fs of noise and a step is about 115 fs at typical, so the code wanders by up to three codes. Without noise the coherent tone's quantization leaves dead bands of several codes where the sum is exactly zero. With the earlier delay line's model the code averaged 1.2 to 1.5 codes below the zero-skew code over its last 16 updates for channel B late by 1 and 1.5 ps. With the redesigned line's typical fit as the model's defaults, taken while its taps still ran from 0.18 to 0.48 vdd, those means lie within 0.05 codes and the two cases pass (``detector`` bench, also in the CI run at commit c3fa813). The other cases stay in tests/cases/detector.txt as listed misses with their reasons. The sub-ADC model first spanned exactly the held full scale, so the positive peak clipped at code 127 and the loop sat a further code low. It now spans 5% more.
+The model's loop does not hold every code within two of the zero-skew code, because each decision carries about 300 fs of noise and a step is about 115 fs at typical, so the code wanders by up to three codes in the bench's 40 updates, and within a band of 8 to 10 codes over the last 256 of 512 updates in doc/model_records.txt. Without noise the coherent tone's quantization leaves dead bands of several codes where the sum is exactly zero. With the earlier delay line's model the code averaged 1.2 to 1.5 codes below the zero-skew code over its last 16 updates for channel B late by 1 and 1.5 ps. With the redesigned line's typical fit as the model's defaults, taken while its taps still ran from 0.18 to 0.48 vdd, those means lie within 0.05 codes and the two cases pass (``detector`` bench, also in the CI run at commit c3fa813). The other cases stay in tests/cases/detector.txt as listed misses with their reasons. The sub-ADC model first spanned exactly the held full scale, so the positive peak clipped at code 127 and the loop sat a further code low. It now spans 5% more.
 
 Jitter at a crossed corner
 --------------------------
